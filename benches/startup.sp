@@ -1,0 +1,37 @@
+* startup: the whole channel from a 5 us supply ramp with en raised with it, 50 us; prints startup_us
+* The bias current comes through the user's kit mirror (fixture iref_sink), so the bias capacitance
+* starts empty; vsg_bias_start_v shows it (second review of the plan, case 1). The post
+* (scripts/freq.tcl settle) times the VCO from the supply at 90 % until its period stays within 1 %
+* of its final value.
+*---- Include ------------------------------------------------------------------------------------
+.include ../spice/plarvo_channel.spice
+.include fixture.spice
+*---- Parameters ---------------------------------------------------------------------------------
+.param iref=2.5u
+*---- Force: supply ramp, bias sink, electrodes at zero input, clock, en with the supply --------------
+vdd vdd 0 pwl(0 0 5u {vdd})
+vddl vddl 0 pwl(0 0 5u {vdd})
+xs vddl 0 iref iref_sink ival={iref}
+vclk clks 0 pulse(0 {vdd} 0 2n 2n 248n 500n)
+xclk clks 0 0 vddl vddl clk sky130_fd_sc_hd__clkbuf_1
+* en raised with the supply: its buffer's input is tied to the logic supply
+xen vddl en vddl 0 drive
+xrng 0 rngp vddl 0 drive
+vcm cm 0 0.5
+xep cm inp electrode
+xen0 cm inn electrode
+*---- DUT ----------------------------------------------------------------------------------------
+xc vdd 0 inp inn rngp en iref clk y plarvo_channel
+*---- Save ---------------------------------------------------------------------------------------
+.save v(vdd) v(xc.vco) v(xc.xcore.vbp)
+*---- Control ------------------------------------------------------------------------------------
+.control
+set wr_singlescale
+set wr_vecnames
+tran 5n 50u 0 10n
+* source-gate voltage of the bias diode when the supply has reached 0.5 V: near zero if vbp starts empty
+meas tran t_half when v(vdd)=0.5 rise=1
+meas tran vsg_bias_start_v find v(vdd,xc.xcore.vbp) when v(vdd)=0.5 rise=1
+wrdata startup.dat v(vdd) v(xc.vco)
+.endc
+.end

@@ -1,0 +1,157 @@
+# count.test -- known answers for scripts/count.tcl.
+
+package require tcltest 2
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] support.tcl]
+source [file join $support::scripts count.tcl]
+
+# --- min_step ----------------------------------------------------------------
+
+test min_step-1.1 {increasing counts} {
+    count::min_step {3 5 9}
+} 2
+test min_step-1.2 {decreasing counts give a negative step} {
+    count::min_step {9 5 3}
+} -4
+test min_step-1.3 {unequal steps, least first or last} {
+    list [count::min_step {0 1 4}] [count::min_step {0 3 4}]
+} {1 1}
+test min_step-1.4 {unequal falling steps, steepest first or last} {
+    list [count::min_step {4 1 0}] [count::min_step {4 3 0}]
+} {-3 -3}
+test min_step-1.5 {a rise and a fall in both orders: the fall wins} {
+    list [count::min_step {10 16 10}] [count::min_step {16 10 16}]
+} {-6 -6}
+test min_step-1.6 {fewer than 2 counts is an error} -body {
+    count::min_step {7}
+} -returnCodes error -match glob -result {*at least 2*}
+
+# --- sampling ------------------------------------------------------------------
+
+# Linear interpolation: on 0 -> 2 over 0..1, t = 0.3 gives 0.6 (a zero at
+# level 0.8) and t = 0.45 gives 0.9 (a one). Taking the sample before gives
+# 0 ones, the sample after 2.
+test ones-1.1 {samples interpolate between points} {
+    count::ones {0 1} {0 2} {0.3 0.45} 0.8
+} 1
+test ones-1.2 {a sample equal to the level is not a one} {
+    count::ones {0 1} {0 2} {0.5} 1
+} 0
+test ones-1.3 {a nan sample is an error} -body {
+    count::ones {0 1 2} {0 nan 1} {1.5} 0.5
+} -returnCodes error -match glob -result {*not a number*}
+test edges-1.1 {fewer clock edges than cycles is an error} -body {
+    count::edges {0 1 2 3 4} {0 1 0 1 0} 0.5 3
+} -returnCodes error -match glob -result {2 rising clock edges, need 3}
+
+# A 2 MHz clock (T = 500 ns, 10 ns ramps, 0..1.8 V) with rising crossings
+# at kT + 50 ns and falling ones at kT + 300 ns, k = 0..K; the record ends
+# at KT + 125 ns, after rise K and before fall K.
+# y: bit b_k appears 20 ns after fall k (a flip-flop on the falling edge),
+#    so rise k+1 sees b_k while fall k still sees b_(k-1).
+# ph: the clock inverted and delayed by T/4: high at every rising crossing,
+#    low at every falling one.
+proc stream {bits} {
+    set T 500e-9
+    set K [string length $bits]
+    set rises {}
+    set falls {}
+    for {set k 0} {$k <= $K} {incr k} {
+        lappend rises [expr {$k * $T + 50e-9}]
+        if {$k < $K} { lappend falls [expr {$k * $T + 300e-9}] }
+    }
+    set clk [support::trapezoid $rises $falls 10e-9 0.0 1.8]
+    set y {0.0 0.0}
+    set prev 0
+    foreach f $falls b [split $bits ""] {
+        if {$b != $prev} {
+            set t [expr {$f + 20e-9}]
+            lappend y [expr {$t - 5e-9}] [expr {1.8 * $prev}] \
+                      [expr {$t + 5e-9}] [expr {1.8 * $b}]
+            set prev $b
+        }
+    }
+    set ph {}
+    foreach {t v} $clk {
+        lappend ph [expr {$t + $T / 4}] [expr {1.8 - $v}]
+    }
+    set tend [expr {$K * $T + 125e-9}]
+    set ts [support::grid $tend [concat [support::times $clk] \
+            [support::times $y] [support::times $ph]] 2]
+    list $ts [support::pwl $clk $ts] [support::pwl $y $ts] [support::pwl $ph $ts]
+}
+
+# 24 bits b_0..b_23; the last 16 rising edges see b_8..b_23 =
+# 1101001110110101: 10 ones. The last 16 falling edges would see
+# b_7..b_22: b_7 = 0 joins, b_23 = 1 leaves: 9 ones.
+set bits24 101100101101001110110101
+lassign [stream $bits24] ts clk y ph
+set f24 [support::wrdata y24.txt {time v(clk) v(xd.y) v(ph)} [list $ts $clk $y $ph]]
+
+test ones-2.1 {bitstream sampled on the rising clock edge} {
+    count::ones $ts $y [count::edges $ts $clk 0.9 16] 0.9
+} 10
+test ones-2.2 {the case tells edges apart: falling-edge samples count 9} {
+    count::ones $ts $y [lrange [wave::crossings $ts $clk 0.9 fall] end-15 end] 0.9
+} 9
+test ones-2.3 {a signal high only around rising edges counts every cycle} {
+    list [count::ones $ts $ph [count::edges $ts $clk 0.9 16] 0.9] \
+         [count::ones $ts $ph [lrange [wave::crossings $ts $clk 0.9 fall] end-15 end] 0.9]
+} {16 0}
+
+# --- command line ----------------------------------------------------------------
+
+test cli-count-1.1 {counts in order, then the least step (a rise)} {
+    dict get [support::run count.tcl $f24 clk y ph -level 0.9 -cycles 16] out
+} "count = 10\ncount = 16\nmin_step = 6"
+test cli-count-1.2 {reversed order: the step falls} {
+    dict get [support::run count.tcl $f24 clk ph y -level 0.9 -cycles 16] out
+} "count = 16\ncount = 10\nmin_step = -6"
+test cli-count-1.3 {one signal: no min_step line} {
+    dict get [support::run count.tcl $f24 v(clk) xd.y -level 0.9 -cycles 16] out
+} "count = 10"
+test cli-count-1.4 {three signals: the least of two unequal steps} {
+    dict get [support::run count.tcl $f24 clk y ph ph -level 0.9 -cycles 16] out
+} "count = 10\ncount = 16\ncount = 16\nmin_step = 0"
+
+# Default 128 cycles over 130 bits with b_k = 1 for k mod 8 in {0, 3, 5}:
+# any 128 consecutive bits hold 128 * 3/8 = 48 ones.
+set bits130 [string range [string repeat 10010100 17] 0 129]
+lassign [stream $bits130] ts clk y ph
+set f130 [support::wrdata y130.txt {time v(clk) v(y) v(ph)} [list $ts $clk $y $ph]]
+test cli-count-2.1 {default 128 cycles: density 3/8 gives 48} {
+    dict get [support::run count.tcl $f130 clk y ph -level 0.9] out
+} "count = 48\ncount = 128\nmin_step = 80"
+
+# --- missing or garbled input ------------------------------------------------------
+
+proc fails {args} { support::failed [support::run count.tcl {*}$args] }
+proc case {name} { file join $support::cases $name }
+
+test garbled-1.1 {too few clock edges for the default 128 cycles} {
+    fails $f24 clk y -level 0.9
+} 1
+test garbled-1.2 {absent file, missing clock, missing signal} {
+    list [fails [case no_such_file.txt] clk y -level 0.9 -cycles 2] \
+         [fails $f24 clock y -level 0.9 -cycles 16] \
+         [fails $f24 clk yy -level 0.9 -cycles 16]
+} {1 1 1}
+test garbled-1.3 {nan, -nan and text in the table} {
+    list [fails [case nan.txt] clk vco -level 0.9 -cycles 2] \
+         [fails [case minus_nan.txt] clk vco -level 0.9 -cycles 2] \
+         [fails [case text.txt] clk vco -level 0.9 -cycles 2]
+} {1 1 1}
+test garbled-1.4 {bad options: no -level, -cycles 0, -cycles x, no signal} {
+    list [fails $f24 clk y -cycles 16] [fails $f24 clk y -level 0.9 -cycles 0] \
+         [fails $f24 clk y -level 0.9 -cycles x] [fails $f24 clk -level 0.9 -cycles 16]
+} {1 1 1 1}
+# good.txt is the file that nan.txt, minus_nan.txt and text.txt break in
+# one row (vco sits on the level at the clock crossings: the count itself
+# is rounding, not a known answer).
+test garbled-1.5 {the unbroken file runs, so the failures above are the input's} {
+    set r [support::run count.tcl [case good.txt] clk vco -level 0.9 -cycles 6]
+    list [dict get $r rc] [regexp {^count = \d+$} [dict get $r out]]
+} {0 1}
+
+support::cleanup
+cleanupTests
