@@ -11,7 +11,7 @@ ce a b 47n
 * iref_sink: the user's bias-current sink, a kit nfet_01v8 1:1 mirror fed from an ideal bench current.
 * Its output can't pull iref below vss, so the bias capacitance starts empty at power-up (second review
 * of the plan, case 1). W/L = 4/4: V_ov about 0.15 V at 1 to 5 uA, compliance under 0.2 V.
-.subckt iref_sink vdd vss iref params: ival=2.5u
+.subckt iref_sink vdd vss iref params: ival=5u
 iin vdd d {ival}
 xmd d d vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
 xmo iref d vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725

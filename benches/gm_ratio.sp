@@ -6,7 +6,7 @@
 *---- Include ------------------------------------------------------------------------------------
 .include fixture.spice
 *---- Parameters ---------------------------------------------------------------------------------
-.param iref=2.5u
+.param iref=5u
 *---- Force --------------------------------------------------------------------------------------
 vdd vdd 0 {vdd}
 xs vdd 0 iref iref_sink ival={iref}
@@ -30,21 +30,24 @@ xbu vdd 0 ph5 vco plarvo_buf
 *---- Control ------------------------------------------------------------------------------------
 .control
 op
+* the supply of this corner, kept as a variable: vectors belong to the plot that made them
 let vdd_now = v(vdd)
+set vdd_now = $&vdd_now
 * low range: rng = 0, +-25 mV
 dc vd -0.025 0.025 0.0025
 let x = v(vdiff)
 let ic = i(vprobe)
 let gm_low = mean((x - mean(x)) * (ic - mean(ic))) / mean((x - mean(x)) * (x - mean(x)))
+set gm_low = $&gm_low
 * high range: rng = 1, +-250 mV
-alter vrngs dc = $&vdd_now
+alter vrngs dc = $vdd_now
 dc vd -0.25 0.25 0.025
 let x = v(vdiff)
 let ic = i(vprobe)
 let gm_high = mean((x - mean(x)) * (ic - mean(ic))) / mean((x - mean(x)) * (x - mean(x)))
-let gm_low_us = 1e6 * gm_low
+let gm_low_us = 1e6 * $gm_low
 let gm_high_us = 1e6 * gm_high
-let ratio = gm_low / gm_high
+let ratio = $gm_low / gm_high
 print gm_low_us gm_high_us ratio
 .endc
 .end

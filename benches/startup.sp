@@ -7,7 +7,7 @@
 .include ../spice/plarvo_channel.spice
 .include fixture.spice
 *---- Parameters ---------------------------------------------------------------------------------
-.param iref=2.5u
+.param iref=5u
 *---- Force: supply ramp, bias sink, electrodes at zero input, clock, en with the supply --------------
 vdd vdd 0 pwl(0 0 5u {vdd})
 vddl vddl 0 pwl(0 0 5u {vdd})
@@ -29,9 +29,11 @@ xc vdd 0 inp inn rngp en iref clk y plarvo_channel
 set wr_singlescale
 set wr_vecnames
 tran 5n 50u 0 10n
-* source-gate voltage of the bias diode when the supply has reached 0.5 V: near zero if vbp starts empty
-meas tran t_half when v(vdd)=0.5 rise=1
-meas tran vsg_bias_start_v find v(vdd,xc.xcore.vbp) when v(vdd)=0.5 rise=1
+* the bias diode's source-gate voltage at t = 0 (zero: vbp starts empty) and the lowest vbp of the run
+* (a sink that pulled iref below ground would show here)
+let vsg_bias_start_v = v(vdd)[0] - v(xc.xcore.vbp)[0]
+let vbp_min_v = vecmin(v(xc.xcore.vbp))
+print vsg_bias_start_v vbp_min_v
 wrdata startup.dat v(vdd) v(xc.vco)
 .endc
 .end

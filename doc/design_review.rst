@@ -107,7 +107,7 @@ tree. "Open" means the part that covers it is not built yet; each such item stan
      - I_ref noise reaches the output through I_0 (0.125 V per unit of relative noise) with no limit
        stated, and the noise bench's sink is noiseless.
      - serious
-     - Interface requirement: I_ref noise at most 20 ppm rms from 1 to 250 Hz (README, signal
+     - Interface requirement: I_ref noise at most 10 ppm rms from 1 to 250 Hz (README, signal
        interface); the noise bench adds that term, from the measured transfer from iref to the input.
      - noise bench: iref_term_uvrms in its total.
    * - S3

@@ -7,6 +7,10 @@
 #       Prints "count = N" for each SIG in the order given, then, with two
 #       or more SIGs, "min_step = M": the least of count[i+1] - count[i]
 #       over adjacent SIGs (negative when a pair falls).
+#   tclsh scripts/count.tcl each CLOCK SIG -level V [-cycles 128] FILE...
+#       The same, with one run a file: SIG is counted on the CLOCK of its
+#       own file, the files in the order given (a bench that simulates its
+#       inputs one after another).
 #
 # The FDC output y changes on the falling clock edge, so it is sampled
 # on the rising edge, half a period away from its transitions.
@@ -60,17 +64,30 @@ proc count::cli {argv} {
     set level [wave::number [wave::required $o -level] -level]
     set cycles [wave::count [dict get $o -cycles] -cycles]
     set words [dict get $o args]
-    if {[llength $words] < 3} {
-        wave::fail "usage: count.tcl FILE CLOCK SIG... -level V \[-cycles 128\]"
-    }
-    set sigs [lrange $words 2 end]
-    set clock [lindex $words 1]
-    set w [wave::read [lindex $words 0] [list $clock {*}$sigs]]
-    set time [dict get $w time]
-    set edges [edges $time [dict get $w columns $clock] $level $cycles]
     set counts {}
-    foreach sig $sigs {
-        lappend counts [ones $time [dict get $w columns $sig] $edges $level]
+    if {[lindex $words 0] eq "each"} {
+        if {[llength $words] < 4} {
+            wave::fail "usage: count.tcl each CLOCK SIG -level V \[-cycles 128\] FILE..."
+        }
+        lassign $words - clock sig
+        foreach file [lrange $words 3 end] {
+            set w [wave::read $file [list $clock $sig]]
+            set time [dict get $w time]
+            set edges [edges $time [dict get $w columns $clock] $level $cycles]
+            lappend counts [ones $time [dict get $w columns $sig] $edges $level]
+        }
+    } else {
+        if {[llength $words] < 3} {
+            wave::fail "usage: count.tcl FILE CLOCK SIG... -level V \[-cycles 128\]"
+        }
+        set sigs [lrange $words 2 end]
+        set clock [lindex $words 1]
+        set w [wave::read [lindex $words 0] [list $clock {*}$sigs]]
+        set time [dict get $w time]
+        set edges [edges $time [dict get $w columns $clock] $level $cycles]
+        foreach sig $sigs {
+            lappend counts [ones $time [dict get $w columns $sig] $edges $level]
+        }
     }
     foreach n $counts {
         puts "count = $n"

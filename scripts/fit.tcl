@@ -5,6 +5,9 @@
 #                         [-from T] [-to T] [-sdrname sdr_db] SIG1 ... SIGN
 #       frequency of each SIGi (freq.tcl: rising crossings of V within
 #       [from, to]) paired with input vi.
+#   tclsh scripts/fit.tcl -amp A -inputs "v1 ... vN" -waves "FILE1 ... FILEN" -level V
+#                         [-from T] [-to T] [-sdrname sdr_db] SIG
+#       the same with one run a file: the frequency of SIG in FILEi.
 #   tclsh scripts/fit.tcl -amp A -pairs "v1 f1 v2 f2 ..." [-sdrname sdr_db]
 #
 # Prints "freq = fi" for each point in order, then f0, k_d1, k_d2, k_d3,
@@ -159,12 +162,12 @@ proc fit::bow {amp k1 k2 k3} {
 }
 
 proc fit::cli {argv} {
-    set o [wave::options $argv {-amp {} -inputs {} -wave {} -level {}
+    set o [wave::options $argv {-amp {} -inputs {} -wave {} -waves {} -level {}
             -from -Inf -to Inf -sdrname sdr_db -pairs {}}]
     set amp [wave::number [wave::required $o -amp] -amp]
     set sigs [dict get $o args]
     if {[dict get $o -pairs] ne ""} {
-        foreach opt {-inputs -wave -level} {
+        foreach opt {-inputs -wave -waves -level} {
             if {[dict get $o $opt] ne ""} {
                 wave::fail "-pairs excludes $opt"
             }
@@ -184,6 +187,27 @@ proc fit::cli {argv} {
         foreach {a b} $pairs {
             lappend vs [wave::number $a "fit input"]
             lappend fs [wave::number $b "fit frequency"]
+        }
+    } elseif {[dict get $o -waves] ne ""} {
+        # One run a file: the one signal's frequency in each file, in order.
+        if {[dict get $o -wave] ne ""} {
+            wave::fail "-waves excludes -wave"
+        }
+        set vs [wave::required $o -inputs]
+        set files [dict get $o -waves]
+        set level [wave::number [wave::required $o -level] -level]
+        lassign [wave::window $o] from to
+        if {[llength $sigs] != 1} {
+            wave::fail "-waves takes one signal name, got [llength $sigs]"
+        }
+        if {[catch {llength $vs} nv] || [catch {llength $files} nf] || $nv != $nf} {
+            wave::fail "the inputs \"$vs\" and the files \"$files\" differ in number"
+        }
+        set fs {}
+        foreach file $files {
+            set w [wave::read $file $sigs]
+            lappend fs [freq::frequency [dict get $w time] \
+                    [dict get $w columns [lindex $sigs 0]] $level $from $to]
         }
     } else {
         set vs [wave::required $o -inputs]

@@ -123,6 +123,31 @@ test cli-count-2.1 {default 128 cycles: density 3/8 gives 48} {
     dict get [support::run count.tcl $f130 clk y ph -level 0.9] out
 } "count = 48\ncount = 128\nmin_step = 80"
 
+# --- one run a file (each) -----------------------------------------------------------
+
+# Two runs of the same record; in the second, y and ph swap columns, so the
+# counts are 10 and 16 in the first file's order and the step rises by 6.
+lassign [stream $bits24] ts clk y ph
+set g24 [support::wrdata z24.txt {time v(clk) v(y) v(ph)} [list $ts $clk $ph $y]]
+test cli-each-1.1 {one signal a file, in the order of the files} {
+    dict get [support::run count.tcl each clk y -level 0.9 -cycles 16 $f24 $g24] out
+} "count = 10\ncount = 16\nmin_step = 6"
+test cli-each-1.2 {files in the other order: the step falls} {
+    dict get [support::run count.tcl each clk y -level 0.9 -cycles 16 $g24 $f24] out
+} "count = 16\ncount = 10\nmin_step = -6"
+test cli-each-1.3 {a missing file, a missing signal, no file at all} {
+    list [support::failed [support::run count.tcl each clk y -level 0.9 -cycles 16 $f24 [file join $support::cases no_such_file.txt]]] \
+         [support::failed [support::run count.tcl each clk yy -level 0.9 -cycles 16 $f24 $g24]] \
+         [support::failed [support::run count.tcl each clk y -level 0.9 -cycles 16]]
+} {1 1 1}
+# A record of 10 bits has 11 rising clock edges: enough for 8 cycles, not for 16.
+lassign [stream 1011001011] ts10 clk10 y10 ph10
+set f10 [support::wrdata y10.txt {time v(clk) v(y)} [list $ts10 $clk10 $y10]]
+test cli-each-1.4 {too few clock edges in the second file only} {
+    list [support::failed [support::run count.tcl each clk y -level 0.9 -cycles 16 $f24 $f10]] \
+         [support::failed [support::run count.tcl each clk y -level 0.9 -cycles 8 $f24 $f10]]
+} {1 0}
+
 # --- missing or garbled input ------------------------------------------------------
 
 proc fails {args} { support::failed [support::run count.tcl {*}$args] }

@@ -158,6 +158,34 @@ test cli-fit-2.2 {-wave with -from/-to: too few crossings fails} {
             xring3.out xring4.out]
 } 1
 
+# -waves: the same five rings, one a file, each under the name v(xc.ph5).
+set wfiles {}
+set i 0
+foreach p $pwls {
+    lappend wfiles [support::wrdata ring$i.txt {time v(xc.ph5)} \
+            [list $wts [support::pwl $p $wts]]]
+    incr i
+}
+test cli-fit-3.1 {-waves: one file a point gives the same fit as -wave} {
+    set got [support::values [support::run fit.tcl -amp 0.1 -inputs $v5 \
+            -waves $wfiles -level 0.9 xc.ph5]]
+    set want [concat [lmap v $v5 {cubic $c $v}] {5e6 1.6 -1.2 4}]
+    list [allnear [lmap {n x} [lrange $got 0 17] {set x}] $want 1e-8] \
+         [near [lindex $got end] $sdr_hand 1e-7]
+} {1 1}
+test cli-fit-3.2 {-waves in the reverse order: odd terms change sign, the even one does not} {
+    set got [support::values [support::run fit.tcl -amp 0.1 -inputs $v5 \
+            -waves [lreverse $wfiles] -level 0.9 xc.ph5]]
+    list [near [lindex $got 13] -1.6 1e-8] [near [lindex $got 15] -1.2 1e-8] \
+         [near [lindex $got 17] -4 1e-8]
+} {1 1 1}
+test cli-fit-3.3 {-waves: count mismatch, two signals, with -wave, a missing file} {
+    list [support::failed [support::run fit.tcl -amp 0.1 -inputs $v5 -waves [lrange $wfiles 0 3] -level 0.9 xc.ph5]] \
+         [support::failed [support::run fit.tcl -amp 0.1 -inputs $v5 -waves $wfiles -level 0.9 xc.ph5 xc.ph5]] \
+         [support::failed [support::run fit.tcl -amp 0.1 -inputs $v5 -waves $wfiles -wave $wfile -level 0.9 xc.ph5]] \
+         [support::failed [support::run fit.tcl -amp 0.1 -inputs $v5 -waves [lreplace $wfiles 2 2 [file join $support::cases none.txt]] -level 0.9 xc.ph5]]
+} {1 1 1 1}
+
 # --- missing or garbled input: the command line must fail ----------------------
 
 proc fails {args} { support::failed [support::run fit.tcl {*}$args] }

@@ -1,0 +1,83 @@
+# Plarvo
+
+Plarvo is product IP for a SKY130 wearable patch chip: a VCO-based biopotential digitizer. One
+differential ECG channel goes in; a 2 MS/s first-order sigma-delta bitstream comes out, which a sinc2
+decimator (to come) turns into 2 kS/s. It reaches for 10 uVrms input-referred noise from 1 Hz to 250 Hz in
+its 25 mV range, and takes ten times larger signals in its 250 mV range.
+
+An ECG channel of the usual kind spends most of its power and area on an amplifier, filter and SAR chain
+that fights the 1.8 V supply. Plarvo turns the input into a current, the current into a frequency and the
+frequency into a bitstream, with no amplifier in the loop: a degenerated PMOS transconductor, a
+low-voltage cascode mirror, a five-stage current-starved ring VCO, a level-restoring buffer and an XOR
+frequency-to-digital converter of kit cells. Its noise is estimated as input-referred phase noise
+(Cardes et al., "SNDR Limits of Oscillator-Based Sensor Readout Circuits", section 3).
+
+## Block diagram
+
+```
+ inp -[electrode]-+            ip = I_T - i (drain of the inp-gated device)
+ inn -[electrode]-+   gm  ----------------> mirror (LV cascode, nfet_01v8)
+      0.5 V cm        (R_l / R_h, rng)       sinks I_T - i from ictl
+                      ----------------> ictl <- in = I_T + i,  <- I_0 (pfet)
+                       in = I_T + i       |  I_c = I_0 + 2i
+ iref (user) -> bias -> vbp, vbc          v
+                 ring (5 starved stages, stage 1 a NAND with en) -> ph5 -> buf -> vco
+                                                         clk -> F2D -> y (2 MS/s, launched on clk falling)
+```
+
+| file | block |
+|---|---|
+| `xschem/plarvo_bias.sch` | bias: pfet_01v8_lvt diode on iref gives vbp; a second branch gives the mirror's cascode gate vbc |
+| `xschem/plarvo_gm.sch` | degenerated PMOS transconductor, two tails, res_high_po degeneration switched by rng |
+| `xschem/plarvo_mirror.sch` | low-voltage cascode mirror in nfet_01v8 and the centre current I_0 |
+| `xschem/plarvo_ring.sch` | five-stage current-starved ring VCO, stage 1 a starved NAND with en |
+| `xschem/plarvo_buf.sch` | level-restoring buffer on ph5 |
+| `spice/plarvo_f2d.spice` | XOR frequency-to-digital converter of sky130_fd_sc_hd cells |
+| `spice/plarvo_core.spice` | bias, transconductor, mirror, ring, buffer, with estimated wire loads |
+| `spice/plarvo_channel.spice` | core and converter: the whole circuit |
+
+## Results
+
+RESULTS_TABLE
+
+## Key parameters
+
+| parameter | value |
+|---|---|
+| supply | 1.62 V to 1.98 V (1.8 V typical) |
+| temperature | 0 C to 70 C |
+| clock | 2 MHz, from the user |
+| bias current I_ref | 5 uA, sunk from iref by the user |
+| input | differential, 0.5 V common mode, through electrodes (51 k in parallel with 47 nF per lead) |
+| ranges | 25 mV (rng = 0) and 250 mV (rng = 1) differential peak |
+
+## Signal interface
+
+| signal | direction | domain | description |
+|---|---|---|---|
+| vdd, vss | supply | analog | 1.8 V supply and ground |
+| inp, inn | in | analog | differential input at 0.5 V common mode |
+| rng | in | logic (vdd) | range: 0 low (25 mV), 1 high (250 mV) |
+| en | in | logic (vdd) | 0 holds the ring in a defined state; a rising edge starts it in its first period |
+| iref | in | analog | bias current sunk by the user (a sink that can't pull iref below vss); its noise from 1 Hz to 250 Hz at most 10 ppm rms of I_ref (50 pA rms at 5 uA) |
+| clk | in | logic (vdd) | 2 MHz sampling clock |
+| y | out | logic (vdd) | bitstream, launched on the falling edge of clk, to be captured on the rising edge |
+
+## Running it
+
+Two commands, from the project's root:
+
+- `make channel`: the main job, the whole channel on transistors at the typical corner, five DC inputs
+  in each range; it prints each input's count of ones over 128 clock cycles and the least step between
+  adjacent inputs.
+- `make test`: the tests, as CI runs them (`.ci/run` calls it): builds the leaf cells' netlists from
+  the schematics, runs the measurement scripts' known-answer tests, runs `signoff run` on
+  `signoff/plarvo.toml`, and prints `signoff/pending`.
+
+Other targets: `make netlist`, `make bench-NAME CORNER=...` (one bench at one corner: counts, startup,
+noise, fit, gm_ratio, optable), `make optable` (operating points at tt), `make signoff`, `make tcltest`.
+
+The project needs `signoff`, the project's sign-off tool (`signoff help`), with xschem, ngspice, tclsh
+with tcllib and the SKY130 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` is signed off;
+`SIGNOFF OPEN` means that what failed is on the pending list, `signoff/pending`, which holds every row not
+met and every part not built yet.
