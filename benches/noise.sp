@@ -57,10 +57,22 @@ set vdd_now = $&vdd_now
 * .noise at ictl, referred to the differential input, 1 Hz to 250 Hz
 noise v(xc.ictl) vd dec 20 1 250 1
 setplot noise2
-echo "noise: each device's share of the input-referred noise, V rms over 1 Hz to 250 Hz (inoise_total.*)"
+echo "noise at ictl: each device's share of the input-referred noise, V rms over 1 Hz to 250 Hz (inoise_total.*)"
 print all
 let n_core = inoise_total
 set n_core = $&n_core
+* the ring's control diode (two series devices and their source device), for the footers' own term
+let v_diode = sqrt(inoise_total.m.xc.xring.xmd1.msky130_fd_pr__nfet_01v8^2 + inoise_total.m.xc.xring.xmd2.msky130_fd_pr__nfet_01v8^2 + inoise_total.m.xc.xring.xmrl.msky130_fd_pr__nfet_01v8^2)
+set v_diode = $&v_diode
+* .noise at the headers' bias node (the ring's vbp), referred to the input: the replica branch
+noise v(xc.xring.vbp) vd dec 20 1 250 1
+setplot noise4
+echo "noise at the ring's header bias: each device's share referred to the input, V rms (inoise_total.*)"
+print inoise_total inoise_total.m.xc.xring.xmr1.msky130_fd_pr__nfet_01v8 inoise_total.m.xc.xring.xmr2.msky130_fd_pr__nfet_01v8 inoise_total.m.xc.xring.xmp.msky130_fd_pr__pfet_01v8_lvt
+let v_rep = sqrt(inoise_total.m.xc.xring.xmr1.msky130_fd_pr__nfet_01v8^2 + inoise_total.m.xc.xring.xmr2.msky130_fd_pr__nfet_01v8^2)
+let v_pdiode = inoise_total.m.xc.xring.xmp.msky130_fd_pr__pfet_01v8_lvt
+set v_rep = $&v_rep
+set v_pdiode = $&v_pdiode
 * transfer from iref to the input: two small-signal runs at 10 Hz
 ac lin 1 10 10
 let h_in = mag(v(xc.ictl))
@@ -73,18 +85,33 @@ let n_iref = h_iref / $h_in * $p_iref * $p_ppm * 1e-6
 set n_iref = $&n_iref
 alter @iref[acmag] = 0
 alter @vd[acmag] = 1
-* f0 and k_d1: two transients started by en
+* f0, k_d1 and the ring's power: two transients started by en at 2 us
 tran 2n 30u 0 10n
 meas tran tper_zero trig v(xc.ph5) val=0.9 rise=4 targ v(xc.ph5) val=0.9 rise=12
+meas tran idd_run avg i(vdd) from=10u to=30u
+meas tran idd_held find i(vdd) at=1.5u
 let f_zero = 8 / tper_zero
 set f_zero = $&f_zero
+let i_switch = idd_held - idd_run
+set i_switch = $&i_switch
 alter vd dc = 0.0125
 tran 2n 30u 0 10n
 meas tran tper_plus trig v(xc.ph5) val=0.9 rise=4 targ v(xc.ph5) val=0.9 rise=12
 let f_plus = 8 / tper_plus
 let k_d1 = (f_plus - $f_zero) / ($f_zero * 0.0125)
 let f0 = $f_zero
-STARVING_AND_POWER
+* Starving-device term. The period is the sum of ten edges, five charged by headers and five
+* discharged by footers, so df/f = (1/10) sum dI_k/I_k. Each footer is a fifth of the control
+* diode and each header a fifth of the replica's pfet diode, at a fifth of their current: a fifth of
+* the area at the same density, so each has five times the relative noise power, and the five
+* independent footers together move f as one device of the diode's size moving half the edges:
+* input-referred, half the control diode's share. The same holds for the headers against the pfet
+* diode. The replica's nfet and pfet diode move all five headers together: half their shares at the
+* headers' bias node, which the input reaches through the replica as the headers' signal does.
+let n_starve = sqrt(($v_diode / 2)^2 + ($v_pdiode / 2)^2 + ($v_rep^2 + $v_pdiode^2) / 4)
+* the ring's power: the replica's current and the current that running adds (stages and buffer)
+let i_rep = abs(@m.xc.xring.xmr1.msky130_fd_pr__nfet_01v8[id])
+let p_ring = $vdd_now * (i_rep + $i_switch)
 * ring-jitter term at the ring's own power
 let s_jit = 2 * 10^(-15.5) * (1e-3 / p_ring) / (k_d1 * k_d1)
 let n_jit = sqrt(s_jit * $p_band)
@@ -102,6 +129,7 @@ let jitter_uvrms = 1e6 * n_jit
 let quant_uvrms = 1e6 * n_q
 let p_ring_uw = 1e6 * p_ring
 echo "noise: the figure below is an ESTIMATE (.noise at the operating point plus stated terms), not a simulation of the clocked circuit's noise"
-print f0 k_d1 p_ring_uw core_uvrms starving_uvrms iref_term_uvrms jitter_uvrms quant_uvrms noise_low_uvrms
+print f0 k_d1 p_ring_uw core_uvrms starving_uvrms iref_term_uvrms jitter_uvrms quant_uvrms
+print noise_low_uvrms
 .endc
 .end
