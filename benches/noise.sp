@@ -86,17 +86,23 @@ set n_iref = $&n_iref
 alter @iref[acmag] = 0
 alter @vd[acmag] = 1
 * f0, k_d1 and the ring's power: two transients started by en at 2 us
-tran 2n 30u 0 10n
-meas tran tper_zero trig v(xc.ph5) val=0.9 rise=4 targ v(xc.ph5) val=0.9 rise=12
-meas tran idd_run avg i(vdd) from=10u to=30u
-meas tran idd_held find i(vdd) at=1.5u
+tran 2n 40u 0 10n
+meas tran tper_zero trig v(xc.ph5) val=0.9 rise=3 targ v(xc.ph5) val=0.9 rise=11
+meas tran idd_run avg i(vdd) from=10u to=40u
 let f_zero = 8 / tper_zero
 set f_zero = $&f_zero
-let i_switch = idd_held - idd_run
-set i_switch = $&i_switch
+let i_run = -idd_run
+set i_run = $&i_run
+* the ring's power: the core's supply current while running, less the static currents that the
+* bias, transconductor and centre current draw from vdd (read at the end of the first transient;
+* the buffer's small share stays in)
+let i_front = abs(@m.xc.xbias.xmd.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xc.xbias.xmb.msky130_fd_pr__pfet_01v8_lvt[id])
+let i_front = i_front + abs(@m.xc.xgm.xmt1.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xc.xgm.xmt2.msky130_fd_pr__pfet_01v8_lvt[id])
+let i_front = i_front + abs(@m.xc.xmir.xm0.msky130_fd_pr__pfet_01v8_lvt[id])
+set i_front = $&i_front
 alter vd dc = 0.0125
-tran 2n 30u 0 10n
-meas tran tper_plus trig v(xc.ph5) val=0.9 rise=4 targ v(xc.ph5) val=0.9 rise=12
+tran 2n 40u 0 10n
+meas tran tper_plus trig v(xc.ph5) val=0.9 rise=3 targ v(xc.ph5) val=0.9 rise=11
 let f_plus = 8 / tper_plus
 let k_d1 = (f_plus - $f_zero) / ($f_zero * 0.0125)
 let f0 = $f_zero
@@ -109,9 +115,7 @@ let f0 = $f_zero
 * diode. The replica's nfet and pfet diode move all five headers together: half their shares at the
 * headers' bias node, which the input reaches through the replica as the headers' signal does.
 let n_starve = sqrt(($v_diode / 2)^2 + ($v_pdiode / 2)^2 + ($v_rep^2 + $v_pdiode^2) / 4)
-* the ring's power: the replica's current and the current that running adds (stages and buffer)
-let i_rep = abs(@m.xc.xring.xmr1.msky130_fd_pr__nfet_01v8[id])
-let p_ring = $vdd_now * (i_rep + $i_switch)
+let p_ring = $vdd_now * ($i_run - $i_front)
 * ring-jitter term at the ring's own power
 let s_jit = 2 * 10^(-15.5) * (1e-3 / p_ring) / (k_d1 * k_d1)
 let n_jit = sqrt(s_jit * $p_band)

@@ -4,6 +4,42 @@ Newest first. Each entry: what was tried, what the run showed (figure and corner
 Block runs named here were made on scratch decks at the typical corner unless a corner is named; the
 sign-off figures are in the README's results table.
 
+## plarvo_ring, plarvo_buf (first cut)
+
+Block runs on scratch decks with an ideal current into ictl (bench only), at tt unless named.
+
+- **Header and footer drains left to fall to the rails; starving devices long 1:1 copies.** b2 (half the
+  normalised second-order term of f(I_c) over 3.6 to 5.4 uA) +1.6e-2, and f at 1.1 to 1.9 MHz. Cause:
+  an idle starving device's drain collapses to the rail and its channel charge dumps into the output at
+  every edge. Short starving devices fixed the bow (b2 -2e-4) but with about 200 times the flicker. Fix:
+  starving devices at a fifth of I_c each, long, with source-follower clamps that hold the idle drains
+  (footer side about 0.27 V, header side about 1.40 V), so they never leave saturation.
+- **Switches at the rails, starving devices at the output:** b2 -1.1e-2 to -2.1e-2. Dropped.
+- **A long diode mirrored into short footers:** b2 of the mirror ratio alone +1e-2 (L = 2 um) and
+  +5.9e-3 (L = 4 um). Dropped.
+- **Clamp gates on ictl and vbp:** the footer side sat at 0.12 V, near triode; b2 swung from -7.7e-3 to
+  +3.7e-3 with the switch size, -6.7e-3 at ss and +1.4e-2 at ff. Fix: clamp biases of their own (kp, kh)
+  that do not follow I_c.
+- **A restoring inverter pair inside each stage:** b2 -3.8e-3 (its few-ns delay acts as a fixed delay).
+- **Clamp gates cross-coupled, wider headers:** b2 -2.1e-2 (the swing grew 14 % across the range).
+- **Clamp levels independent of I_c:** b2 -2.4e-3, the stages' own bow (the switch thresholds move with
+  ln I). Fix: a 0.3 k degeneration (MRL, nfet 7/0.5 on vdd) under the control diode, so the starving
+  current grows slightly faster than I_c: b2 +7e-5, b3 +1.35e-4.
+- **Header clamp bias referred to vss:** at ss, 1.62 V the header kept 0.125 V. Fix: kh referred to vdd.
+- **Replica pfet diode and headers at L = 20 um:** vbp still settling when en rose, and the phases rose
+  together instead of starting from the held state. Fix: L = 10 um, and en raised after the bias
+  settles.
+- **Control diode at 40/8:** 6.0 uVrms input-referred from its flicker alone. Fix: two 150/20 in series
+  (L = 40 um): 1.28 uVrms.
+- **Deviation from the plan, kept:** the phases swing between the clamp levels (0.27 to 1.40 V at tt,
+  0.27 to 1.25 V at ss and 1.62 V, 0.26 to 1.57 V at ff and 1.98 V), not rail to rail as the plan's
+  voltage-window table has it; plarvo_buf restores ph5 to the rails. The ring draws 13.8 uA running at
+  4.5 uA (clamps and their bias included) against the plan's 9 uA; the supply row still holds at tt
+  (README, results).
+- **Start-up from the DC point with en = 1 (review R8, recorded run):** all phases sit at 0.840 V; the
+  ring leaves the point by 10 mV at 6.2 us, by 0.5 V at 7.1 us and has full swing by about 10 us, on
+  numerical imbalance alone. The benches start it from en instead.
+
 ## Benches (first cut)
 
 - **Counts of the whole channel 53, 60, 62, 67, 68 at tt in the low range** (min_step 1, where steps of
