@@ -75,12 +75,19 @@ C {lab_pin.sym} -20 250 0 0 {name=l38 lab=kh}
 C {lab_pin.sym} 20 220 0 1 {name=l39 lab=vdd}
 C {lab_pin.sym} 20 250 0 1 {name=l40 lab=vdd}
 T {header-clamp bias kh = vdd - 0.82 V: 0.42/4 diode, so the header keeps about 0.39 V of headroom at any supply} 60 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MIH L=20 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MIH L=10 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l41 lab=kh}
 C {lab_pin.sym} -20 400 0 0 {name=l42 lab=kp}
-C {lab_pin.sym} 20 430 0 1 {name=l43 lab=vss}
+C {lab_pin.sym} 20 430 0 1 {name=l43 lab=mih}
 C {lab_pin.sym} 20 400 0 1 {name=l44 lab=vss}
-T {0.42/20 on kp: about 0.35 uA through MZH, independent of I_c} 60 380 0 0 0.2 0.2 {}
+T {0.42/20 on kp as two 0.42/10 in series (MIH, MIH2): about 0.35 uA through MZH, independent of I_c.} 60 380 0 0 0.2 0.2 {}
+T {One 0.42/20 device (the kit's bin corner) left ngspice with no initial point at ss, 0 C, 0 V supply.} 60 394 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=MIH2 L=10 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 490 0 1 {name=l267 lab=mih}
+C {lab_pin.sym} -20 520 0 0 {name=l268 lab=kp}
+C {lab_pin.sym} 20 550 0 1 {name=l269 lab=vss}
+C {lab_pin.sym} 20 520 0 1 {name=l270 lab=vss}
+T {lower half of MIH} 60 500 0 0 0.2 0.2 {}
 T {stage 1: input ph5, output ph1 (NAND with en)} 880 -1220 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -1100 0 0 {name=MH1 L=10 W=20 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 -1070 0 1 {name=l45 lab=h1}

@@ -40,6 +40,24 @@ frequency-to-digital converter of kit cells. Its noise is estimated as input-ref
 
 RESULTS_TABLE
 
+## Design notes
+
+- The degeneration's physical R_l is 41.7 k, not the plan's 50 k: with the pair's wells at vdd (review
+  R2) the body effect multiplies it by 1 + g_mb/g_m = 1.19, so the effective 49.6 k gives the planned
+  G_m of 36 uS and u = 0.10.
+- The ring's phases swing between clamp levels (0.27 V to 1.40 V at tt), not rail to rail as the plan's
+  voltage-window table has it: source-follower clamps hold the idle starving devices' drains, which keeps
+  the ring's frequency linear in I_c (doc/failures.md). plarvo_buf restores ph5 to the rails.
+- f0 is 653 kHz at ff_1v98_70c and 348 kHz at ss_1v62_0c (noise bench, make test run below), just
+  outside the plan's 350 to 650 kHz window at both ends; the count steps stay above 1 and the 2 MHz
+  clock's 1 MHz ceiling is not reached. To be centred with the corner work.
+- The benches simulate one copy of the circuit once per DC input rather than several copies in one
+  transient, and add simulator breakpoints after each clock edge (a pulse source on its own resistor in
+  the bench): both are explained in doc/failures.md.
+- Noise is an estimate: .noise at the operating point with the ring held (en = 0), plus the starving
+  devices' term from the replica branch, the I_ref term from the interface requirement, and the stated
+  ring-jitter and quantization terms (benches/noise.sp says how each is formed).
+
 ## Key parameters
 
 | parameter | value |

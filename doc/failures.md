@@ -4,6 +4,15 @@ Newest first. Each entry: what was tried, what the run showed (figure and corner
 Block runs named here were made on scratch decks at the typical corner unless a corner is named; the
 sign-off figures are in the README's results table.
 
+## Sign-off runs
+
+- **No run of the count, start-up and fit benches started at ss_1v62_0c** (make test at commit 44357f4:
+  "Transient op failed, timestep too small"; with uic, "timestep too small" at the first point), while tt
+  and ff_1v98_70c ran. Cause: with the supply at 0 V, the ring's clamp-bias device MIH, one nfet_01v8 of
+  W/L = 0.42/20 at the kit's bin corner, left ngspice with no initial point at ss and 0 C; scratch runs
+  that replaced one part at a time found it (a supply that starts at 0.3 V also ran). W = 0.5 um, L =
+  16 um, or two 0.42/10 in series all start. Fix: MIH as two 0.42/10 devices in series (the same W/L).
+
 ## plarvo_ring, plarvo_buf (first cut)
 
 Block runs on scratch decks with an ideal current into ictl (bench only), at tt unless named.
