@@ -29,8 +29,11 @@ channel: netlist
 $(BENCHES:%=bench-%): bench-%: netlist
 	signoff sim $(CONFIG) $* --corner $(CORNER)
 
-# Operating-point table of every signal device at one corner (review R2, R3).
-optable: bench-optable
+# Operating-point table of every signal device at one corner (review R2, R3): the deck echoes it into
+# its run log, and this target prints it.
+optable: netlist
+	signoff sim $(CONFIG) optable --corner $(CORNER) --out build/optable
+	@grep -h '^optable' build/optable/spec/optable/*/run.log
 
 tcltest:
 	tclsh tests/all.tcl

@@ -35,7 +35,7 @@ xen0 sn inn electrode
 * Simulator aid, not part of the channel: breakpoints 0.2 to 1.6 ns after each clock edge, where the
 * converter's flip-flops resolve. Without them ngspice, stepping up to 20 ns, mis-resolved a flip-flop
 * after some clock edges at tt, ss and ff, where runs with 1 ns steps (and these breakpoints) agree with
-* each other (doc/failures.md). The source drives only its own resistor.
+* each other (Design failures, section "Benches"). The source drives only its own resistor.
 vguide guide 0 pulse(0 1 2.2n 0.4n 0.4n 0.8n 250n)
 rguide guide 0 1meg
 *---- DUT ----------------------------------------------------------------------------------------

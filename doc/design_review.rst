@@ -70,7 +70,7 @@ tree. "Open" means the part that covers it is not built yet; each such item stan
      - serious
      - Stage 1 is a starved NAND with en; en = 0 holds a defined state and en rising starts the ring.
      - startup bench (startup row at every corner); a run started from the DC point, recorded in
-       doc/failures.md and the ring's notes.
+       the project's Design failures, section "plarvo_ring, plarvo_buf (first cut)".
    * - R9
      - ip drawn as I_T + i in the diagram: I_c = I_0 - 2i and the counts fall.
      - minor

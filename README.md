@@ -38,7 +38,37 @@ frequency-to-digital converter of kit cells. Its noise is estimated as input-ref
 
 ## Results
 
-RESULTS_TABLE
+Figures of the run `make test` (that is, `signoff run signoff/plarvo.toml`) at commit d6e18c1 on
+2026-12-21, in a fresh clone on this project's 8-core machine; the sign-off tool's own table of that run
+is build/signoff/plarvo/spec/table.md. Every figure is from the schematic netlists with estimated wire
+loads (no layout is drawn yet), at the corners tt, ss_1v62_0c and ff_1v98_70c; the crossings have not
+been run. The run's verdict was SIGNOFF OPEN: every failed item is on signoff/pending (the model, the
+decimator and their rows are not built yet), so nothing is signed off.
+
+| row | limit | tt | ss_1v62_0c | ff_1v98_70c | status |
+|---|---|---|---|---|---|
+| count_monotonic_typ: least count step, five DC inputs a range, whole channel | >= 1 count | 3 (high), 4 (low) | | | met |
+| count_monotonic: the same at every corner | >= 1 count | 3 | 3 | 5 | met |
+| supply_current: core and converter, tt, 1.8 V, 27 C | <= 80 uA | 63.5 to 67.8 | | | met |
+| startup: supply at 90 % to the VCO period within 1 % | <= 32 us | 12.1 | 12.8 | 11.6 | met |
+| noise_low: low range, 1 Hz to 250 Hz, ESTIMATE | <= 10 uVrms | 4.97 | 5.69 | 4.25 | met (schematic; the row names the extracted core) |
+| noise_low_stretch | <= 6 uVrms | 4.97 | 5.69 | 4.25 | met (stretch) |
+| sdr_high: high range at 250 mV, nine-point third-order fit | >= 50 dB | 71.8 | 55.7 | 54.3 | met (schematic; the row names the extracted core) |
+| range_ratio_typ | 9.5 to 10.5 | 10.118 | | | met (stretch) |
+| range_ratio_high / _low, 20 fixed-seed mismatch samples a corner | <= 10.5 / >= 9.5 | 10.05 to 10.16 | 9.71 to 9.80 | 10.11 to 10.21 | met (stretch) |
+| goals: ratio within 5 % of typical | <= 5 % | +0.92 % above, -4.04 % below | | | met |
+| sndr_low, sndr_high_stretch, model_gain | | | | | not built (pending) |
+| decimator rows | | | | | not built (pending) |
+
+Counts of the whole channel at tt in that run (128 cycles; -0.8, -0.4, 0, +0.4, +0.8 of full scale):
+56, 60, 66, 71, 75 in the low range and 57, 60, 66, 71, 75 in the high range.
+
+### Run time
+
+Measured in the same run, eight benches running at once on 8 cores (one thread each): counts 7.8 minutes a
+range at tt, fit 2.9 minutes, startup 0.7 minutes, noise 0.35 minutes, gm_ratio 0.2 minutes a sample (61
+samples over the corners). The whole `signoff run` took 8 minutes 52 seconds of wall time and 69
+core-minutes.
 
 ## Design notes
 
@@ -47,13 +77,13 @@ RESULTS_TABLE
   G_m of 36 uS and u = 0.10.
 - The ring's phases swing between clamp levels (0.27 V to 1.40 V at tt), not rail to rail as the plan's
   voltage-window table has it: source-follower clamps hold the idle starving devices' drains, which keeps
-  the ring's frequency linear in I_c (doc/failures.md). plarvo_buf restores ph5 to the rails.
+  the ring's frequency linear in I_c (Design failures, section "plarvo_ring, plarvo_buf (first cut)"). plarvo_buf restores ph5 to the rails.
 - f0 is 653 kHz at ff_1v98_70c and 348 kHz at ss_1v62_0c (noise bench, make test run below), just
   outside the plan's 350 to 650 kHz window at both ends; the count steps stay above 1 and the 2 MHz
   clock's 1 MHz ceiling is not reached. To be centred with the corner work.
 - The benches simulate one copy of the circuit once per DC input rather than several copies in one
   transient, and add simulator breakpoints after each clock edge (a pulse source on its own resistor in
-  the bench): both are explained in doc/failures.md.
+  the bench): both are explained in Design failures, section "Benches".
 - Noise is an estimate: .noise at the operating point with the ring held (en = 0), plus the starving
   devices' term from the replica branch, the I_ref term from the interface requirement, and the stated
   ring-jitter and quantization terms (benches/noise.sp says how each is formed).

@@ -49,7 +49,7 @@ Block runs on scratch decks with an ideal current into ictl (bench only), at tt 
   ring leaves the point by 10 mV at 6.2 us, by 0.5 V at 7.1 us and has full swing by about 10 us, on
   numerical imbalance alone. The benches start it from en instead.
 
-## Benches (first cut)
+## Benches
 
 - **Counts of the whole channel 53, 60, 62, 67, 68 at tt in the low range** (min_step 1, where steps of
   about 5 were due): the ring ran at 589 kHz at +0.8 of full scale (75 counts due), but y held runs of
@@ -64,8 +64,9 @@ Block runs on scratch decks with an ideal current into ictl (bench only), at tt 
 - **Counts bench over 18 minutes, fit bench over 7 minutes, with five and nine copies of the circuit in
   one transient.** Cause: every clock and VCO edge of any copy sets the step for all copies, so the cost
   grows faster than the number of copies. Fix: one copy, simulated once per DC input (alter between
-  transients): 4.7 minutes for the five counts runs and 2.9 minutes for the nine fit runs at tt.
-  count.tcl (each) and fit.tcl (-waves) take one file a run.
+  transients): 4.7 minutes for the five counts runs (with an exploratory ring, before the breakpoints
+  below were added) and 2.9 minutes for the nine fit runs at tt. count.tcl (each) and fit.tcl (-waves)
+  take one file a run.
 
 ## plarvo_gm, plarvo_mirror, plarvo_bias (first cut)
 
