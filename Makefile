@@ -23,7 +23,8 @@ build/xschem/%.spice: xschem/%.sch
 
 # The main job: the whole channel at the typical corner, five DC inputs in each range, its counts.
 channel: netlist
-	signoff sim $(CONFIG) counts --corner tt --at rng=0,1
+	signoff sim $(CONFIG) counts --corner tt --at rng=0,1 --out build/channel
+	@for d in build/channel/spec/counts/*/; do echo "$$(basename $$d): $$(grep -h '^count\|^min_step' $$d/post.log | tr '\n' ' ')"; done
 
 # One bench at one corner, while designing: make bench-noise CORNER=ss_1v62_0c
 $(BENCHES:%=bench-%): bench-%: netlist
