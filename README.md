@@ -38,7 +38,7 @@ frequency-to-digital converter of kit cells. Its noise is estimated as input-ref
 
 ## Results
 
-Figures of the run `make test` (that is, `signoff run signoff/plarvo.toml`) at commit d6e18c1 on
+Figures of the run `make test` (that is, `signoff run signoff/plarvo.toml`) at commit 41465b9 on
 2026-12-21, in a fresh clone on this project's 8-core machine; the sign-off tool's own table of that run
 is build/signoff/plarvo/spec/table.md. Every figure is from the schematic netlists with estimated wire
 loads (no layout is drawn yet), at the corners tt, ss_1v62_0c and ff_1v98_70c; the crossings have not
@@ -47,8 +47,8 @@ decimator and their rows are not built yet), so nothing is signed off.
 
 | row | limit | tt | ss_1v62_0c | ff_1v98_70c | status |
 |---|---|---|---|---|---|
-| count_monotonic_typ: least count step, five DC inputs a range, whole channel | >= 1 count | 3 (high), 4 (low) | | | met |
-| count_monotonic: the same at every corner | >= 1 count | 3 | 3 | 5 | met |
+| count_monotonic_typ: least count step, five DC inputs a range, whole channel | >= 1 count | 4 (both ranges) | | | met |
+| count_monotonic: the same at every corner | >= 1 count | 4 | 3 | 7 | met |
 | supply_current: core and converter, tt, 1.8 V, 27 C | <= 80 uA | 63.5 to 67.8 | | | met |
 | startup: supply at 90 % to the VCO period within 1 % | <= 32 us | 12.1 | 12.8 | 11.6 | met |
 | noise_low: low range, 1 Hz to 250 Hz, ESTIMATE | <= 10 uVrms | 4.97 | 5.69 | 4.25 | met (schematic; the row names the extracted core) |
@@ -61,14 +61,14 @@ decimator and their rows are not built yet), so nothing is signed off.
 | decimator rows | | | | | not built (pending) |
 
 Counts of the whole channel at tt in that run (128 cycles; -0.8, -0.4, 0, +0.4, +0.8 of full scale):
-56, 60, 66, 71, 75 in the low range and 57, 60, 66, 71, 75 in the high range.
+56, 60, 65, 71, 75 in the low range and 56, 60, 66, 71, 75 in the high range.
 
 ### Run time
 
-Measured in the same run, eight benches running at once on 8 cores (one thread each): counts 7.8 minutes a
-range at tt, fit 2.9 minutes, startup 0.7 minutes, noise 0.35 minutes, gm_ratio 0.2 minutes a sample (61
-samples over the corners). The whole `signoff run` took 8 minutes 52 seconds of wall time and 69
-core-minutes.
+Measured in the same run, eight benches running at once on 8 cores (one thread each): counts 9.3 and 9.8
+minutes (low and high range) at tt, fit 2.6 minutes, startup 0.85 minutes, noise 0.37 minutes, gm_ratio
+0.2 minutes a sample (61 samples over the corners). The whole `.ci/run` took 10 minutes 21 seconds of wall
+time and 80 core-minutes.
 
 ## Design notes
 
