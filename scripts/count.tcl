@@ -59,35 +59,33 @@ proc count::min_step {counts} {
     return $least
 }
 
+# Ones of each signal of one waveform file over its last `cycles` clock edges, in order.
+proc count::of_file {file clock sigs level cycles} {
+    set w [wave::read $file [list $clock {*}$sigs]]
+    set time [dict get $w time]
+    set edges [edges $time [dict get $w columns $clock] $level $cycles]
+    lmap sig $sigs {ones $time [dict get $w columns $sig] $edges $level}
+}
+
 proc count::cli {argv} {
     set o [wave::options $argv {-level {} -cycles 128}]
     set level [wave::number [wave::required $o -level] -level]
     set cycles [wave::count [dict get $o -cycles] -cycles]
     set words [dict get $o args]
-    set counts {}
     if {[lindex $words 0] eq "each"} {
         if {[llength $words] < 4} {
             wave::fail "usage: count.tcl each CLOCK SIG -level V \[-cycles 128\] FILE..."
         }
         lassign $words - clock sig
+        set counts {}
         foreach file [lrange $words 3 end] {
-            set w [wave::read $file [list $clock $sig]]
-            set time [dict get $w time]
-            set edges [edges $time [dict get $w columns $clock] $level $cycles]
-            lappend counts [ones $time [dict get $w columns $sig] $edges $level]
+            lappend counts {*}[of_file $file $clock [list $sig] $level $cycles]
         }
     } else {
         if {[llength $words] < 3} {
             wave::fail "usage: count.tcl FILE CLOCK SIG... -level V \[-cycles 128\]"
         }
-        set sigs [lrange $words 2 end]
-        set clock [lindex $words 1]
-        set w [wave::read [lindex $words 0] [list $clock {*}$sigs]]
-        set time [dict get $w time]
-        set edges [edges $time [dict get $w columns $clock] $level $cycles]
-        foreach sig $sigs {
-            lappend counts [ones $time [dict get $w columns $sig] $edges $level]
-        }
+        set counts [of_file [lindex $words 0] [lindex $words 1] [lrange $words 2 end] $level $cycles]
     }
     foreach n $counts {
         puts "count = $n"

@@ -161,6 +161,14 @@ proc fit::bow {amp k1 k2 k3} {
     return [expr {hypot($amp * $k2 / (2.0 * $k1), $amp**2 * $k3 / (4.0 * $k1))}]
 }
 
+# The frequency of each signal of one waveform file, in order.
+proc fit::frequencies {file sigs level from to} {
+    set w [wave::read $file $sigs]
+    lmap sig $sigs {
+        freq::frequency [dict get $w time] [dict get $w columns $sig] $level $from $to
+    }
+}
+
 proc fit::cli {argv} {
     set o [wave::options $argv {-amp {} -inputs {} -wave {} -waves {} -level {}
             -from -Inf -to Inf -sdrname sdr_db -pairs {}}]
@@ -205,9 +213,7 @@ proc fit::cli {argv} {
         }
         set fs {}
         foreach file $files {
-            set w [wave::read $file $sigs]
-            lappend fs [freq::frequency [dict get $w time] \
-                    [dict get $w columns [lindex $sigs 0]] $level $from $to]
+            lappend fs {*}[frequencies $file $sigs $level $from $to]
         }
     } else {
         set vs [wave::required $o -inputs]
@@ -217,12 +223,7 @@ proc fit::cli {argv} {
         if {[catch {llength $vs} nv] || $nv != [llength $sigs]} {
             wave::fail "[llength $sigs] signals for the inputs \"$vs\""
         }
-        set w [wave::read $file $sigs]
-        set fs {}
-        foreach sig $sigs {
-            lappend fs [freq::frequency [dict get $w time] \
-                    [dict get $w columns $sig] $level $from $to]
-        }
+        set fs [frequencies $file $sigs $level $from $to]
     }
     set k [normalise [poly3 $vs $fs]]
     set ks [lmap name {k_d1 k_d2 k_d3} {dict get $k $name}]
