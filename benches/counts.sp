@@ -24,14 +24,10 @@ ven ens 0 pwl(0 0 8u 0 8.002u {vdd})
 xen ens en vddl 0 drive
 vrng rngs 0 pwl(0 0 5u {rng*vdd})
 xrng rngs rngp vddl 0 drive
-* differential input at 0.5 V common mode: vx is the input as a fraction of full scale, half of it
-* on either lead, through the electrodes
-vcm cm 0 0.5
+* differential input at 0.5 V common mode through the electrodes: vx is the input as a fraction of
+* full scale
 vx x 0 dc -0.8
-ep sp cm x 0 {fsv/2}
-eq cm sn x 0 {fsv/2}
-xep sp inp electrode
-xen0 sn inn electrode
+xin x inp inn diff_input gain={fsv}
 * Simulator aid, not part of the channel: breakpoints 0.2 to 1.6 ns after each clock edge, where the
 * converter's flip-flops resolve. Without them ngspice, stepping up to 20 ns, mis-resolved a flip-flop
 * after some clock edges at tt, ss and ff, where runs with 1 ns steps (and these breakpoints) agree with

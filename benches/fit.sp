@@ -1,6 +1,6 @@
 * fit: the core in the high range at nine DC inputs from -250 mV to +250 mV; prints sdr_high_db,
 * k_d1, k_d2, k_d3 (the post: scripts/fit.tcl, with the frequency from scripts/freq.tcl's interpolated
-* crossings of the ring's fifth phase, a slow rail-to-rail edge that interpolates well). One core
+* crossings of the ring's fifth phase, a slow edge that interpolates well). One core
 * simulated nine times, one input a run. SDR from the third-order fit as in Cardes et al., "SNDR
 * Limits of Oscillator-Based Sensor Readout Circuits", section 5, equation 16.
 *---- Include ------------------------------------------------------------------------------------
@@ -15,13 +15,9 @@ xs vddl 0 iref iref_sink ival={iref}
 ven ens 0 pwl(0 0 8u 0 8.002u {vdd})
 xen ens en vddl 0 drive
 xrng vddl rngp vddl 0 drive
-* differential input vx at 0.5 V common mode, half of it on either lead, through the electrodes
-vcm cm 0 0.5
+* differential input vx at 0.5 V common mode, through the electrodes
 vx x 0 dc -0.25
-ep sp cm x 0 0.5
-eq cm sn x 0 0.5
-xep sp inp electrode
-xen0 sn inn electrode
+xin x inp inn diff_input
 *---- DUT: the core, loaded by the sampler flip-flop of a converter ---------------------------------
 xc vdd 0 inp inn rngp en iref vco plarvo_core
 xl 0 vco 0 0 vddl vddl q sky130_fd_sc_hd__dfxtp_1

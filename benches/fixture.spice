@@ -8,9 +8,21 @@ re a b 51k
 ce a b 47n
 .ends electrode
 
+* diff_input: the user's differential signal at 0.5 V common mode, through the electrodes of both leads.
+* The node x carries the input as a voltage; half of x times gain lands on either lead, so the
+* differential input is gain * v(x).
+.subckt diff_input x inp inn params: gain=1
+vcm cm 0 0.5
+ep sp cm x 0 {gain/2}
+eq cm sn x 0 {gain/2}
+xep sp inp electrode
+xen sn inn electrode
+.ends diff_input
+
 * iref_sink: the user's bias-current sink, a kit nfet_01v8 1:1 mirror fed from an ideal bench current.
 * Its output can't pull iref below vss, so the bias capacitance starts empty at power-up (second review
-* of the plan, case 1). W/L = 4/4: V_ov about 0.15 V at 1 to 5 uA, compliance under 0.2 V.
+* of the plan, case 1). W/L = 4/4, long enough to stay in saturation with iref near 1 V; it serves DC
+* and start-up only (its noise is not the stated I_ref noise, which the noise bench adds as a term).
 .subckt iref_sink vdd vss iref params: ival=5u
 iin vdd d {ival}
 xmd d d vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725

@@ -13,13 +13,9 @@ xs vdd 0 iref iref_sink ival={iref}
 xen 0 en vdd 0 drive
 vrngs rngs 0 0
 xrng rngs rngp vdd 0 drive
-* differential source at 0.5 V common mode, half on either lead, through the electrodes
-vcm cm 0 0.5
+* differential source at 0.5 V common mode, through the electrodes
 vd vdiff 0 0
-ep sp cm vdiff 0 0.5
-eq cm sn vdiff 0 0.5
-xep sp inp electrode
-xen0 sn inn electrode
+xin vdiff inp inn diff_input
 *---- DUT ----------------------------------------------------------------------------------------
 xb vdd 0 iref vbp vbc plarvo_bias
 xg vdd 0 inp inn rngp vbp ip ictl plarvo_gm

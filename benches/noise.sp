@@ -26,13 +26,9 @@ iref iref 0 dc {iref} ac 0
 ven ens 0 pwl(0 0 2u 0 2.002u {vdd})
 xen ens en vdd 0 drive
 xrng 0 rngp vdd 0 drive
-* differential source at 0.5 V common mode, half on either lead, through the electrodes
-vcm cm 0 0.5
+* differential source at 0.5 V common mode, through the electrodes
 vd vdiff 0 dc 0 ac 1
-ep sp cm vdiff 0 0.5
-eq cm sn vdiff 0 0.5
-xep sp inp electrode
-xen0 sn inn electrode
+xin vdiff inp inn diff_input
 * parameters that the control section reads
 vpar_iref par_iref 0 {iref}
 vpar_ppm par_ppm 0 {iref_noise_ppm}

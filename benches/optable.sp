@@ -15,12 +15,9 @@ xs vdd 0 iref iref_sink ival={iref}
 xen 0 en vdd 0 drive
 vrngs rngs 0 0
 xrng rngs rngp vdd 0 drive
-vcm cm 0 0.5
+* differential input at 0.5 V common mode, through the electrodes
 vx x 0 dc 0
-ep sp cm x 0 0.5
-eq cm sn x 0 0.5
-xep sp inp electrode
-xen0 sn inn electrode
+xin x inp inn diff_input
 *---- DUT ----------------------------------------------------------------------------------------
 vvss vss 0 0
 xc vdd vss inp inn rngp en iref vco plarvo_core

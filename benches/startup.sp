@@ -17,9 +17,7 @@ xclk clks 0 0 vddl vddl clk sky130_fd_sc_hd__clkbuf_1
 * en raised with the supply: its buffer's input is tied to the logic supply
 xen vddl en vddl 0 drive
 xrng 0 rngp vddl 0 drive
-vcm cm 0 0.5
-xep cm inp electrode
-xen0 cm inn electrode
+xin 0 inp inn diff_input
 * Simulator aid, not part of the channel: breakpoints 0.2 to 1.6 ns after each clock edge, where the
 * converter's flip-flops resolve. Without them ngspice, stepping up to 20 ns, mis-resolved a flip-flop
 * after some clock edges at tt, ss and ff, where runs with 1 ns steps (and these breakpoints) agree with
