@@ -18,10 +18,11 @@ xclk clks 0 0 vddl vddl clk sky130_fd_sc_hd__clkbuf_1
 xen vddl en vddl 0 drive
 xrng 0 rngp vddl 0 drive
 xin 0 inp inn diff_input
-* Simulator aid, not part of the channel: breakpoints 0.2 to 1.6 ns after each clock edge, where the
+* Simulator aid, not part of the channel: breakpoints 0.2 to 1.8 ns after each clock ramp, where the
 * converter's flip-flops resolve. Without them ngspice, stepping up to 20 ns, mis-resolved a flip-flop
-* after some clock edges at tt, ss and ff, where runs with 1 ns steps (and these breakpoints) agree with
-* each other (Design failures, section "Benches"). The source drives only its own resistor.
+* after some clock edges (seen at tt, and at ss with 5 ns); with them a 20 ns limit gives the bitstream
+* of 1 ns steps at tt, ss and ff (Design failures, section "Benches"). The source drives only its own
+* resistor.
 vguide guide 0 pulse(0 1 2.2n 0.4n 0.4n 0.8n 250n)
 rguide guide 0 1meg
 *---- DUT ----------------------------------------------------------------------------------------

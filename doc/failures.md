@@ -55,17 +55,19 @@ Block runs on scratch decks with an ideal current into ictl (bench only), at tt 
   about 5 were due): the ring ran at 589 kHz at +0.8 of full scale (75 counts due), but y held runs of
   four zeros. Cause: numerical, not the circuit. With the transient's step limit at 20 ns, ngspice
   mis-resolved the retiming and previous-sample flip-flops just after some clock edges (a same-edge
-  shift from one kit flip-flop to the next); a scratch deck of the converter alone with an ideal VCO
-  square wave gave the wrong bitstream at tt, ss and ff with limits of 10 and 20 ns (and at ss with 5 ns),
-  and the right one with 1, 2 and 3 ns. Tighter tolerances (reltol 1e-4, chgtol 1e-16, trtol 1) and
-  trapezoid damping (xmu 0.45, 0.49) did not help. Fix: the count and start-up benches add breakpoints
-  0.2 to 1.6 ns after each clock edge (a pulse source on its own resistor); with them a 20 ns limit gives
-  the 1 ns bitstream at tt, ss and ff, at half the cost of a 2 ns limit.
+  shift from one kit flip-flop to the next). A scratch deck of the converter alone, with an ideal VCO
+  square wave, gave the wrong bitstream at tt with limits of 10 and 20 ns and at ss with 5 ns, and the
+  same bitstream as a 1 ns limit with 2 ns at tt, ss and ff, 3 ns at ss and ff, and 5 ns at tt and ff.
+  Tighter tolerances at a 20 ns limit (reltol 1e-4 and trtol 1 at tt, chgtol 1e-16 at tt, ss and ff),
+  trapezoid damping (xmu 0.45, 0.49 at tt, ss and ff) and gear integration at tt did not help. Fix: the
+  count and start-up benches add breakpoints 0.2 to 1.8 ns after each clock ramp ends (a pulse source
+  on its own resistor); with them a 20 ns limit gives the 1 ns bitstream at tt, ss and ff, at half the
+  cost of a 2 ns limit (19 s against 39 s for 20 us of one channel).
 - **Counts bench over 18 minutes, fit bench over 7 minutes, with five and nine copies of the circuit in
   one transient.** Cause: every clock and VCO edge of any copy sets the step for all copies, so the cost
   grows faster than the number of copies. Fix: one copy, simulated once per DC input (alter between
-  transients): 4.7 minutes for the five counts runs (with an exploratory ring, before the breakpoints
-  below were added) and 2.9 minutes for the nine fit runs at tt. count.tcl (each) and fit.tcl (-waves)
+  transients): 4.7 minutes for the five counts runs and 2.9 minutes for the nine fit runs at tt, both
+  with an exploratory ring and before the breakpoints above were added. count.tcl (each) and fit.tcl (-waves)
   take one file a run.
 
 ## plarvo_gm, plarvo_mirror, plarvo_bias (first cut)
