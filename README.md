@@ -38,8 +38,8 @@ frequency-to-digital converter of kit cells. Its noise is estimated as input-ref
 
 ## Results
 
-Figures of the run `make test` (that is, `signoff run signoff/plarvo.toml`) at commit 41465b9 on
-2026-12-21, in a fresh clone on this project's 8-core machine; the sign-off tool's own table of that run
+Figures of the run `make test` (that is, `signoff run signoff/plarvo.toml`) at commit 01bbb04 on
+2026-12-21 (later commits change only comments and documents), in a fresh clone on this project's 8-core machine; the sign-off tool's own table of that run
 is build/signoff/plarvo/spec/table.md. Every figure is from the schematic netlists with estimated wire
 loads (no layout is drawn yet), at the corners tt, ss_1v62_0c and ff_1v98_70c; the crossings have not
 been run. The run's verdict was SIGNOFF OPEN: every failed item is on signoff/pending (the model, the
@@ -50,7 +50,7 @@ decimator and their rows are not built yet), so nothing is signed off.
 | count_monotonic_typ: least count step, five DC inputs a range, whole channel | >= 1 count | 4 (both ranges) | | | met |
 | count_monotonic: the same at every corner | >= 1 count | 4 | 3 | 7 | met |
 | supply_current: core and converter, tt, 1.8 V, 27 C | <= 80 uA | 63.5 to 67.8 | | | met |
-| startup: supply at 90 % to the VCO period within 1 % | <= 32 us | 12.1 | 12.8 | 11.6 | met |
+| startup: supply at 90 % to the VCO period within 1 % | <= 32 us | 12.1 | 12.9 | 13.1 | met |
 | noise_low: low range, 1 Hz to 250 Hz, ESTIMATE | <= 10 uVrms | 4.97 | 5.69 | 4.25 | met (schematic; the row names the extracted core) |
 | noise_low_stretch | <= 6 uVrms | 4.97 | 5.69 | 4.25 | met (stretch) |
 | sdr_high: high range at 250 mV, nine-point third-order fit | >= 50 dB | 71.8 | 55.7 | 54.3 | met (schematic; the row names the extracted core) |
@@ -65,10 +65,10 @@ Counts of the whole channel at tt in that run (128 cycles; -0.8, -0.4, 0, +0.4, 
 
 ### Run time
 
-Measured in the same run, eight benches running at once on 8 cores (one thread each): counts 9.3 and 9.8
-minutes (low and high range) at tt, fit 2.6 minutes, startup 0.85 minutes, noise 0.37 minutes, gm_ratio
-0.2 minutes a sample (61 samples over the corners). The whole `.ci/run` took 10 minutes 21 seconds of wall
-time and 80 core-minutes.
+Measured in the same run, eight benches running at once on 8 cores (one thread each): counts 8.1 and 8.4
+minutes (low and high range) at tt, fit 3.0 minutes, startup 0.9 minutes, noise 0.27 minutes, gm_ratio
+0.2 minutes a sample (61 samples over the corners). The whole `.ci/run` took 9 minutes 19 seconds of wall
+time and 72 core-minutes.
 
 ## Design notes
 
