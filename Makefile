@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BENCHES := counts startup noise fit gm_ratio optable
 
-.PHONY: all netlist channel test tcltest signoff pending optable clean $(BENCHES:%=bench-%)
+.PHONY: all netlist channel test tcltest signoff pending optable crossings clean $(BENCHES:%=bench-%)
 
 all: netlist
 
@@ -35,6 +35,19 @@ $(BENCHES:%=bench-%): bench-%: netlist
 optable: netlist
 	signoff sim $(CONFIG) optable --corner $(CORNER) --out build/optable
 	@grep -h '^optable' build/optable/spec/optable/*/run.log
+
+# The crossings of the supply and temperature range, outside CI (char/crossings.toml): the short benches
+# at every crossing corner, at both supply ends, no mismatch; one signoff sim a corner and bench, four at
+# once with two runs each (8 cores). Figures land in build/crossings/CORNER.BENCH/spec/; doc/crossings.md
+# records them with the commit they ran at.
+XCONFIG  := char/crossings.toml
+XCORNERS := sf_0c sf_70c fs_0c fs_70c ss_70c tt_70c ff_70c ff_0c ss_0c_rclow ff_70c_rchigh
+XBENCHES := fit startup noise gm_ratio optable
+crossings: netlist
+	@rm -rf build/crossings; mkdir -p build/crossings
+	@for b in $(XBENCHES); do for c in $(XCORNERS); do echo "$$c $$b"; done; done | \
+	  xargs -P 4 -L 1 sh -c 'signoff sim $(XCONFIG) $$1 --corner $$0 --at vdd=1.62,1.98 --samples 0 -j 2 \
+	    --out build/crossings/$$0.$$1 > build/crossings/$$0.$$1.log 2>&1; echo "done $$0 $$1 (exit $$?)"'
 
 tcltest:
 	tclsh tests/all.tcl
