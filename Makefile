@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BENCHES := counts startup noise fit gm_ratio optable
 
-.PHONY: all netlist channel test tcltest signoff pending optable crossings clean $(BENCHES:%=bench-%)
+.PHONY: all netlist channel test tcltest signoff pending optable crossings mismatch clean $(BENCHES:%=bench-%)
 
 all: netlist
 
@@ -48,6 +48,16 @@ crossings: netlist
 	@for b in $(XBENCHES); do for c in $(XCORNERS); do echo "$$c $$b"; done; done | \
 	  xargs -P 4 -L 1 sh -c 'signoff sim $(XCONFIG) $$1 --corner $$0 --at vdd=1.62,1.98 --samples 0 -j 2 \
 	    --out build/crossings/$$0.$$1 > build/crossings/$$0.$$1.log 2>&1; echo "done $$0 $$1 (exit $$?)"'
+	tclsh scripts/crossings.tcl build/crossings | tee build/crossings/table.md
+
+# Mismatch at tt, 1.8 V, outside CI: 20 fixed-seed samples of the noise bench (zero-input f0) and of the
+# fit bench (k_d2), for the datasheet; each sample a row of build/mismatch/table.md.
+mismatch: netlist
+	@rm -rf build/mismatch; mkdir -p build/mismatch
+	@for b in noise fit; do echo $$b; done | xargs -P 2 -L 1 sh -c 'signoff sim $(CONFIG) $$0 --corner tt \
+	  --at vdd=1.8 --samples 20 -j 4 --out build/mismatch/tt.$$0 > build/mismatch/tt.$$0.log 2>&1; \
+	  echo "done tt $$0 (exit $$?)"; grep mismatch build/mismatch/tt.$$0.log'
+	tclsh scripts/crossings.tcl build/mismatch | tee build/mismatch/table.md
 
 tcltest:
 	tclsh tests/all.tcl
