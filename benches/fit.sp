@@ -8,11 +8,15 @@
 .include fixture.spice
 *---- Parameters ---------------------------------------------------------------------------------
 .param iref=5u
-*---- Force: supply (5 us ramp), bias sink, electrodes, en, rng = 1 ---------------------------------
-vdd vdd 0 pwl(0 0 5u {vdd})
-vddl vddl 0 pwl(0 0 5u {vdd})
+*---- Force: supply, bias sink, electrodes, en, rng = 1 -------------------------------------------
+* Each run starts from the operating point with the ring held (en = 0, a defined state, review R8) and
+* en rising at 1 us: the bias and the front end start settled, and what the running ring moves (its
+* average current on the bias and control nodes) settles within a few microseconds (Control, below).
+* Start-up from a supply ramp is the startup bench's.
+vdd vdd 0 {vdd}
+vddl vddl 0 {vdd}
 xs vddl 0 iref iref_sink ival={iref}
-ven ens 0 pwl(0 0 8u 0 8.002u {vdd})
+ven ens 0 pwl(0 0 1u 0 1.002u {vdd})
 xen ens en vddl 0 drive
 xrng vddl rngp vddl 0 drive
 * differential input vx at 0.5 V common mode, through the electrodes
@@ -25,36 +29,38 @@ xl 0 vco 0 0 vddl vddl q sky130_fd_sc_hd__dfxtp_1
 .save v(xc.ph5)
 * a tighter tolerance than the other benches: the fit resolves a bow of 1e-3 of the deviation
 .options reltol=1e-4
-*---- Control: nine runs, 24 us of settling, then 16 us measured by the post ----------------------
+*---- Control: nine runs; the post measures from 8 us to the end (7 us after en, 16 us): windows that
+*     start 5, 7, 9 and 15 us after en gave the same SDR within 0.005 dB and k_d3 within 0.5 % (tt,
+*     70 C, 1.62 V, first cut); one that starts 3 us after en gave k_d3 5 % low -----------------------
 .control
 set wr_singlescale
 set wr_vecnames
 alter vx dc = -0.25
-tran 5n 40u 0 5n
+tran 5n 24u 0 5n
 wrdata fit0.dat v(xc.ph5)
 alter vx dc = -0.1875
-tran 5n 40u 0 5n
+tran 5n 24u 0 5n
 wrdata fit1.dat v(xc.ph5)
 alter vx dc = -0.125
-tran 5n 40u 0 5n
+tran 5n 24u 0 5n
 wrdata fit2.dat v(xc.ph5)
 alter vx dc = -0.0625
-tran 5n 40u 0 5n
+tran 5n 24u 0 5n
 wrdata fit3.dat v(xc.ph5)
 alter vx dc = 0
-tran 5n 40u 0 5n
+tran 5n 24u 0 5n
 wrdata fit4.dat v(xc.ph5)
 alter vx dc = 0.0625
-tran 5n 40u 0 5n
+tran 5n 24u 0 5n
 wrdata fit5.dat v(xc.ph5)
 alter vx dc = 0.125
-tran 5n 40u 0 5n
+tran 5n 24u 0 5n
 wrdata fit6.dat v(xc.ph5)
 alter vx dc = 0.1875
-tran 5n 40u 0 5n
+tran 5n 24u 0 5n
 wrdata fit7.dat v(xc.ph5)
 alter vx dc = 0.25
-tran 5n 40u 0 5n
+tran 5n 24u 0 5n
 wrdata fit8.dat v(xc.ph5)
 .endc
 .end
