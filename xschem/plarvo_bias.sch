@@ -29,17 +29,17 @@ C {lab_pin.sym} -20 600 0 0 {name=l9 lab=vbp}
 C {lab_pin.sym} 20 570 0 0 {name=l10 lab=vdd}
 C {lab_pin.sym} 20 600 0 0 {name=l11 lab=vdd}
 T {MB: 2 unit fingers, 1 uA from vbp for the vbc branch} 60 560 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=MC1 L=4 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=MC1 L=4 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 870 0 0 {name=l12 lab=vbc}
 C {lab_pin.sym} -20 900 0 0 {name=l13 lab=vbc}
 C {lab_pin.sym} 20 930 0 0 {name=l14 lab=nc}
 C {lab_pin.sym} 20 900 0 0 {name=l15 lab=vss}
-T {MC1: the mirror cascode (80/4 at 20 uA) at 1/20 of its width and current,} 60 860 0 0 0.18 0.18 {}
+T {MC1: the mirror cascode (160/4 at 20 uA) at 1/20 of its width and current,} 60 860 0 0 0.18 0.18 {}
 T {so vbc - V_GS(MC1) equals the source voltage of MCI and MCO} 60 874 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=MC2 L=20 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=MC2 L=20 W=2.2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 0 {name=l16 lab=nc}
 C {lab_pin.sym} -20 1200 0 0 {name=l17 lab=vbc}
 C {lab_pin.sym} 20 1230 0 0 {name=l18 lab=vss}
 C {lab_pin.sym} 20 1200 0 0 {name=l19 lab=vss}
-T {MC2: long and narrow, in triode with its gate at vbc: 0.24 V at 1 uA, which sets the V_DS of the bottom stacks} 60 1160 0 0 0.18 0.18 {}
-T {(their V_dsat 0.11 V: 0.12 V of margin at tt, 0.11 V or more at the corners)} 60 1174 0 0 0.18 0.18 {}
+T {MC2: long and narrow, in triode with its gate at vbc: 0.20 V at 1 uA at tt (0.19 to 0.23 V over the corners), which sets} 60 1160 0 0 0.18 0.18 {}
+T {the V_DS of the bottom stacks: 0.115 V or more over their V_dsat everywhere, and the output compliance under 0.37 V} 60 1174 0 0 0.18 0.18 {}
