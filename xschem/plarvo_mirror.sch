@@ -31,8 +31,8 @@ C {lab_pin.sym} 20 330 0 0 {name=l11 lab=na1}
 C {lab_pin.sym} 20 300 0 0 {name=l12 lab=vss}
 T {MI1+MI2, MO1+MO2: bottom devices, two L = 15 in series (L = 30), W = 1680, W/L = 56 in moderate to weak inversion:} 60 246 0 0 0.18 0.18 {}
 T {ip = V_GS at 20 uA is 0.55 V at tt and 0.548 V at fs 70 C (0.63 V with 600/40), 0.50 to 0.60 V over the corners:} 60 260 0 0 0.18 0.18 {}
-T {at least 0.18 V under the pair's V_S(0.375 V). Flicker 3.8 uVrms input-referred, both sides (budget 4.5). L = 30, not the plan's 40:} 60 274 0 0 0.18 0.18 {}
-T {ip charges this gate area (50400 um2 a stack) at I_T in start-up; 2400/40 gives 3.0 uVrms but 31 us of start-up at tt} 60 288 0 0 0.18 0.18 {}
+T {at least 0.18 V under the pair's V_S(0.375 V). Flicker 3.8 uVrms input-referred at tt, 4.3 at ss 0 C (budget 4.5). L = 30, not the plan's 40:} 60 274 0 0 0.18 0.18 {}
+T {ip charges this gate area (50400 um2 a stack) at I_T in start-up (startup 16 to 19 us); 2400/40 gives 3.0 uVrms but 31 us at tt} 60 288 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 550 0 0 {name=MI2 L=15 W=1680 nf=112 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 520 0 0 {name=l13 lab=na1}
 C {lab_pin.sym} -20 550 0 0 {name=l14 lab=ip}
