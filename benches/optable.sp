@@ -25,11 +25,11 @@ xl 0 vco 0 0 vdd vdd q sky130_fd_sc_hd__dfxtp_1
 *---- Control ------------------------------------------------------------------------------------
 .control
 * each signal device: its instance under the core, its kit model, its source and drain nets
-set devs = ( xbias.xmd xbias.xmb xbias.xmc1 xbias.xmc2 xgm.xmt1 xgm.xmt2 xgm.xm1 xgm.xm2 xgm.xmsp xgm.xmsn xmir.xmci xmir.xmco xmir.xmi1 xmir.xmi2 xmir.xmo1 xmir.xmo2 xmir.xm0 xring.xmd1 xring.xmd2 xring.xmr1 xring.xmr2 xring.xmp )
-set models = ( pfet_01v8_lvt pfet_01v8_lvt nfet_01v8 nfet_01v8 pfet_01v8_lvt pfet_01v8_lvt pfet_01v8_lvt pfet_01v8_lvt pfet_01v8_lvt nfet_01v8 nfet_01v8 nfet_01v8 nfet_01v8 nfet_01v8 nfet_01v8 nfet_01v8 pfet_01v8_lvt nfet_01v8 nfet_01v8 nfet_01v8 nfet_01v8 pfet_01v8_lvt )
-set srcs = ( vdd vdd xc.xbias.nc vss vdd vdd xc.xgm.s1 xc.xgm.s2 xc.xgm.m1 xc.xgm.m1 xc.xmir.na xc.xmir.nb xc.xmir.na1 vss xc.xmir.nb1 vss vdd xc.xring.dmid xc.xring.dsrc xc.xring.rmid vss vdd )
-set drns = ( iref xc.vbc xc.vbc xc.xbias.nc xc.xgm.s1 xc.xgm.s2 xc.ip xc.ictl xc.xgm.m2 xc.xgm.m2 xc.ip xc.ictl xc.xmir.na xc.xmir.na1 xc.xmir.nb xc.xmir.nb1 xc.ictl xc.ictl xc.xring.dmid xc.xring.vbp xc.xring.rmid xc.xring.vbp )
-let ndev = 22
+set devs = ( xbias.xmd xbias.xmb xbias.xmc1 xbias.xmc2 xgm.xmt1 xgm.xmt2 xgm.xmc1 xgm.xmc2 xgm.xm1 xgm.xm2 xgm.xmsp xgm.xmsn xmir.xmci xmir.xmco xmir.xmi1 xmir.xmi2 xmir.xmo1 xmir.xmo2 xmir.xm0 xring.xmd1 xring.xmd2 xring.xmr1 xring.xmr2 xring.xmp )
+set models = ( pfet_01v8_lvt pfet_01v8_lvt nfet_01v8 nfet_01v8 pfet_01v8_lvt pfet_01v8_lvt pfet_01v8_lvt pfet_01v8_lvt pfet_01v8_lvt pfet_01v8_lvt pfet_01v8_lvt nfet_01v8 nfet_01v8 nfet_01v8 nfet_01v8 nfet_01v8 nfet_01v8 nfet_01v8 pfet_01v8_lvt nfet_01v8 nfet_01v8 nfet_01v8 nfet_01v8 pfet_01v8_lvt )
+set srcs = ( vdd vdd xc.xbias.nc vss vdd vdd xc.xgm.t1 xc.xgm.t2 xc.xgm.s1 xc.xgm.s2 xc.xgm.m1 xc.xgm.m1 xc.xmir.na xc.xmir.nb xc.xmir.na1 vss xc.xmir.nb1 vss vdd xc.xring.dmid xc.xring.dsrc xc.xring.rmid vss vdd )
+set drns = ( iref xc.vbc xc.vbc xc.xbias.nc xc.xgm.t1 xc.xgm.t2 xc.xgm.s1 xc.xgm.s2 xc.ip xc.ictl xc.xgm.m2 xc.xgm.m2 xc.ip xc.ictl xc.xmir.na xc.xmir.na1 xc.xmir.nb xc.xmir.nb1 xc.ictl xc.ictl xc.xring.dmid xc.xring.vbp xc.xring.rmid xc.xring.vbp )
+let ndev = 24
 * three inputs: low range at 0 V, high range at +250 mV and at -250 mV
 set conds = ( low_0mV high_+250mV high_-250mV )
 set vxs = ( 0 0.25 -0.25 )

@@ -12,34 +12,47 @@ C {iopin.sym} -400 -280 0 0 {name=p5 lab=rng}
 C {iopin.sym} -400 -250 0 0 {name=p6 lab=vbp}
 C {iopin.sym} -400 -220 0 0 {name=p7 lab=ip}
 C {iopin.sym} -400 -190 0 0 {name=p8 lab=in}
-T {plarvo_gm: degenerated pfet_01v8_lvt pair, wells at vdd. ip = I_T - i (inp-gated), in = I_T + i, i = v_id / ((1 + eta) R + 2/g_m), eta = g_mb/g_m = 0.19.
-rng = 0: low range, R_l = R_h || (R_b + R_on) = 41.7 k, G_m = 2i/v_id = 36.2 uS; rng = 1: high range, R_h = 498 k, G_m = 3.58 uS; ratio 10.1} -400 -560 0 0 0.3 0.3 {}
+T {plarvo_gm: degenerated pfet_01v8_lvt pair, wells at vdd, cascoded tails. ip = I_T - i (inp-gated), in = I_T + i, i = v_id / ((1 + eta) R + 2/g_m), eta = g_mb/g_m = 0.19.
+rng = 0: low range, R_l = R_h || (R_b + R_on) = 41.4 k, G_m = 2i/v_id = 36.4 uS; rng = 1: high range, R_h = 453 k, G_m = 3.67 uS; ratio 9.92 (tt)} -400 -560 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MT1 L=14 W=360 nf=40 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 30 0 0 {name=l1 lab=s1}
+C {lab_pin.sym} 20 30 0 0 {name=l1 lab=t1}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vbp}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-T {MT1, MT2: I_T = 20 uA each, 40 unit fingers (ratio 4 to MD). V_dsat 0.17 V (0.15 V at ss, 0 C): V_SD - V_dsat = 0.24 V} 60 -40 0 0 0.18 0.18 {}
-T {at ss, 1.62 V, 0 C with the gate at 0.625 V. L = 14 sets the flicker (1.3 uVrms each, input-referred) against C_vbp for the 10 us start-up} 60 -26 0 0 0.18 0.18 {}
+T {MT1, MT2: I_T = 20 uA each, 40 unit fingers (ratio 4 to MD). V_dsat 0.17 V (0.14 V at sf, 0 C); V_SD held by MC1, MC2 at V_dsat + 0.06 V,} 60 -40 0 0 0.18 0.18 {}
+T {which does not swing with the signal. L = 14 sets the flicker (0.9 to 1.3 uVrms each, input-referred) against C_vbp for the 10 us start-up} 60 -26 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 150 0 0 {name=MC1 L=4 W=2000 nf=100 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 180 0 0 {name=l105 lab=s1}
+C {lab_pin.sym} -20 150 0 0 {name=l106 lab=vbp}
+C {lab_pin.sym} 20 120 0 0 {name=l107 lab=t1}
+C {lab_pin.sym} 20 150 0 0 {name=l108 lab=t1}
+T {MC1, MC2: tail cascodes, gate at vbp (no bias of their own, nothing to start), W/L = 500 in weak inversion: V_SG sits V_dsat,T + 0.06 V under the tails',} 60 110 0 0 0.18 0.18 {}
+T {wells on their sources (no body effect); L = 4 for their own gain. V_SD - V_dsat 0.09 V at sf, 0 C, 1.62 V, gate at 0.625 V (D3, D1)} 60 124 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -250 150 0 0 {name=MC2 L=4 W=2000 nf=100 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -230 180 0 0 {name=l109 lab=s2}
+C {lab_pin.sym} -270 150 0 0 {name=l110 lab=vbp}
+C {lab_pin.sym} -230 120 0 0 {name=l111 lab=t2}
+C {lab_pin.sym} -230 150 0 0 {name=l112 lab=t2}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -250 0 0 0 {name=MT2 L=14 W=360 nf=40 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -230 30 0 0 {name=l5 lab=s2}
+C {lab_pin.sym} -230 30 0 0 {name=l5 lab=t2}
 C {lab_pin.sym} -270 0 0 0 {name=l6 lab=vbp}
 C {lab_pin.sym} -230 -30 0 0 {name=l7 lab=vdd}
 C {lab_pin.sym} -230 0 0 0 {name=l8 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 300 0 0 {name=M1 L=2 W=2400 nf=48 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 300 0 0 {name=M1 L=4 W=4800 nf=96 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 330 0 0 {name=l9 lab=ip}
 C {lab_pin.sym} -20 300 0 0 {name=l10 lab=inp}
 C {lab_pin.sym} 20 270 0 0 {name=l11 lab=s1}
 C {lab_pin.sym} 20 300 0 0 {name=l12 lab=vdd}
 T {M1 (inp), M2 (inn): W/L = 1200 holds the pair in weak inversion, g_m = 400 uS at 20 uA (2/g_m = 5.0 k, u = 0.10);} 60 260 0 0 0.18 0.18 {}
-T {L = 2 gives more V_SG than L = 0.5 or 1 at equal g_m (room for ip), flicker 0.32 uVrms each} 60 274 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -250 300 0 0 {name=M2 L=2 W=2400 nf=48 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {L = 4 (not 2): its V_SG moves 9 mV less from sf, 0 C to fs, 70 C, room that the cascoded tails need at sf, 0 C, 1.62 V;} 60 274 0 0 0.18 0.18 {}
+T {the pair's V_SD - V_dsat 0.11 V at fs, 70 C, 1.62 V, drains at 0.56 V, gate at 0.375 V; flicker 0.17 uVrms each (4 times the area of L = 2)} 60 288 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -250 300 0 0 {name=M2 L=4 W=4800 nf=96 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -230 330 0 0 {name=l13 lab=in}
 C {lab_pin.sym} -270 300 0 0 {name=l14 lab=inn}
 C {lab_pin.sym} -230 270 0 0 {name=l15 lab=s2}
 C {lab_pin.sym} -230 300 0 0 {name=l16 lab=vdd}
-T {RH1..RH22: 0.69 x 47, 22.7 k each (525.7 + 471.0 L ohm, simulated): R_h = 498 k, the high range.
-22 of the 24 equal units (with RBA1, RBB1) of one common-centroid array} 3600 -160 0 0 0.18 0.18 {}
+T {RH1..RH20: 0.69 x 47, 22.7 k each (525.7 + 471.0 L ohm, simulated): R_h = 453 k, the high range (20 units: with the cascoded tails
+nothing shunts it). 20 of the 22 equal units (with RBA1, RBB1) of one common-centroid array} 3600 -160 0 0 0.18 0.18 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 3600 0 0 0 {name=RH1 L=47 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 3600 -30 0 0 {name=l17 lab=s1}
 C {lab_pin.sym} 3600 30 0 0 {name=l18 lab=h1}
@@ -118,16 +131,8 @@ C {lab_pin.sym} 4080 180 0 0 {name=l72 lab=h19}
 C {lab_pin.sym} 4060 150 0 0 {name=l73 lab=vss}
 C {sky130_fd_pr/res_high_po_0p69.sym} 4160 150 0 0 {name=RH20 L=47 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 4160 120 0 0 {name=l74 lab=h19}
-C {lab_pin.sym} 4160 180 0 0 {name=l75 lab=h20}
+C {lab_pin.sym} 4160 180 0 0 {name=l75 lab=s2}
 C {lab_pin.sym} 4140 150 0 0 {name=l76 lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} 4240 150 0 0 {name=RH21 L=47 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {lab_pin.sym} 4240 120 0 0 {name=l77 lab=h20}
-C {lab_pin.sym} 4240 180 0 0 {name=l78 lab=h21}
-C {lab_pin.sym} 4220 150 0 0 {name=l79 lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} 4320 150 0 0 {name=RH22 L=47 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {lab_pin.sym} 4320 120 0 0 {name=l80 lab=h21}
-C {lab_pin.sym} 4320 180 0 0 {name=l81 lab=s2}
-C {lab_pin.sym} 4300 150 0 0 {name=l82 lab=vss}
 T {RBA1, RBB1: the switched branch, 2 units (45.3 k), switch at its midpoint, which sits at the common mode
 of the sources and carries no signal swing; with R_on, R_l = 41.7 k} 3600 330 0 0 0.18 0.18 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 3600 450 0 0 {name=RBA1 L=47 model=res_high_po_0p69 spiceprefix=X mult=1}
