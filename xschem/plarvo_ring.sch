@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {plarvo_ring: five current-starved stages, stage 1 a NAND with en. I_c into ictl; 0.9 uA per stage (1/5 of I_c); f0 = 500 kHz at I_c = 4.5 uA (tt, 27 C, 1.8 V).} -400 -1400 0 0 0.3 0.3 {}
-T {Clamps hold the idle header and footer drains (h near 1.40 V, f near 0.27 V) so the long starving devices stay saturated; the phases swing between those levels and plarvo_buf restores ph5 to the rails.} -400 -1360 0 0 0.25 0.25 {}
+T {Clamps, both gated by kp, hold the idle header and footer drains (h near 1.3 V, f near 0.25 V) so the long starving devices stay saturated; the phases swing between those levels and plarvo_buf restores ph5 to the rails.} -400 -1360 0 0 0.25 0.25 {}
 C {iopin.sym} -400 -1200 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -1170 0 0 {name=p2 lab=vss}
 C {iopin.sym} -400 -1140 0 0 {name=p3 lab=ictl}
@@ -15,31 +15,30 @@ C {iopin.sym} -400 -1050 0 0 {name=p6 lab=ph2}
 C {iopin.sym} -400 -1020 0 0 {name=p7 lab=ph3}
 C {iopin.sym} -400 -990 0 0 {name=p8 lab=ph4}
 C {iopin.sym} -400 -960 0 0 {name=p9 lab=ph5}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -1100 0 0 {name=MD1 L=20 W=150 nf=15 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -1100 0 0 {name=MD1 L=20 W=450 nf=45 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -1130 0 1 {name=l1 lab=ictl}
 C {lab_pin.sym} -20 -1100 0 0 {name=l2 lab=ictl}
 C {lab_pin.sym} 20 -1070 0 1 {name=l3 lab=dmid}
 C {lab_pin.sym} 20 -1100 0 1 {name=l4 lab=vss}
-T {control diode, upper half: 150/20 in 15 fingers; with MD2 an L of 40 um keeps its flicker near 1.3 uVrms input-referred; V(ictl) = 0.62 V at 4.5 uA (0.60 to 0.63 V over 3.6 to 5.4 uA)} 60 -1120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -950 0 0 {name=MD2 L=20 W=150 nf=15 mult=1 model=nfet_01v8 spiceprefix=X}
+T {control diode, upper half: 450/20 in 45 fingers; with MD2 an L of 40 um keeps its flicker low; the width (three times the first cut) lowers V(ictl) to 0.55 to 0.57 V over 3.6 to 5.4 uA at tt, so the transconductor pair it loads keeps its saturation} 60 -1120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -950 0 0 {name=MD2 L=20 W=450 nf=45 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -980 0 1 {name=l5 lab=dmid}
 C {lab_pin.sym} -20 -950 0 0 {name=l6 lab=ictl}
 C {lab_pin.sym} 20 -920 0 1 {name=l7 lab=dsrc}
 C {lab_pin.sym} 20 -950 0 1 {name=l8 lab=vss}
 T {control diode, lower half (each device inside the kit 20 um bin)} 60 -970 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -800 0 0 {name=MRL L=0.5 W=7 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -830 0 1 {name=l9 lab=dsrc}
-C {lab_pin.sym} -20 -800 0 0 {name=l10 lab=vdd}
-C {lab_pin.sym} 20 -770 0 1 {name=l11 lab=vss}
-C {lab_pin.sym} 20 -800 0 1 {name=l12 lab=vss}
-T {7/0.5 on vdd, about 0.3 kOhm in the diode source: the starving current grows slightly faster than I_c and cancels the stages bow (b2 of f(I_c) from -2.4e-3 to +1e-4)} 60 -820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -650 0 0 {name=MR1 L=20 W=150 nf=15 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_2p85.sym} 0 -800 0 0 {name=RL L=5.3 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {lab_pin.sym} 0 -830 0 1 {name=l9 lab=dsrc}
+C {lab_pin.sym} 0 -770 0 1 {name=l11 lab=vss}
+C {lab_pin.sym} -20 -800 0 0 {name=l12 lab=vss}
+T {res_high_po 2.85 x 5.3, about 0.75 kOhm in the diode source: the starving current grows slightly faster than I_c and cancels the stages bow (normalised k2 of f(I_c) from -0.034 to about 0 at tt; the residual spreads from +0.02 at ss, 0 C to -0.02 at ff, 70 C); a poly resistor, so the cancellation no longer follows the supply as the first cut triode device (gate on vdd) did} 60 -820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -650 0 0 {name=MR1 L=20 W=450 nf=45 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -680 0 1 {name=l13 lab=vbp}
 C {lab_pin.sym} -20 -650 0 0 {name=l14 lab=ictl}
 C {lab_pin.sym} 20 -620 0 1 {name=l15 lab=rmid}
 C {lab_pin.sym} 20 -650 0 1 {name=l16 lab=vss}
-T {replica of the control diode at full current: its noise reaches only the headers (quarter weight)} 60 -670 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -500 0 0 {name=MR2 L=20 W=150 nf=15 mult=1 model=nfet_01v8 spiceprefix=X}
+T {replica of the control diode at full current, 450/20 as MD1: its noise reaches only the headers (quarter weight)} 60 -670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -500 0 0 {name=MR2 L=20 W=450 nf=45 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -530 0 1 {name=l17 lab=rmid}
 C {lab_pin.sym} -20 -500 0 0 {name=l18 lab=ictl}
 C {lab_pin.sym} 20 -470 0 1 {name=l19 lab=vss}
@@ -68,26 +67,7 @@ C {lab_pin.sym} 20 130 0 1 {name=l33 lab=vss}
 C {lab_pin.sym} -20 100 0 0 {name=l34 lab=vss}
 C {lab_pin.sym} 20 70 0 1 {name=l35 lab=kp}
 C {lab_pin.sym} 20 100 0 1 {name=l36 lab=kp}
-T {footer-clamp bias kp = 0.95 V: one pfet_01v8 threshold above vss, body on its own source} 60 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 250 0 0 {name=MZH L=4 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 280 0 1 {name=l37 lab=kh}
-C {lab_pin.sym} -20 250 0 0 {name=l38 lab=kh}
-C {lab_pin.sym} 20 220 0 1 {name=l39 lab=vdd}
-C {lab_pin.sym} 20 250 0 1 {name=l40 lab=vdd}
-T {header-clamp bias kh = vdd - 0.82 V: 0.42/4 diode, so the header keeps about 0.39 V of headroom at any supply} 60 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MIH L=10 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 370 0 1 {name=l41 lab=kh}
-C {lab_pin.sym} -20 400 0 0 {name=l42 lab=kp}
-C {lab_pin.sym} 20 430 0 1 {name=l43 lab=mih}
-C {lab_pin.sym} 20 400 0 1 {name=l44 lab=vss}
-T {0.42/20 on kp as two 0.42/10 in series (MIH, MIH2): about 0.35 uA through MZH, independent of I_c.} 60 380 0 0 0.2 0.2 {}
-T {One 0.42/20 device (the kit's bin corner) left ngspice with no initial point at ss, 0 C, 0 V supply.} 60 394 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=MIH2 L=10 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 490 0 1 {name=l267 lab=mih}
-C {lab_pin.sym} -20 520 0 0 {name=l268 lab=kp}
-C {lab_pin.sym} 20 550 0 1 {name=l269 lab=vss}
-C {lab_pin.sym} 20 520 0 1 {name=l270 lab=vss}
-T {lower half of MIH} 60 500 0 0 0.2 0.2 {}
+T {clamp bias kp = 0.9 V (one pfet_01v8 threshold above vss, body on its own source) for both clamps: the header clamps MKP (gate kp) hold h one lvt pfet V_SG above kp, the footer clamps MKN hold f one nfet V_GS below it, so the swing h - f is a pfet and an nfet gate voltage, independent of vdd} 60 80 0 0 0.2 0.2 {}
 T {stage 1: input ph5, output ph1 (NAND with en)} 880 -1220 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -1100 0 0 {name=MH1 L=10 W=20 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 -1070 0 1 {name=l45 lab=h1}
@@ -95,28 +75,28 @@ C {lab_pin.sym} 880 -1100 0 0 {name=l46 lab=vbp}
 C {lab_pin.sym} 920 -1130 0 1 {name=l47 lab=vdd}
 C {lab_pin.sym} 920 -1100 0 1 {name=l48 lab=vdd}
 T {header 20/10, 1/5 of MP: 0.9 uA} 960 -1120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -1100 0 0 {name=MKP1 L=0.5 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -1100 0 0 {name=MKP1 L=0.5 W=80 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1420 -1070 0 1 {name=l49 lab=vss}
-C {lab_pin.sym} 1380 -1100 0 0 {name=l50 lab=kh}
+C {lab_pin.sym} 1380 -1100 0 0 {name=l50 lab=kp}
 C {lab_pin.sym} 1420 -1130 0 1 {name=l51 lab=h1}
 C {lab_pin.sym} 1420 -1100 0 1 {name=l52 lab=vdd}
-T {header clamp 8/0.5 (weak inversion): holds h at 1.40 V while the output is low, so the header stays saturated} 1460 -1120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -950 0 0 {name=MPA1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {header clamp 80/0.5 in 8 fingers on kp: holds h one V_SG above kp (about 1.3 V) while the output is low, so the header stays saturated; ten times the switch strength, so its V_SG sits below the switch trip and both switches of a stage are never on at once (dead zone): each edge starts when one switch turns on, at every corner and supply} 1460 -1120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -950 0 0 {name=MPA1 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 -920 0 1 {name=l53 lab=ph1}
 C {lab_pin.sym} 880 -950 0 0 {name=l54 lab=ph5}
 C {lab_pin.sym} 920 -980 0 1 {name=l55 lab=h1}
 C {lab_pin.sym} 920 -950 0 1 {name=l56 lab=vdd}
-T {switch 1/0.15: small input load} 960 -970 0 0 0.2 0.2 {}
+T {switch lvt 1/0.35: a pfet_01v8 switch (1/0.15) barely turned on at sf, 0 C, 1.62 V and starved the rising edges} 960 -970 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -950 0 0 {name=MPB1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 -920 0 1 {name=l57 lab=ph1}
 C {lab_pin.sym} 1380 -950 0 0 {name=l58 lab=en}
 C {lab_pin.sym} 1420 -980 0 1 {name=l59 lab=h1}
 C {lab_pin.sym} 1420 -950 0 1 {name=l60 lab=vdd}
 T {NAND second input, 1/0.15} 1460 -970 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -780 0 0 {name=XC1 model=cap_mim_m3_1 W=11.5 L=11.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -780 0 0 {name=XC1 model=cap_mim_m3_1 W=13.4 L=13.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1400 -810 0 1 {name=l61 lab=ph1}
 C {lab_pin.sym} 1400 -750 0 1 {name=l62 lab=vss}
-T {MIM 11.5 x 11.5 um (0.27 pF): with the device capacitance sets f0 = 500 kHz} 1440 -800 0 0 0.2 0.2 {}
+T {MIM 13.4 x 13.4 um (0.37 pF): with the device capacitance sets f0 = 500 kHz} 1440 -800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -800 0 0 {name=MNA1 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -830 0 1 {name=l63 lab=ph1}
 C {lab_pin.sym} 880 -800 0 0 {name=l64 lab=ph5}
@@ -129,24 +109,24 @@ C {lab_pin.sym} 880 -650 0 0 {name=l68 lab=en}
 C {lab_pin.sym} 920 -620 0 1 {name=l69 lab=f1}
 C {lab_pin.sym} 920 -650 0 1 {name=l70 lab=vss}
 T {NAND series input 1/0.15} 960 -670 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -500 0 0 {name=MF1a L=20 W=30 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -500 0 0 {name=MF1a L=20 W=90 nf=9 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -530 0 1 {name=l71 lab=f1}
 C {lab_pin.sym} 880 -500 0 0 {name=l72 lab=ictl}
 C {lab_pin.sym} 920 -470 0 1 {name=l73 lab=m1}
 C {lab_pin.sym} 920 -500 0 1 {name=l74 lab=vss}
-T {footer 30/20 in 3 fingers, 1/5 of MD1 (same finger and length): 0.9 uA} 960 -520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -350 0 0 {name=MF1b L=20 W=30 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
+T {footer 90/20 in 9 fingers, 1/5 of MD1 (same finger and length): 0.9 uA} 960 -520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -350 0 0 {name=MF1b L=20 W=90 nf=9 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -380 0 1 {name=l75 lab=m1}
 C {lab_pin.sym} 880 -350 0 0 {name=l76 lab=ictl}
 C {lab_pin.sym} 920 -320 0 1 {name=l77 lab=vss}
 C {lab_pin.sym} 920 -350 0 1 {name=l78 lab=vss}
 T {footer, lower half} 960 -370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 -500 0 0 {name=MKN1 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -500 0 0 {name=MKN1 L=0.5 W=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 -530 0 1 {name=l79 lab=vdd}
 C {lab_pin.sym} 1380 -500 0 0 {name=l80 lab=kp}
 C {lab_pin.sym} 1420 -470 0 1 {name=l81 lab=f1}
 C {lab_pin.sym} 1420 -500 0 1 {name=l82 lab=vss}
-T {footer clamp 2/0.5: holds f at 0.27 V while the output is high, so the footer stays saturated} 1460 -520 0 0 0.2 0.2 {}
+T {footer clamp 20/0.5 in 4 fingers: holds f one V_GS below kp (about 0.25 V) while the output is high, so the footer stays saturated; wide for the dead zone, as MKP} 1460 -520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 -350 0 0 {name=MYN1 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 -380 0 1 {name=l83 lab=vss}
 C {lab_pin.sym} 1380 -350 0 0 {name=l84 lab=ph1}
@@ -166,28 +146,28 @@ C {lab_pin.sym} 1980 -1100 0 0 {name=l92 lab=vbp}
 C {lab_pin.sym} 2020 -1130 0 1 {name=l93 lab=vdd}
 C {lab_pin.sym} 2020 -1100 0 1 {name=l94 lab=vdd}
 T {header 20/10, 1/5 of MP: 0.9 uA} 2060 -1120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 -1100 0 0 {name=MKP2 L=0.5 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 -1100 0 0 {name=MKP2 L=0.5 W=80 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2520 -1070 0 1 {name=l95 lab=vss}
-C {lab_pin.sym} 2480 -1100 0 0 {name=l96 lab=kh}
+C {lab_pin.sym} 2480 -1100 0 0 {name=l96 lab=kp}
 C {lab_pin.sym} 2520 -1130 0 1 {name=l97 lab=h2}
 C {lab_pin.sym} 2520 -1100 0 1 {name=l98 lab=vdd}
-T {header clamp 8/0.5 (weak inversion): holds h at 1.40 V while the output is low, so the header stays saturated} 2560 -1120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 -950 0 0 {name=MPA2 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {header clamp 80/0.5 in 8 fingers on kp: holds h one V_SG above kp (about 1.3 V) while the output is low, so the header stays saturated; ten times the switch strength, so its V_SG sits below the switch trip and both switches of a stage are never on at once (dead zone): each edge starts when one switch turns on, at every corner and supply} 2560 -1120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -950 0 0 {name=MPA2 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 -920 0 1 {name=l99 lab=ph2}
 C {lab_pin.sym} 1980 -950 0 0 {name=l100 lab=ph1}
 C {lab_pin.sym} 2020 -980 0 1 {name=l101 lab=h2}
 C {lab_pin.sym} 2020 -950 0 1 {name=l102 lab=vdd}
-T {switch 1/0.15: small input load} 2060 -970 0 0 0.2 0.2 {}
+T {switch lvt 1/0.35: a pfet_01v8 switch (1/0.15) barely turned on at sf, 0 C, 1.62 V and starved the rising edges} 2060 -970 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2500 -950 0 0 {name=MPB2 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2520 -920 0 1 {name=l103 lab=ph2}
 C {lab_pin.sym} 2480 -950 0 0 {name=l104 lab=vdd}
 C {lab_pin.sym} 2520 -980 0 1 {name=l105 lab=h2}
 C {lab_pin.sym} 2520 -950 0 1 {name=l106 lab=vdd}
 T {NAND second input, 1/0.15} 2560 -970 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 -780 0 0 {name=XC2 model=cap_mim_m3_1 W=11.5 L=11.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 -780 0 0 {name=XC2 model=cap_mim_m3_1 W=13.4 L=13.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2500 -810 0 1 {name=l107 lab=ph2}
 C {lab_pin.sym} 2500 -750 0 1 {name=l108 lab=vss}
-T {MIM 11.5 x 11.5 um (0.27 pF): with the device capacitance sets f0 = 500 kHz} 2540 -800 0 0 0.2 0.2 {}
+T {MIM 13.4 x 13.4 um (0.37 pF): with the device capacitance sets f0 = 500 kHz} 2540 -800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 -800 0 0 {name=MNA2 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 -830 0 1 {name=l109 lab=ph2}
 C {lab_pin.sym} 1980 -800 0 0 {name=l110 lab=ph1}
@@ -200,24 +180,24 @@ C {lab_pin.sym} 1980 -650 0 0 {name=l114 lab=vdd}
 C {lab_pin.sym} 2020 -620 0 1 {name=l115 lab=f2}
 C {lab_pin.sym} 2020 -650 0 1 {name=l116 lab=vss}
 T {NAND series input 1/0.15} 2060 -670 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 -500 0 0 {name=MF2a L=20 W=30 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 -500 0 0 {name=MF2a L=20 W=90 nf=9 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 -530 0 1 {name=l117 lab=f2}
 C {lab_pin.sym} 1980 -500 0 0 {name=l118 lab=ictl}
 C {lab_pin.sym} 2020 -470 0 1 {name=l119 lab=m2}
 C {lab_pin.sym} 2020 -500 0 1 {name=l120 lab=vss}
-T {footer 30/20 in 3 fingers, 1/5 of MD1 (same finger and length): 0.9 uA} 2060 -520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 -350 0 0 {name=MF2b L=20 W=30 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
+T {footer 90/20 in 9 fingers, 1/5 of MD1 (same finger and length): 0.9 uA} 2060 -520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 -350 0 0 {name=MF2b L=20 W=90 nf=9 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 -380 0 1 {name=l121 lab=m2}
 C {lab_pin.sym} 1980 -350 0 0 {name=l122 lab=ictl}
 C {lab_pin.sym} 2020 -320 0 1 {name=l123 lab=vss}
 C {lab_pin.sym} 2020 -350 0 1 {name=l124 lab=vss}
 T {footer, lower half} 2060 -370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 -500 0 0 {name=MKN2 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 -500 0 0 {name=MKN2 L=0.5 W=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2520 -530 0 1 {name=l125 lab=vdd}
 C {lab_pin.sym} 2480 -500 0 0 {name=l126 lab=kp}
 C {lab_pin.sym} 2520 -470 0 1 {name=l127 lab=f2}
 C {lab_pin.sym} 2520 -500 0 1 {name=l128 lab=vss}
-T {footer clamp 2/0.5: holds f at 0.27 V while the output is high, so the footer stays saturated} 2560 -520 0 0 0.2 0.2 {}
+T {footer clamp 20/0.5 in 4 fingers: holds f one V_GS below kp (about 0.25 V) while the output is high, so the footer stays saturated; wide for the dead zone, as MKP} 2560 -520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2500 -350 0 0 {name=MYN2 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2520 -380 0 1 {name=l129 lab=vss}
 C {lab_pin.sym} 2480 -350 0 0 {name=l130 lab=ph2}
@@ -237,28 +217,28 @@ C {lab_pin.sym} 3080 -1100 0 0 {name=l138 lab=vbp}
 C {lab_pin.sym} 3120 -1130 0 1 {name=l139 lab=vdd}
 C {lab_pin.sym} 3120 -1100 0 1 {name=l140 lab=vdd}
 T {header 20/10, 1/5 of MP: 0.9 uA} 3160 -1120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3600 -1100 0 0 {name=MKP3 L=0.5 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3600 -1100 0 0 {name=MKP3 L=0.5 W=80 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3620 -1070 0 1 {name=l141 lab=vss}
-C {lab_pin.sym} 3580 -1100 0 0 {name=l142 lab=kh}
+C {lab_pin.sym} 3580 -1100 0 0 {name=l142 lab=kp}
 C {lab_pin.sym} 3620 -1130 0 1 {name=l143 lab=h3}
 C {lab_pin.sym} 3620 -1100 0 1 {name=l144 lab=vdd}
-T {header clamp 8/0.5 (weak inversion): holds h at 1.40 V while the output is low, so the header stays saturated} 3660 -1120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3100 -950 0 0 {name=MPA3 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {header clamp 80/0.5 in 8 fingers on kp: holds h one V_SG above kp (about 1.3 V) while the output is low, so the header stays saturated; ten times the switch strength, so its V_SG sits below the switch trip and both switches of a stage are never on at once (dead zone): each edge starts when one switch turns on, at every corner and supply} 3660 -1120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3100 -950 0 0 {name=MPA3 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3120 -920 0 1 {name=l145 lab=ph3}
 C {lab_pin.sym} 3080 -950 0 0 {name=l146 lab=ph2}
 C {lab_pin.sym} 3120 -980 0 1 {name=l147 lab=h3}
 C {lab_pin.sym} 3120 -950 0 1 {name=l148 lab=vdd}
-T {switch 1/0.15: small input load} 3160 -970 0 0 0.2 0.2 {}
+T {switch lvt 1/0.35: a pfet_01v8 switch (1/0.15) barely turned on at sf, 0 C, 1.62 V and starved the rising edges} 3160 -970 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3600 -950 0 0 {name=MPB3 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3620 -920 0 1 {name=l149 lab=ph3}
 C {lab_pin.sym} 3580 -950 0 0 {name=l150 lab=vdd}
 C {lab_pin.sym} 3620 -980 0 1 {name=l151 lab=h3}
 C {lab_pin.sym} 3620 -950 0 1 {name=l152 lab=vdd}
 T {NAND second input, 1/0.15} 3660 -970 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 -780 0 0 {name=XC3 model=cap_mim_m3_1 W=11.5 L=11.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 -780 0 0 {name=XC3 model=cap_mim_m3_1 W=13.4 L=13.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3600 -810 0 1 {name=l153 lab=ph3}
 C {lab_pin.sym} 3600 -750 0 1 {name=l154 lab=vss}
-T {MIM 11.5 x 11.5 um (0.27 pF): with the device capacitance sets f0 = 500 kHz} 3640 -800 0 0 0.2 0.2 {}
+T {MIM 13.4 x 13.4 um (0.37 pF): with the device capacitance sets f0 = 500 kHz} 3640 -800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3100 -800 0 0 {name=MNA3 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3120 -830 0 1 {name=l155 lab=ph3}
 C {lab_pin.sym} 3080 -800 0 0 {name=l156 lab=ph2}
@@ -271,24 +251,24 @@ C {lab_pin.sym} 3080 -650 0 0 {name=l160 lab=vdd}
 C {lab_pin.sym} 3120 -620 0 1 {name=l161 lab=f3}
 C {lab_pin.sym} 3120 -650 0 1 {name=l162 lab=vss}
 T {NAND series input 1/0.15} 3160 -670 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3100 -500 0 0 {name=MF3a L=20 W=30 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3100 -500 0 0 {name=MF3a L=20 W=90 nf=9 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3120 -530 0 1 {name=l163 lab=f3}
 C {lab_pin.sym} 3080 -500 0 0 {name=l164 lab=ictl}
 C {lab_pin.sym} 3120 -470 0 1 {name=l165 lab=m3}
 C {lab_pin.sym} 3120 -500 0 1 {name=l166 lab=vss}
-T {footer 30/20 in 3 fingers, 1/5 of MD1 (same finger and length): 0.9 uA} 3160 -520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3100 -350 0 0 {name=MF3b L=20 W=30 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
+T {footer 90/20 in 9 fingers, 1/5 of MD1 (same finger and length): 0.9 uA} 3160 -520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3100 -350 0 0 {name=MF3b L=20 W=90 nf=9 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3120 -380 0 1 {name=l167 lab=m3}
 C {lab_pin.sym} 3080 -350 0 0 {name=l168 lab=ictl}
 C {lab_pin.sym} 3120 -320 0 1 {name=l169 lab=vss}
 C {lab_pin.sym} 3120 -350 0 1 {name=l170 lab=vss}
 T {footer, lower half} 3160 -370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 -500 0 0 {name=MKN3 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 -500 0 0 {name=MKN3 L=0.5 W=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3620 -530 0 1 {name=l171 lab=vdd}
 C {lab_pin.sym} 3580 -500 0 0 {name=l172 lab=kp}
 C {lab_pin.sym} 3620 -470 0 1 {name=l173 lab=f3}
 C {lab_pin.sym} 3620 -500 0 1 {name=l174 lab=vss}
-T {footer clamp 2/0.5: holds f at 0.27 V while the output is high, so the footer stays saturated} 3660 -520 0 0 0.2 0.2 {}
+T {footer clamp 20/0.5 in 4 fingers: holds f one V_GS below kp (about 0.25 V) while the output is high, so the footer stays saturated; wide for the dead zone, as MKP} 3660 -520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3600 -350 0 0 {name=MYN3 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3620 -380 0 1 {name=l175 lab=vss}
 C {lab_pin.sym} 3580 -350 0 0 {name=l176 lab=ph3}
@@ -308,28 +288,28 @@ C {lab_pin.sym} 4180 -1100 0 0 {name=l184 lab=vbp}
 C {lab_pin.sym} 4220 -1130 0 1 {name=l185 lab=vdd}
 C {lab_pin.sym} 4220 -1100 0 1 {name=l186 lab=vdd}
 T {header 20/10, 1/5 of MP: 0.9 uA} 4260 -1120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4700 -1100 0 0 {name=MKP4 L=0.5 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4700 -1100 0 0 {name=MKP4 L=0.5 W=80 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 4720 -1070 0 1 {name=l187 lab=vss}
-C {lab_pin.sym} 4680 -1100 0 0 {name=l188 lab=kh}
+C {lab_pin.sym} 4680 -1100 0 0 {name=l188 lab=kp}
 C {lab_pin.sym} 4720 -1130 0 1 {name=l189 lab=h4}
 C {lab_pin.sym} 4720 -1100 0 1 {name=l190 lab=vdd}
-T {header clamp 8/0.5 (weak inversion): holds h at 1.40 V while the output is low, so the header stays saturated} 4760 -1120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4200 -950 0 0 {name=MPA4 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {header clamp 80/0.5 in 8 fingers on kp: holds h one V_SG above kp (about 1.3 V) while the output is low, so the header stays saturated; ten times the switch strength, so its V_SG sits below the switch trip and both switches of a stage are never on at once (dead zone): each edge starts when one switch turns on, at every corner and supply} 4760 -1120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4200 -950 0 0 {name=MPA4 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 4220 -920 0 1 {name=l191 lab=ph4}
 C {lab_pin.sym} 4180 -950 0 0 {name=l192 lab=ph3}
 C {lab_pin.sym} 4220 -980 0 1 {name=l193 lab=h4}
 C {lab_pin.sym} 4220 -950 0 1 {name=l194 lab=vdd}
-T {switch 1/0.15: small input load} 4260 -970 0 0 0.2 0.2 {}
+T {switch lvt 1/0.35: a pfet_01v8 switch (1/0.15) barely turned on at sf, 0 C, 1.62 V and starved the rising edges} 4260 -970 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4700 -950 0 0 {name=MPB4 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4720 -920 0 1 {name=l195 lab=ph4}
 C {lab_pin.sym} 4680 -950 0 0 {name=l196 lab=vdd}
 C {lab_pin.sym} 4720 -980 0 1 {name=l197 lab=h4}
 C {lab_pin.sym} 4720 -950 0 1 {name=l198 lab=vdd}
 T {NAND second input, 1/0.15} 4760 -970 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4700 -780 0 0 {name=XC4 model=cap_mim_m3_1 W=11.5 L=11.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4700 -780 0 0 {name=XC4 model=cap_mim_m3_1 W=13.4 L=13.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 4700 -810 0 1 {name=l199 lab=ph4}
 C {lab_pin.sym} 4700 -750 0 1 {name=l200 lab=vss}
-T {MIM 11.5 x 11.5 um (0.27 pF): with the device capacitance sets f0 = 500 kHz} 4740 -800 0 0 0.2 0.2 {}
+T {MIM 13.4 x 13.4 um (0.37 pF): with the device capacitance sets f0 = 500 kHz} 4740 -800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4200 -800 0 0 {name=MNA4 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4220 -830 0 1 {name=l201 lab=ph4}
 C {lab_pin.sym} 4180 -800 0 0 {name=l202 lab=ph3}
@@ -342,24 +322,24 @@ C {lab_pin.sym} 4180 -650 0 0 {name=l206 lab=vdd}
 C {lab_pin.sym} 4220 -620 0 1 {name=l207 lab=f4}
 C {lab_pin.sym} 4220 -650 0 1 {name=l208 lab=vss}
 T {NAND series input 1/0.15} 4260 -670 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4200 -500 0 0 {name=MF4a L=20 W=30 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4200 -500 0 0 {name=MF4a L=20 W=90 nf=9 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4220 -530 0 1 {name=l209 lab=f4}
 C {lab_pin.sym} 4180 -500 0 0 {name=l210 lab=ictl}
 C {lab_pin.sym} 4220 -470 0 1 {name=l211 lab=m4}
 C {lab_pin.sym} 4220 -500 0 1 {name=l212 lab=vss}
-T {footer 30/20 in 3 fingers, 1/5 of MD1 (same finger and length): 0.9 uA} 4260 -520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4200 -350 0 0 {name=MF4b L=20 W=30 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
+T {footer 90/20 in 9 fingers, 1/5 of MD1 (same finger and length): 0.9 uA} 4260 -520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4200 -350 0 0 {name=MF4b L=20 W=90 nf=9 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4220 -380 0 1 {name=l213 lab=m4}
 C {lab_pin.sym} 4180 -350 0 0 {name=l214 lab=ictl}
 C {lab_pin.sym} 4220 -320 0 1 {name=l215 lab=vss}
 C {lab_pin.sym} 4220 -350 0 1 {name=l216 lab=vss}
 T {footer, lower half} 4260 -370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4700 -500 0 0 {name=MKN4 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4700 -500 0 0 {name=MKN4 L=0.5 W=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4720 -530 0 1 {name=l217 lab=vdd}
 C {lab_pin.sym} 4680 -500 0 0 {name=l218 lab=kp}
 C {lab_pin.sym} 4720 -470 0 1 {name=l219 lab=f4}
 C {lab_pin.sym} 4720 -500 0 1 {name=l220 lab=vss}
-T {footer clamp 2/0.5: holds f at 0.27 V while the output is high, so the footer stays saturated} 4760 -520 0 0 0.2 0.2 {}
+T {footer clamp 20/0.5 in 4 fingers: holds f one V_GS below kp (about 0.25 V) while the output is high, so the footer stays saturated; wide for the dead zone, as MKP} 4760 -520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4700 -350 0 0 {name=MYN4 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4720 -380 0 1 {name=l221 lab=vss}
 C {lab_pin.sym} 4680 -350 0 0 {name=l222 lab=ph4}
@@ -379,28 +359,28 @@ C {lab_pin.sym} 5280 -1100 0 0 {name=l230 lab=vbp}
 C {lab_pin.sym} 5320 -1130 0 1 {name=l231 lab=vdd}
 C {lab_pin.sym} 5320 -1100 0 1 {name=l232 lab=vdd}
 T {header 20/10, 1/5 of MP: 0.9 uA} 5360 -1120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 5800 -1100 0 0 {name=MKP5 L=0.5 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5800 -1100 0 0 {name=MKP5 L=0.5 W=80 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 5820 -1070 0 1 {name=l233 lab=vss}
-C {lab_pin.sym} 5780 -1100 0 0 {name=l234 lab=kh}
+C {lab_pin.sym} 5780 -1100 0 0 {name=l234 lab=kp}
 C {lab_pin.sym} 5820 -1130 0 1 {name=l235 lab=h5}
 C {lab_pin.sym} 5820 -1100 0 1 {name=l236 lab=vdd}
-T {header clamp 8/0.5 (weak inversion): holds h at 1.40 V while the output is low, so the header stays saturated} 5860 -1120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 5300 -950 0 0 {name=MPA5 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {header clamp 80/0.5 in 8 fingers on kp: holds h one V_SG above kp (about 1.3 V) while the output is low, so the header stays saturated; ten times the switch strength, so its V_SG sits below the switch trip and both switches of a stage are never on at once (dead zone): each edge starts when one switch turns on, at every corner and supply} 5860 -1120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5300 -950 0 0 {name=MPA5 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 5320 -920 0 1 {name=l237 lab=ph5}
 C {lab_pin.sym} 5280 -950 0 0 {name=l238 lab=ph4}
 C {lab_pin.sym} 5320 -980 0 1 {name=l239 lab=h5}
 C {lab_pin.sym} 5320 -950 0 1 {name=l240 lab=vdd}
-T {switch 1/0.15: small input load} 5360 -970 0 0 0.2 0.2 {}
+T {switch lvt 1/0.35: a pfet_01v8 switch (1/0.15) barely turned on at sf, 0 C, 1.62 V and starved the rising edges} 5360 -970 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 5800 -950 0 0 {name=MPB5 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5820 -920 0 1 {name=l241 lab=ph5}
 C {lab_pin.sym} 5780 -950 0 0 {name=l242 lab=vdd}
 C {lab_pin.sym} 5820 -980 0 1 {name=l243 lab=h5}
 C {lab_pin.sym} 5820 -950 0 1 {name=l244 lab=vdd}
 T {NAND second input, 1/0.15} 5860 -970 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 5800 -780 0 0 {name=XC5 model=cap_mim_m3_1 W=11.5 L=11.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5800 -780 0 0 {name=XC5 model=cap_mim_m3_1 W=13.4 L=13.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 5800 -810 0 1 {name=l245 lab=ph5}
 C {lab_pin.sym} 5800 -750 0 1 {name=l246 lab=vss}
-T {MIM 11.5 x 11.5 um (0.27 pF): with the device capacitance sets f0 = 500 kHz} 5840 -800 0 0 0.2 0.2 {}
+T {MIM 13.4 x 13.4 um (0.37 pF): with the device capacitance sets f0 = 500 kHz} 5840 -800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 5300 -800 0 0 {name=MNA5 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5320 -830 0 1 {name=l247 lab=ph5}
 C {lab_pin.sym} 5280 -800 0 0 {name=l248 lab=ph4}
@@ -413,21 +393,21 @@ C {lab_pin.sym} 5280 -650 0 0 {name=l252 lab=vdd}
 C {lab_pin.sym} 5320 -620 0 1 {name=l253 lab=f5}
 C {lab_pin.sym} 5320 -650 0 1 {name=l254 lab=vss}
 T {NAND series input 1/0.15} 5360 -670 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 5300 -500 0 0 {name=MF5a L=20 W=30 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 5300 -500 0 0 {name=MF5a L=20 W=90 nf=9 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5320 -530 0 1 {name=l255 lab=f5}
 C {lab_pin.sym} 5280 -500 0 0 {name=l256 lab=ictl}
 C {lab_pin.sym} 5320 -470 0 1 {name=l257 lab=m5}
 C {lab_pin.sym} 5320 -500 0 1 {name=l258 lab=vss}
-T {footer 30/20 in 3 fingers, 1/5 of MD1 (same finger and length): 0.9 uA} 5360 -520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 5300 -350 0 0 {name=MF5b L=20 W=30 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
+T {footer 90/20 in 9 fingers, 1/5 of MD1 (same finger and length): 0.9 uA} 5360 -520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5300 -350 0 0 {name=MF5b L=20 W=90 nf=9 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5320 -380 0 1 {name=l259 lab=m5}
 C {lab_pin.sym} 5280 -350 0 0 {name=l260 lab=ictl}
 C {lab_pin.sym} 5320 -320 0 1 {name=l261 lab=vss}
 C {lab_pin.sym} 5320 -350 0 1 {name=l262 lab=vss}
 T {footer, lower half} 5360 -370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 5800 -500 0 0 {name=MKN5 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 5800 -500 0 0 {name=MKN5 L=0.5 W=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5820 -530 0 1 {name=l263 lab=vdd}
 C {lab_pin.sym} 5780 -500 0 0 {name=l264 lab=kp}
 C {lab_pin.sym} 5820 -470 0 1 {name=l265 lab=f5}
 C {lab_pin.sym} 5820 -500 0 1 {name=l266 lab=vss}
-T {footer clamp 2/0.5: holds f at 0.27 V while the output is high, so the footer stays saturated} 5860 -520 0 0 0.2 0.2 {}
+T {footer clamp 20/0.5 in 4 fingers: holds f one V_GS below kp (about 0.25 V) while the output is high, so the footer stays saturated; wide for the dead zone, as MKP} 5860 -520 0 0 0.2 0.2 {}
