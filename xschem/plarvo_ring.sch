@@ -27,11 +27,11 @@ C {lab_pin.sym} -20 -950 0 0 {name=l6 lab=ictl}
 C {lab_pin.sym} 20 -920 0 1 {name=l7 lab=dsrc}
 C {lab_pin.sym} 20 -950 0 1 {name=l8 lab=vss}
 T {control diode, lower half (each device inside the kit 20 um bin)} 60 -970 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_2p85.sym} 0 -800 0 0 {name=RL L=5.3 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 0 -800 0 0 {name=RL L=3.8 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -830 0 1 {name=l9 lab=dsrc}
 C {lab_pin.sym} 0 -770 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} -20 -800 0 0 {name=l12 lab=vss}
-T {res_high_po 2.85 x 5.3, about 0.75 kOhm in the diode source: the starving current grows slightly faster than I_c and cancels the stages bow (normalised k2 of f(I_c) from -0.034 to about 0 at tt; the residual spreads from +0.02 at ss, 0 C to -0.02 at ff, 70 C); a poly resistor, so the cancellation no longer follows the supply as the first cut triode device (gate on vdd) did} 60 -820 0 0 0.2 0.2 {}
+T {res_high_po 2.85 x 3.8, about 0.58 kOhm in the diode source: the starving current grows slightly faster than I_c and cancels the stages bow (normalised k2 of f(I_c) from -0.034 to about 0 at tt; the residual spreads from +0.02 at ss, 0 C to -0.02 at ff, 70 C); a poly resistor, so the cancellation no longer follows the supply as the first cut triode device (gate on vdd) did} 60 -820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -650 0 0 {name=MR1 L=20 W=450 nf=45 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -680 0 1 {name=l13 lab=vbp}
 C {lab_pin.sym} -20 -650 0 0 {name=l14 lab=ictl}
@@ -80,35 +80,35 @@ C {lab_pin.sym} 1420 -1070 0 1 {name=l49 lab=vss}
 C {lab_pin.sym} 1380 -1100 0 0 {name=l50 lab=kp}
 C {lab_pin.sym} 1420 -1130 0 1 {name=l51 lab=h1}
 C {lab_pin.sym} 1420 -1100 0 1 {name=l52 lab=vdd}
-T {header clamp 80/0.5 in 8 fingers on kp: holds h one V_SG above kp (about 1.3 V) while the output is low, so the header stays saturated; ten times the switch strength, so its V_SG sits below the switch trip and both switches of a stage are never on at once (dead zone): each edge starts when one switch turns on, at every corner and supply} 1460 -1120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -950 0 0 {name=MPA1 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {header clamp 80/0.5 in 8 fingers on kp: holds h one lvt V_SG above kp (about 1.2 V at tt) while the output is low, so the header stays saturated; stronger than the switch, so its V_SG sits below the switch trip and the two switches of a stage are never on at once (dead zone): each edge starts when one switch turns on, at every corner and supply, and the swing h - f (one nfet and one lvt pfet gate voltage) does not follow vdd} 1460 -1120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -950 0 0 {name=MPA1 L=0.35 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 -920 0 1 {name=l53 lab=ph1}
 C {lab_pin.sym} 880 -950 0 0 {name=l54 lab=ph5}
 C {lab_pin.sym} 920 -980 0 1 {name=l55 lab=h1}
 C {lab_pin.sym} 920 -950 0 1 {name=l56 lab=vdd}
-T {switch lvt 1/0.35: a pfet_01v8 switch (1/0.15) barely turned on at sf, 0 C, 1.62 V and starved the rising edges} 960 -970 0 0 0.2 0.2 {}
+T {switch lvt 4/0.35: a pfet_01v8 switch (1/0.15) barely turned on at sf, 0 C, 1.62 V and starved the rising edges; 4 um wide so that at full drive (V_SG = the swing) it carries the header current with margin at fs, 70 C, 1.62 V, where 1 um did not} 960 -970 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -950 0 0 {name=MPB1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 -920 0 1 {name=l57 lab=ph1}
 C {lab_pin.sym} 1380 -950 0 0 {name=l58 lab=en}
 C {lab_pin.sym} 1420 -980 0 1 {name=l59 lab=h1}
 C {lab_pin.sym} 1420 -950 0 1 {name=l60 lab=vdd}
 T {NAND second input, 1/0.15} 1460 -970 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -780 0 0 {name=XC1 model=cap_mim_m3_1 W=13.4 L=13.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -780 0 0 {name=XC1 model=cap_mim_m3_1 W=14.6 L=14.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1400 -810 0 1 {name=l61 lab=ph1}
 C {lab_pin.sym} 1400 -750 0 1 {name=l62 lab=vss}
-T {MIM 13.4 x 13.4 um (0.37 pF): with the device capacitance sets f0 = 500 kHz} 1440 -800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -800 0 0 {name=MNA1 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {MIM 14.6 x 14.6 um (0.44 pF): with the device capacitance sets f0 = 480 kHz at tt, so that ff, 70 C stays near 650 kHz} 1440 -800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -800 0 0 {name=MNA1 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -830 0 1 {name=l63 lab=ph1}
 C {lab_pin.sym} 880 -800 0 0 {name=l64 lab=ph5}
 C {lab_pin.sym} 920 -770 0 1 {name=l65 lab=n1}
 C {lab_pin.sym} 920 -800 0 1 {name=l66 lab=vss}
-T {switch 1/0.15} 960 -820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -650 0 0 {name=MNB1 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {switch 4/0.15: at full drive (V_GS = the swing) it carries the footer current with margin at every corner; 1 um left the low level short of f at fs, 70 C, 1.62 V} 960 -820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -650 0 0 {name=MNB1 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -680 0 1 {name=l67 lab=n1}
 C {lab_pin.sym} 880 -650 0 0 {name=l68 lab=en}
 C {lab_pin.sym} 920 -620 0 1 {name=l69 lab=f1}
 C {lab_pin.sym} 920 -650 0 1 {name=l70 lab=vss}
-T {NAND series input 1/0.15} 960 -670 0 0 0.2 0.2 {}
+T {NAND series input 4/0.15, as the switch} 960 -670 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -500 0 0 {name=MF1a L=20 W=90 nf=9 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -530 0 1 {name=l71 lab=f1}
 C {lab_pin.sym} 880 -500 0 0 {name=l72 lab=ictl}
@@ -126,7 +126,7 @@ C {lab_pin.sym} 1420 -530 0 1 {name=l79 lab=vdd}
 C {lab_pin.sym} 1380 -500 0 0 {name=l80 lab=kp}
 C {lab_pin.sym} 1420 -470 0 1 {name=l81 lab=f1}
 C {lab_pin.sym} 1420 -500 0 1 {name=l82 lab=vss}
-T {footer clamp 20/0.5 in 4 fingers: holds f one V_GS below kp (about 0.25 V) while the output is high, so the footer stays saturated; wide for the dead zone, as MKP} 1460 -520 0 0 0.2 0.2 {}
+T {footer clamp 20/0.5 in 4 fingers: holds f one V_GS below kp (about 0.3 V) while the output is high, so the footer stays saturated; stronger than the switch for the dead zone, as MKP} 1460 -520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 -350 0 0 {name=MYN1 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 -380 0 1 {name=l83 lab=vss}
 C {lab_pin.sym} 1380 -350 0 0 {name=l84 lab=ph1}
@@ -151,35 +151,35 @@ C {lab_pin.sym} 2520 -1070 0 1 {name=l95 lab=vss}
 C {lab_pin.sym} 2480 -1100 0 0 {name=l96 lab=kp}
 C {lab_pin.sym} 2520 -1130 0 1 {name=l97 lab=h2}
 C {lab_pin.sym} 2520 -1100 0 1 {name=l98 lab=vdd}
-T {header clamp 80/0.5 in 8 fingers on kp: holds h one V_SG above kp (about 1.3 V) while the output is low, so the header stays saturated; ten times the switch strength, so its V_SG sits below the switch trip and both switches of a stage are never on at once (dead zone): each edge starts when one switch turns on, at every corner and supply} 2560 -1120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -950 0 0 {name=MPA2 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {header clamp 80/0.5 in 8 fingers on kp: holds h one lvt V_SG above kp (about 1.2 V at tt) while the output is low, so the header stays saturated; stronger than the switch, so its V_SG sits below the switch trip and the two switches of a stage are never on at once (dead zone): each edge starts when one switch turns on, at every corner and supply, and the swing h - f (one nfet and one lvt pfet gate voltage) does not follow vdd} 2560 -1120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -950 0 0 {name=MPA2 L=0.35 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 -920 0 1 {name=l99 lab=ph2}
 C {lab_pin.sym} 1980 -950 0 0 {name=l100 lab=ph1}
 C {lab_pin.sym} 2020 -980 0 1 {name=l101 lab=h2}
 C {lab_pin.sym} 2020 -950 0 1 {name=l102 lab=vdd}
-T {switch lvt 1/0.35: a pfet_01v8 switch (1/0.15) barely turned on at sf, 0 C, 1.62 V and starved the rising edges} 2060 -970 0 0 0.2 0.2 {}
+T {switch lvt 4/0.35: a pfet_01v8 switch (1/0.15) barely turned on at sf, 0 C, 1.62 V and starved the rising edges; 4 um wide so that at full drive (V_SG = the swing) it carries the header current with margin at fs, 70 C, 1.62 V, where 1 um did not} 2060 -970 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2500 -950 0 0 {name=MPB2 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2520 -920 0 1 {name=l103 lab=ph2}
 C {lab_pin.sym} 2480 -950 0 0 {name=l104 lab=vdd}
 C {lab_pin.sym} 2520 -980 0 1 {name=l105 lab=h2}
 C {lab_pin.sym} 2520 -950 0 1 {name=l106 lab=vdd}
 T {NAND second input, 1/0.15} 2560 -970 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 -780 0 0 {name=XC2 model=cap_mim_m3_1 W=13.4 L=13.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 -780 0 0 {name=XC2 model=cap_mim_m3_1 W=14.6 L=14.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2500 -810 0 1 {name=l107 lab=ph2}
 C {lab_pin.sym} 2500 -750 0 1 {name=l108 lab=vss}
-T {MIM 13.4 x 13.4 um (0.37 pF): with the device capacitance sets f0 = 500 kHz} 2540 -800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 -800 0 0 {name=MNA2 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {MIM 14.6 x 14.6 um (0.44 pF): with the device capacitance sets f0 = 480 kHz at tt, so that ff, 70 C stays near 650 kHz} 2540 -800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 -800 0 0 {name=MNA2 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 -830 0 1 {name=l109 lab=ph2}
 C {lab_pin.sym} 1980 -800 0 0 {name=l110 lab=ph1}
 C {lab_pin.sym} 2020 -770 0 1 {name=l111 lab=n2}
 C {lab_pin.sym} 2020 -800 0 1 {name=l112 lab=vss}
-T {switch 1/0.15} 2060 -820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 -650 0 0 {name=MNB2 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {switch 4/0.15: at full drive (V_GS = the swing) it carries the footer current with margin at every corner; 1 um left the low level short of f at fs, 70 C, 1.62 V} 2060 -820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 -650 0 0 {name=MNB2 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 -680 0 1 {name=l113 lab=n2}
 C {lab_pin.sym} 1980 -650 0 0 {name=l114 lab=vdd}
 C {lab_pin.sym} 2020 -620 0 1 {name=l115 lab=f2}
 C {lab_pin.sym} 2020 -650 0 1 {name=l116 lab=vss}
-T {NAND series input 1/0.15} 2060 -670 0 0 0.2 0.2 {}
+T {NAND series input 4/0.15, as the switch} 2060 -670 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 -500 0 0 {name=MF2a L=20 W=90 nf=9 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 -530 0 1 {name=l117 lab=f2}
 C {lab_pin.sym} 1980 -500 0 0 {name=l118 lab=ictl}
@@ -197,7 +197,7 @@ C {lab_pin.sym} 2520 -530 0 1 {name=l125 lab=vdd}
 C {lab_pin.sym} 2480 -500 0 0 {name=l126 lab=kp}
 C {lab_pin.sym} 2520 -470 0 1 {name=l127 lab=f2}
 C {lab_pin.sym} 2520 -500 0 1 {name=l128 lab=vss}
-T {footer clamp 20/0.5 in 4 fingers: holds f one V_GS below kp (about 0.25 V) while the output is high, so the footer stays saturated; wide for the dead zone, as MKP} 2560 -520 0 0 0.2 0.2 {}
+T {footer clamp 20/0.5 in 4 fingers: holds f one V_GS below kp (about 0.3 V) while the output is high, so the footer stays saturated; stronger than the switch for the dead zone, as MKP} 2560 -520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2500 -350 0 0 {name=MYN2 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2520 -380 0 1 {name=l129 lab=vss}
 C {lab_pin.sym} 2480 -350 0 0 {name=l130 lab=ph2}
@@ -222,35 +222,35 @@ C {lab_pin.sym} 3620 -1070 0 1 {name=l141 lab=vss}
 C {lab_pin.sym} 3580 -1100 0 0 {name=l142 lab=kp}
 C {lab_pin.sym} 3620 -1130 0 1 {name=l143 lab=h3}
 C {lab_pin.sym} 3620 -1100 0 1 {name=l144 lab=vdd}
-T {header clamp 80/0.5 in 8 fingers on kp: holds h one V_SG above kp (about 1.3 V) while the output is low, so the header stays saturated; ten times the switch strength, so its V_SG sits below the switch trip and both switches of a stage are never on at once (dead zone): each edge starts when one switch turns on, at every corner and supply} 3660 -1120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3100 -950 0 0 {name=MPA3 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {header clamp 80/0.5 in 8 fingers on kp: holds h one lvt V_SG above kp (about 1.2 V at tt) while the output is low, so the header stays saturated; stronger than the switch, so its V_SG sits below the switch trip and the two switches of a stage are never on at once (dead zone): each edge starts when one switch turns on, at every corner and supply, and the swing h - f (one nfet and one lvt pfet gate voltage) does not follow vdd} 3660 -1120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3100 -950 0 0 {name=MPA3 L=0.35 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3120 -920 0 1 {name=l145 lab=ph3}
 C {lab_pin.sym} 3080 -950 0 0 {name=l146 lab=ph2}
 C {lab_pin.sym} 3120 -980 0 1 {name=l147 lab=h3}
 C {lab_pin.sym} 3120 -950 0 1 {name=l148 lab=vdd}
-T {switch lvt 1/0.35: a pfet_01v8 switch (1/0.15) barely turned on at sf, 0 C, 1.62 V and starved the rising edges} 3160 -970 0 0 0.2 0.2 {}
+T {switch lvt 4/0.35: a pfet_01v8 switch (1/0.15) barely turned on at sf, 0 C, 1.62 V and starved the rising edges; 4 um wide so that at full drive (V_SG = the swing) it carries the header current with margin at fs, 70 C, 1.62 V, where 1 um did not} 3160 -970 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3600 -950 0 0 {name=MPB3 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3620 -920 0 1 {name=l149 lab=ph3}
 C {lab_pin.sym} 3580 -950 0 0 {name=l150 lab=vdd}
 C {lab_pin.sym} 3620 -980 0 1 {name=l151 lab=h3}
 C {lab_pin.sym} 3620 -950 0 1 {name=l152 lab=vdd}
 T {NAND second input, 1/0.15} 3660 -970 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 -780 0 0 {name=XC3 model=cap_mim_m3_1 W=13.4 L=13.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 -780 0 0 {name=XC3 model=cap_mim_m3_1 W=14.6 L=14.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3600 -810 0 1 {name=l153 lab=ph3}
 C {lab_pin.sym} 3600 -750 0 1 {name=l154 lab=vss}
-T {MIM 13.4 x 13.4 um (0.37 pF): with the device capacitance sets f0 = 500 kHz} 3640 -800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3100 -800 0 0 {name=MNA3 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {MIM 14.6 x 14.6 um (0.44 pF): with the device capacitance sets f0 = 480 kHz at tt, so that ff, 70 C stays near 650 kHz} 3640 -800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3100 -800 0 0 {name=MNA3 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3120 -830 0 1 {name=l155 lab=ph3}
 C {lab_pin.sym} 3080 -800 0 0 {name=l156 lab=ph2}
 C {lab_pin.sym} 3120 -770 0 1 {name=l157 lab=n3}
 C {lab_pin.sym} 3120 -800 0 1 {name=l158 lab=vss}
-T {switch 1/0.15} 3160 -820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3100 -650 0 0 {name=MNB3 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {switch 4/0.15: at full drive (V_GS = the swing) it carries the footer current with margin at every corner; 1 um left the low level short of f at fs, 70 C, 1.62 V} 3160 -820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3100 -650 0 0 {name=MNB3 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3120 -680 0 1 {name=l159 lab=n3}
 C {lab_pin.sym} 3080 -650 0 0 {name=l160 lab=vdd}
 C {lab_pin.sym} 3120 -620 0 1 {name=l161 lab=f3}
 C {lab_pin.sym} 3120 -650 0 1 {name=l162 lab=vss}
-T {NAND series input 1/0.15} 3160 -670 0 0 0.2 0.2 {}
+T {NAND series input 4/0.15, as the switch} 3160 -670 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3100 -500 0 0 {name=MF3a L=20 W=90 nf=9 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3120 -530 0 1 {name=l163 lab=f3}
 C {lab_pin.sym} 3080 -500 0 0 {name=l164 lab=ictl}
@@ -268,7 +268,7 @@ C {lab_pin.sym} 3620 -530 0 1 {name=l171 lab=vdd}
 C {lab_pin.sym} 3580 -500 0 0 {name=l172 lab=kp}
 C {lab_pin.sym} 3620 -470 0 1 {name=l173 lab=f3}
 C {lab_pin.sym} 3620 -500 0 1 {name=l174 lab=vss}
-T {footer clamp 20/0.5 in 4 fingers: holds f one V_GS below kp (about 0.25 V) while the output is high, so the footer stays saturated; wide for the dead zone, as MKP} 3660 -520 0 0 0.2 0.2 {}
+T {footer clamp 20/0.5 in 4 fingers: holds f one V_GS below kp (about 0.3 V) while the output is high, so the footer stays saturated; stronger than the switch for the dead zone, as MKP} 3660 -520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3600 -350 0 0 {name=MYN3 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3620 -380 0 1 {name=l175 lab=vss}
 C {lab_pin.sym} 3580 -350 0 0 {name=l176 lab=ph3}
@@ -293,35 +293,35 @@ C {lab_pin.sym} 4720 -1070 0 1 {name=l187 lab=vss}
 C {lab_pin.sym} 4680 -1100 0 0 {name=l188 lab=kp}
 C {lab_pin.sym} 4720 -1130 0 1 {name=l189 lab=h4}
 C {lab_pin.sym} 4720 -1100 0 1 {name=l190 lab=vdd}
-T {header clamp 80/0.5 in 8 fingers on kp: holds h one V_SG above kp (about 1.3 V) while the output is low, so the header stays saturated; ten times the switch strength, so its V_SG sits below the switch trip and both switches of a stage are never on at once (dead zone): each edge starts when one switch turns on, at every corner and supply} 4760 -1120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4200 -950 0 0 {name=MPA4 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {header clamp 80/0.5 in 8 fingers on kp: holds h one lvt V_SG above kp (about 1.2 V at tt) while the output is low, so the header stays saturated; stronger than the switch, so its V_SG sits below the switch trip and the two switches of a stage are never on at once (dead zone): each edge starts when one switch turns on, at every corner and supply, and the swing h - f (one nfet and one lvt pfet gate voltage) does not follow vdd} 4760 -1120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4200 -950 0 0 {name=MPA4 L=0.35 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 4220 -920 0 1 {name=l191 lab=ph4}
 C {lab_pin.sym} 4180 -950 0 0 {name=l192 lab=ph3}
 C {lab_pin.sym} 4220 -980 0 1 {name=l193 lab=h4}
 C {lab_pin.sym} 4220 -950 0 1 {name=l194 lab=vdd}
-T {switch lvt 1/0.35: a pfet_01v8 switch (1/0.15) barely turned on at sf, 0 C, 1.62 V and starved the rising edges} 4260 -970 0 0 0.2 0.2 {}
+T {switch lvt 4/0.35: a pfet_01v8 switch (1/0.15) barely turned on at sf, 0 C, 1.62 V and starved the rising edges; 4 um wide so that at full drive (V_SG = the swing) it carries the header current with margin at fs, 70 C, 1.62 V, where 1 um did not} 4260 -970 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4700 -950 0 0 {name=MPB4 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4720 -920 0 1 {name=l195 lab=ph4}
 C {lab_pin.sym} 4680 -950 0 0 {name=l196 lab=vdd}
 C {lab_pin.sym} 4720 -980 0 1 {name=l197 lab=h4}
 C {lab_pin.sym} 4720 -950 0 1 {name=l198 lab=vdd}
 T {NAND second input, 1/0.15} 4760 -970 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4700 -780 0 0 {name=XC4 model=cap_mim_m3_1 W=13.4 L=13.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4700 -780 0 0 {name=XC4 model=cap_mim_m3_1 W=14.6 L=14.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 4700 -810 0 1 {name=l199 lab=ph4}
 C {lab_pin.sym} 4700 -750 0 1 {name=l200 lab=vss}
-T {MIM 13.4 x 13.4 um (0.37 pF): with the device capacitance sets f0 = 500 kHz} 4740 -800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4200 -800 0 0 {name=MNA4 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {MIM 14.6 x 14.6 um (0.44 pF): with the device capacitance sets f0 = 480 kHz at tt, so that ff, 70 C stays near 650 kHz} 4740 -800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4200 -800 0 0 {name=MNA4 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4220 -830 0 1 {name=l201 lab=ph4}
 C {lab_pin.sym} 4180 -800 0 0 {name=l202 lab=ph3}
 C {lab_pin.sym} 4220 -770 0 1 {name=l203 lab=n4}
 C {lab_pin.sym} 4220 -800 0 1 {name=l204 lab=vss}
-T {switch 1/0.15} 4260 -820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4200 -650 0 0 {name=MNB4 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {switch 4/0.15: at full drive (V_GS = the swing) it carries the footer current with margin at every corner; 1 um left the low level short of f at fs, 70 C, 1.62 V} 4260 -820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4200 -650 0 0 {name=MNB4 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4220 -680 0 1 {name=l205 lab=n4}
 C {lab_pin.sym} 4180 -650 0 0 {name=l206 lab=vdd}
 C {lab_pin.sym} 4220 -620 0 1 {name=l207 lab=f4}
 C {lab_pin.sym} 4220 -650 0 1 {name=l208 lab=vss}
-T {NAND series input 1/0.15} 4260 -670 0 0 0.2 0.2 {}
+T {NAND series input 4/0.15, as the switch} 4260 -670 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4200 -500 0 0 {name=MF4a L=20 W=90 nf=9 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4220 -530 0 1 {name=l209 lab=f4}
 C {lab_pin.sym} 4180 -500 0 0 {name=l210 lab=ictl}
@@ -339,7 +339,7 @@ C {lab_pin.sym} 4720 -530 0 1 {name=l217 lab=vdd}
 C {lab_pin.sym} 4680 -500 0 0 {name=l218 lab=kp}
 C {lab_pin.sym} 4720 -470 0 1 {name=l219 lab=f4}
 C {lab_pin.sym} 4720 -500 0 1 {name=l220 lab=vss}
-T {footer clamp 20/0.5 in 4 fingers: holds f one V_GS below kp (about 0.25 V) while the output is high, so the footer stays saturated; wide for the dead zone, as MKP} 4760 -520 0 0 0.2 0.2 {}
+T {footer clamp 20/0.5 in 4 fingers: holds f one V_GS below kp (about 0.3 V) while the output is high, so the footer stays saturated; stronger than the switch for the dead zone, as MKP} 4760 -520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4700 -350 0 0 {name=MYN4 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4720 -380 0 1 {name=l221 lab=vss}
 C {lab_pin.sym} 4680 -350 0 0 {name=l222 lab=ph4}
@@ -364,35 +364,35 @@ C {lab_pin.sym} 5820 -1070 0 1 {name=l233 lab=vss}
 C {lab_pin.sym} 5780 -1100 0 0 {name=l234 lab=kp}
 C {lab_pin.sym} 5820 -1130 0 1 {name=l235 lab=h5}
 C {lab_pin.sym} 5820 -1100 0 1 {name=l236 lab=vdd}
-T {header clamp 80/0.5 in 8 fingers on kp: holds h one V_SG above kp (about 1.3 V) while the output is low, so the header stays saturated; ten times the switch strength, so its V_SG sits below the switch trip and both switches of a stage are never on at once (dead zone): each edge starts when one switch turns on, at every corner and supply} 5860 -1120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 5300 -950 0 0 {name=MPA5 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {header clamp 80/0.5 in 8 fingers on kp: holds h one lvt V_SG above kp (about 1.2 V at tt) while the output is low, so the header stays saturated; stronger than the switch, so its V_SG sits below the switch trip and the two switches of a stage are never on at once (dead zone): each edge starts when one switch turns on, at every corner and supply, and the swing h - f (one nfet and one lvt pfet gate voltage) does not follow vdd} 5860 -1120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5300 -950 0 0 {name=MPA5 L=0.35 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 5320 -920 0 1 {name=l237 lab=ph5}
 C {lab_pin.sym} 5280 -950 0 0 {name=l238 lab=ph4}
 C {lab_pin.sym} 5320 -980 0 1 {name=l239 lab=h5}
 C {lab_pin.sym} 5320 -950 0 1 {name=l240 lab=vdd}
-T {switch lvt 1/0.35: a pfet_01v8 switch (1/0.15) barely turned on at sf, 0 C, 1.62 V and starved the rising edges} 5360 -970 0 0 0.2 0.2 {}
+T {switch lvt 4/0.35: a pfet_01v8 switch (1/0.15) barely turned on at sf, 0 C, 1.62 V and starved the rising edges; 4 um wide so that at full drive (V_SG = the swing) it carries the header current with margin at fs, 70 C, 1.62 V, where 1 um did not} 5360 -970 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 5800 -950 0 0 {name=MPB5 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5820 -920 0 1 {name=l241 lab=ph5}
 C {lab_pin.sym} 5780 -950 0 0 {name=l242 lab=vdd}
 C {lab_pin.sym} 5820 -980 0 1 {name=l243 lab=h5}
 C {lab_pin.sym} 5820 -950 0 1 {name=l244 lab=vdd}
 T {NAND second input, 1/0.15} 5860 -970 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 5800 -780 0 0 {name=XC5 model=cap_mim_m3_1 W=13.4 L=13.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5800 -780 0 0 {name=XC5 model=cap_mim_m3_1 W=14.6 L=14.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 5800 -810 0 1 {name=l245 lab=ph5}
 C {lab_pin.sym} 5800 -750 0 1 {name=l246 lab=vss}
-T {MIM 13.4 x 13.4 um (0.37 pF): with the device capacitance sets f0 = 500 kHz} 5840 -800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 5300 -800 0 0 {name=MNA5 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {MIM 14.6 x 14.6 um (0.44 pF): with the device capacitance sets f0 = 480 kHz at tt, so that ff, 70 C stays near 650 kHz} 5840 -800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5300 -800 0 0 {name=MNA5 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5320 -830 0 1 {name=l247 lab=ph5}
 C {lab_pin.sym} 5280 -800 0 0 {name=l248 lab=ph4}
 C {lab_pin.sym} 5320 -770 0 1 {name=l249 lab=n5}
 C {lab_pin.sym} 5320 -800 0 1 {name=l250 lab=vss}
-T {switch 1/0.15} 5360 -820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 5300 -650 0 0 {name=MNB5 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {switch 4/0.15: at full drive (V_GS = the swing) it carries the footer current with margin at every corner; 1 um left the low level short of f at fs, 70 C, 1.62 V} 5360 -820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5300 -650 0 0 {name=MNB5 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5320 -680 0 1 {name=l251 lab=n5}
 C {lab_pin.sym} 5280 -650 0 0 {name=l252 lab=vdd}
 C {lab_pin.sym} 5320 -620 0 1 {name=l253 lab=f5}
 C {lab_pin.sym} 5320 -650 0 1 {name=l254 lab=vss}
-T {NAND series input 1/0.15} 5360 -670 0 0 0.2 0.2 {}
+T {NAND series input 4/0.15, as the switch} 5360 -670 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 5300 -500 0 0 {name=MF5a L=20 W=90 nf=9 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5320 -530 0 1 {name=l255 lab=f5}
 C {lab_pin.sym} 5280 -500 0 0 {name=l256 lab=ictl}
@@ -410,4 +410,4 @@ C {lab_pin.sym} 5820 -530 0 1 {name=l263 lab=vdd}
 C {lab_pin.sym} 5780 -500 0 0 {name=l264 lab=kp}
 C {lab_pin.sym} 5820 -470 0 1 {name=l265 lab=f5}
 C {lab_pin.sym} 5820 -500 0 1 {name=l266 lab=vss}
-T {footer clamp 20/0.5 in 4 fingers: holds f one V_GS below kp (about 0.25 V) while the output is high, so the footer stays saturated; wide for the dead zone, as MKP} 5860 -520 0 0 0.2 0.2 {}
+T {footer clamp 20/0.5 in 4 fingers: holds f one V_GS below kp (about 0.3 V) while the output is high, so the footer stays saturated; stronger than the switch for the dead zone, as MKP} 5860 -520 0 0 0.2 0.2 {}
