@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {plarvo_ring: five current-starved stages, stage 1 a NAND with en. I_c into ictl; 0.9 uA per stage (1/5 of I_c); f0 = 500 kHz at I_c = 4.5 uA (tt, 27 C, 1.8 V).} -400 -1400 0 0 0.3 0.3 {}
+T {plarvo_ring: five current-starved stages, stage 1 a NAND with en. I_c into ictl; 0.9 uA per stage (1/5 of I_c); f0 = 480 kHz at I_c = 4.5 uA (tt, 27 C, 1.62 V; 464 kHz at 1.98 V).} -400 -1400 0 0 0.3 0.3 {}
 T {Clamps, both gated by kp, hold the idle header and footer drains (h near 1.3 V, f near 0.25 V) so the long starving devices stay saturated; the phases swing between those levels and plarvo_buf restores ph5 to the rails.} -400 -1360 0 0 0.25 0.25 {}
 C {iopin.sym} -400 -1200 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -1170 0 0 {name=p2 lab=vss}
@@ -31,7 +31,7 @@ C {sky130_fd_pr/res_high_po_2p85.sym} 0 -800 0 0 {name=RL L=3.8 model=res_high_p
 C {lab_pin.sym} 0 -830 0 1 {name=l9 lab=dsrc}
 C {lab_pin.sym} 0 -770 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} -20 -800 0 0 {name=l12 lab=vss}
-T {res_high_po 2.85 x 3.8, about 0.58 kOhm in the diode source: the starving current grows slightly faster than I_c and cancels the stages bow (normalised k2 of f(I_c) from -0.034 to about 0 at tt; the residual spreads from +0.02 at ss, 0 C to -0.02 at ff, 70 C); a poly resistor, so the cancellation no longer follows the supply as the first cut triode device (gate on vdd) did} 60 -820 0 0 0.2 0.2 {}
+T {res_high_po 2.85 x 3.8, about 0.58 kOhm in the diode source: the starving current grows slightly faster than I_c and cancels the stages bow (normalised k2 of f(I_c) from -0.034 to about 0 at tt; the residual spreads from +0.014 at ss_1v62_0c to -0.018 at ff_1v98_70c, benches/ring_fit.sp); a poly resistor, so the cancellation no longer follows the supply as the first cut triode device (gate on vdd) did} 60 -820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -650 0 0 {name=MR1 L=20 W=450 nf=45 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -680 0 1 {name=l13 lab=vbp}
 C {lab_pin.sym} -20 -650 0 0 {name=l14 lab=ictl}
