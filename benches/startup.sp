@@ -2,7 +2,10 @@
 * The bias current comes through the user's kit mirror (fixture iref_sink), so the bias capacitance
 * starts empty; vsg_bias_start_v shows it (second review of the plan, case 1). The post
 * (scripts/freq.tcl settle) times the VCO from the supply at 90 % until its period stays within 1 %
-* of its final value.
+* of its final value; it also prints discard_samples (scripts/count.tcl discard), the converter's
+* samples after the supply at 90 % (4.5 us, where en rises with it) that a user discards: from that
+* sample on, every run of y holds the settled density 2 f_vco / f_clk (f_vco over the last 10 us)
+* within one count (review finding D7).
 *---- Include ------------------------------------------------------------------------------------
 .include ../spice/plarvo_channel.spice
 .include fixture.spice
@@ -30,7 +33,7 @@ xc vdd 0 inp inn rngp en iref clk y plarvo_channel
 * y's next stage: the decimator's first flip-flop, capturing y on the rising clock edge
 xly clk y 0 0 vddl vddl ycap sky130_fd_sc_hd__dfxtp_1
 *---- Save ---------------------------------------------------------------------------------------
-.save v(vdd) v(xc.vco) v(xc.xcore.vbp)
+.save v(vdd) v(xc.vco) v(xc.xcore.vbp) v(clk) v(y)
 *---- Control ------------------------------------------------------------------------------------
 .control
 set wr_singlescale
@@ -41,6 +44,6 @@ tran 5n 50u 0 10n
 let vsg_bias_start_v = v(vdd)[0] - v(xc.xcore.vbp)[0]
 let vbp_min_v = vecmin(v(xc.xcore.vbp))
 print vsg_bias_start_v vbp_min_v
-wrdata startup.dat v(vdd) v(xc.vco)
+wrdata startup.dat v(vdd) v(xc.vco) v(clk) v(y)
 .endc
 .end

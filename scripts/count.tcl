@@ -12,10 +12,23 @@
 #       own file, the files in the order given (a bench that simulates its
 #       inputs one after another).
 #
+#   tclsh scripts/count.tcl discard FILE CLOCK SIG -level V -density D [-from T]
+#       The samples of SIG to discard after time T (default 0): SIG is
+#       sampled at every rising crossing of CLOCK after T; with e(n) the
+#       number of ones in the first n samples less n D, and E the mean of e
+#       over the last quarter of the record, prints "discard_samples = n"
+#       for the least n such that |e(m) - E| <= 1 for every m >= n: from
+#       sample n on, the count stays within one count of a converter that
+#       had been settled all along (a settled e keeps a band about one
+#       count wide, a little more where the VCO's duty cycle is uneven).
+#       D is the settled density, 2 f_vco / f_clk from the settled VCO
+#       frequency; a record whose last quarter misses D by more than one
+#       count is an error (not settled).
+#
 # The FDC output y changes on the falling clock edge, so it is sampled
 # on the rising edge, half a period away from its transitions.
 #
-# As a library: count::edges, count::ones, count::min_step.
+# As a library: count::edges, count::ones, count::min_step, count::discard.
 
 source [file join [file dirname [info script]] wave.tcl]
 
@@ -59,6 +72,54 @@ proc count::min_step {counts} {
     return $least
 }
 
+# The samples to discard at the start of a 0/1 sample list bits that settles at density d.
+proc count::discard {bits d} {
+    set d [wave::number $d -density]
+    if {!($d > 0 && $d <= 1)} {
+        wave::fail "-density must lie in (0, 1\], got $d"
+    }
+    set n [llength $bits]
+    if {$n < 8} {
+        wave::fail "$n samples, need at least 8"
+    }
+    # e(k), k = 0 .. n
+    set e [list 0.0]
+    set c 0
+    set k 0
+    foreach b $bits {
+        incr c $b
+        incr k
+        lappend e [expr {$c - $k * $d}]
+    }
+    set q [expr {$n - $n / 4}]
+    if {abs([lindex $e end] - [lindex $e $q]) > 1.0} {
+        wave::fail "the last [expr {$n - $q}] samples miss the density $d by more than one count: not settled"
+    }
+    # E: the settled mean of e, over the last quarter; then walk back from the end while e stays
+    # within one count of it.
+    set sum 0.0
+    foreach ek [lrange $e $q end] { set sum [expr {$sum + $ek}] }
+    set mean [expr {$sum / ($n - $q + 1)}]
+    set first $n
+    for {set k $n} {$k >= 0} {incr k -1} {
+        if {abs([lindex $e $k] - $mean) > 1.0} { break }
+        set first $k
+    }
+    return $first
+}
+
+# 0/1 samples of sig at every rising clock crossing after time from.
+proc count::bits {file clock sig level from} {
+    set w [wave::read $file [list $clock $sig]]
+    set time [dict get $w time]
+    set out {}
+    foreach t [wave::crossings $time [dict get $w columns $clock] $level rise] {
+        if {$t <= $from} { continue }
+        lappend out [expr {[ones $time [dict get $w columns $sig] [list $t] $level] > 0}]
+    }
+    return $out
+}
+
 # Ones of each signal of one waveform file over its last `cycles` clock edges, in order.
 proc count::of_file {file clock sigs level cycles} {
     set w [wave::read $file [list $clock {*}$sigs]]
@@ -68,10 +129,20 @@ proc count::of_file {file clock sigs level cycles} {
 }
 
 proc count::cli {argv} {
-    set o [wave::options $argv {-level {} -cycles 128}]
+    set o [wave::options $argv {-level {} -cycles 128 -density {} -from 0}]
     set level [wave::number [wave::required $o -level] -level]
     set cycles [wave::count [dict get $o -cycles] -cycles]
     set words [dict get $o args]
+    if {[lindex $words 0] eq "discard"} {
+        if {[llength $words] != 4} {
+            wave::fail "usage: count.tcl discard FILE CLOCK SIG -level V -density D \[-from T\]"
+        }
+        lassign $words - file clock sig
+        set from [wave::number [dict get $o -from] -from]
+        set d [wave::required $o -density]
+        puts "discard_samples = [discard [bits $file $clock $sig $level $from] $d]"
+        return
+    }
     if {[lindex $words 0] eq "each"} {
         if {[llength $words] < 4} {
             wave::fail "usage: count.tcl each CLOCK SIG -level V \[-cycles 128\] FILE..."

@@ -178,5 +178,54 @@ test garbled-1.5 {the unbroken file runs, so the failures above are the input's}
     list [dict get $r rc] [regexp {^count = \d+$} [dict get $r out]]
 } {0 1}
 
+# --- samples to discard after start-up ----------------------------------------------
+
+# n zeros (or ones) and then a stream of density 1/2; e(n) = ones - n d.
+proc burst {b n rest} {
+    concat [lrepeat $n $b] $rest
+}
+set alt [lrepeat 20 0 1]
+# The stream starts 0 1 0 1: after ten zeros e falls to -5.5 and settles in {-5.5, -5}, mean -5.25;
+# e(8) = -4 lies 1.25 from it.
+test discard-1.1 {ten zeros before a stream of density 1/2: nine to discard} {
+    count::discard [burst 0 10 $alt] 0.5
+} 9
+test discard-1.2 {ten ones before it, the other sign: eight (e settles in {4.5, 5}; e(7) = 3.5)} {
+    count::discard [burst 1 10 $alt] 0.5
+} 8
+test discard-1.3 {settled from the first sample: none to discard} {
+    count::discard $alt 0.5
+} 0
+test discard-1.4 {an unequal start: a short burst discards less than a long one} {
+    list [count::discard [burst 0 4 $alt] 0.5] [count::discard [burst 0 16 $alt] 0.5]
+} {3 15}
+# A stream of density 3/8 (1 0 0 1 0 0 1 0) after six ones: e settles in [3.5, 4.375], its mean over
+# the last quarter (samples 53 to 70) 3.9375; e(5) = 3.125 lies within one count of it, e(4) = 2.5 not.
+test discard-1.5 {density 3/8 after six ones} {
+    count::discard [burst 1 6 [lrepeat 8 1 0 0 1 0 0 1 0]] 0.375
+} 5
+test discard-1.6 {a density outside (0, 1] is an error} {
+    list [catch {count::discard $alt 0}] [catch {count::discard $alt 1.5}] [catch {count::discard $alt x}]
+} {1 1 1}
+test discard-1.7 {fewer than 8 samples is an error} -body {
+    count::discard {0 1 0 1} 0.5
+} -returnCodes error -match glob -result {*need at least 8*}
+test discard-1.8 {a record that is not settled at the density given is an error} -body {
+    count::discard $alt 0.3
+} -returnCodes error -match glob -result {*not settled*}
+lassign [stream [string cat 0000000000 [string repeat 01 20]]] dts dclk dy dph
+set fd [support::wrdata disc.txt {time v(clk) v(y) v(ph)} [list $dts $dclk $dy $dph]]
+test cli-discard-1.1 {from the start: the first sample reads the initial 0, then ten zeros} {
+    dict get [support::run count.tcl discard $fd clk y -level 0.9 -density 0.5] out
+} "discard_samples = 10"
+test cli-discard-1.2 {from 1.1 us, after the first three rising edges} {
+    dict get [support::run count.tcl discard $fd clk y -level 0.9 -density 0.5 -from 1.1e-6] out
+} "discard_samples = 7"
+test cli-discard-1.3 {no -density, a bad -from, a missing signal} {
+    list [support::failed [support::run count.tcl discard $fd clk y -level 0.9]] \
+         [support::failed [support::run count.tcl discard $fd clk y -level 0.9 -density 0.5 -from x]] \
+         [support::failed [support::run count.tcl discard $fd clk yy -level 0.9 -density 0.5]]
+} {1 1 1}
+
 support::cleanup
 cleanupTests
