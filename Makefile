@@ -1,6 +1,8 @@
 # Plarvo: build, run and sign off. `make channel` runs the main job, `make test` the tests (.ci/run).
 SHELL := /bin/bash
 CONFIG  := signoff/plarvo.toml
+# Every sign-off configuration in signoff/ (the locked limits files are included by them, not run)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 CELLS   := plarvo_bias plarvo_gm plarvo_mirror plarvo_ring plarvo_buf
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
@@ -48,7 +50,7 @@ crossings: netlist
 	@for b in $(XBENCHES); do for c in $(XCORNERS); do echo "$$c $$b"; done; done | \
 	  xargs -P 4 -L 1 sh -c 'signoff sim $(XCONFIG) $$1 --corner $$0 --at vdd=1.62,1.98 --samples 0 -j 2 \
 	    --out build/crossings/$$0.$$1 > build/crossings/$$0.$$1.log 2>&1; echo "done $$0 $$1 (exit $$?)"'
-	tclsh scripts/crossings.tcl build/crossings | tee build/crossings/table.md
+	tclsh scripts/crossings.tcl build/crossings -tails "xgm.xmc1 xgm.xmc2" | tee build/crossings/table.md
 
 # Mismatch at tt, 1.8 V, outside CI: 20 fixed-seed samples of the noise bench (zero-input f0) and of the
 # fit bench (k_d2), for the datasheet; each sample a row of build/mismatch/table.md.
@@ -63,17 +65,18 @@ tcltest:
 	tclsh tests/all.tcl
 
 signoff: netlist
-	signoff run $(CONFIG)
+	status=0; for c in $(CONFIGS); do signoff run $$c || status=1; done; exit $$status
 
 pending:
 	@echo "---- signoff/pending: what is not met or not built yet ----"
 	@cat signoff/pending
 
-# The tests, as CI runs them: the scripts' known-answer tests, then the whole sign-off, then the list
-# of what stays open.
+# The tests, as CI runs them: the scripts' known-answer tests, then the whole sign-off of every
+# configuration in signoff/, then the list of what stays open.
 test: netlist
 	tclsh tests/all.tcl
-	signoff run $(CONFIG); status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+	status=0; for c in $(CONFIGS); do signoff run $$c || status=1; done; \
+	  $(MAKE) --no-print-directory pending; exit $$status
 
 clean:
 	rm -rf build

@@ -2,15 +2,19 @@
 * The bias current comes through the user's kit mirror (fixture iref_sink), so the bias capacitance
 * starts empty; vsg_bias_start_v shows it (second review of the plan, case 1). The post
 * (scripts/freq.tcl settle) times the VCO from the supply at 90 % until its period stays within 1 %
-* of its final value; it also prints discard_samples (scripts/count.tcl discard), the converter's
-* samples after the supply at 90 % (4.5 us, where en rises with it) that a user discards: from that
-* sample on, every run of y holds the settled density 2 f_vco / f_clk (f_vco over the last 10 us)
-* within one count (review finding D7).
+* of its final value. Run with tstep = 1 ns (crossings configuration, bench startup_samples) its post
+* also prints discard_samples (scripts/count.tcl discard): the converter's samples after the supply at
+* 90 % (4.5 us, where en rises with it) that a user discards, after which the count of y stays within
+* one count of a converter settled at 2 f_vco / f_clk (f_vco over the last 10 us).
 *---- Include ------------------------------------------------------------------------------------
 .include ../spice/plarvo_channel.spice
 .include fixture.spice
 *---- Parameters ---------------------------------------------------------------------------------
 .param iref=5u
+* tstep: the transient's step limit. 10 ns serves the startup row, which times the VCO; the converter's
+* kit flip-flops need 1 ns here (at 10 ns and at 2 ns they lost a pair of counts now and then at tt,
+* 1.98 V), so the samples to discard (discard_samples, review finding D7) come from a run at 1 ns.
+.param tstep=10n
 *---- Force: supply ramp, bias sink, electrodes at zero input, clock, en with the supply --------------
 vdd vdd 0 pwl(0 0 5u {vdd})
 vddl vddl 0 pwl(0 0 5u {vdd})
@@ -28,6 +32,8 @@ xin 0 inp inn diff_input
 * resistor.
 vguide guide 0 pulse(0 1 2.2n 0.4n 0.4n 0.8n 250n)
 rguide guide 0 1meg
+* the step limit as a value the control section can read (a resistor of tstep x 1e12 ohm, on its own)
+rtstep tstep_node 0 {tstep*1e12}
 *---- DUT ----------------------------------------------------------------------------------------
 xc vdd 0 inp inn rngp en iref clk y plarvo_channel
 * y's next stage: the decimator's first flip-flop, capturing y on the rising clock edge
@@ -38,7 +44,8 @@ xly clk y 0 0 vddl vddl ycap sky130_fd_sc_hd__dfxtp_1
 .control
 set wr_singlescale
 set wr_vecnames
-tran 5n 50u 0 10n
+let tmax = @rtstep[resistance] * 1e-12
+tran 5n 50u 0 $&tmax
 * the bias diode's source-gate voltage at t = 0 (zero: vbp starts empty) and the lowest vbp of the run
 * (a sink that pulled iref below ground would show here)
 let vsg_bias_start_v = v(vdd)[0] - v(xc.xcore.vbp)[0]
