@@ -12,7 +12,8 @@
 *  - the ring-jitter term: a ring figure of merit of 155 dB at the ring's own power P,
 *    L(df) df^2 = f0^2 10^(-15.5) (1 mW / P), referred by S_r = 2 L(df) df^2 / (k_d1 f0)^2;
 *  - the quantization term: (1/12)(pi^2/3)/OSR^3 in density, over (dd/dv)^2 with dd/dv = 2 f0 k_d1 / f_s.
-* f0 and k_d1 come from two short transients of this core at this corner (0 and +12.5 mV).
+* f0 and k_d1 come from two short transients of this core at this corner (0 and +12.5 mV), timing ph5
+* at 0.7 V, inside its swing between the ring's clamp levels at every corner and crossing.
 *---- Include ------------------------------------------------------------------------------------
 .include ../spice/plarvo_core.spice
 .include fixture.spice
@@ -84,7 +85,7 @@ alter @iref[acmag] = 0
 alter @vd[acmag] = 1
 * f0, k_d1 and the ring's power: two transients started by en at 2 us
 tran 2n 40u 0 10n
-meas tran tper_zero trig v(xc.ph5) val=0.9 rise=3 targ v(xc.ph5) val=0.9 rise=11
+meas tran tper_zero trig v(xc.ph5) val=0.7 rise=3 targ v(xc.ph5) val=0.7 rise=11
 meas tran idd_run avg i(vdd) from=10u to=40u
 let f_zero = 8 / tper_zero
 set f_zero = $&f_zero
@@ -99,7 +100,7 @@ let i_front = i_front + abs(@m.xc.xmir.xm0.msky130_fd_pr__pfet_01v8_lvt[id])
 set i_front = $&i_front
 alter vd dc = 0.0125
 tran 2n 40u 0 10n
-meas tran tper_plus trig v(xc.ph5) val=0.9 rise=3 targ v(xc.ph5) val=0.9 rise=11
+meas tran tper_plus trig v(xc.ph5) val=0.7 rise=3 targ v(xc.ph5) val=0.7 rise=11
 let f_plus = 8 / tper_plus
 let k_d1 = (f_plus - $f_zero) / ($f_zero * 0.0125)
 let f0 = $f_zero

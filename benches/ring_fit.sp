@@ -1,5 +1,5 @@
 * ring_fit: the ring VCO alone, f(I_c) over I_c = 4.5 uA x (1 + x), x from -0.2 to +0.2 in nine runs;
-* prints, for each run k, f_k (Hz, from 5 periods of ph5 at 0.8 V), victl_k (V(ictl), V), iring_k and ibuf_k
+* prints, for each run k, f_k (Hz, from 5 periods of ph5 at 0.7 V, inside its swing at every corner), victl_k (V(ictl), V), iring_k and ibuf_k
 * (the ring's and the buffer's average supply currents while running, A); the post (scripts/fit.tcl
 * -amp 0.2) fits f(x) and prints sdr_ring_db. The ring is loaded as in the core: plarvo_buf on ph5 with
 * the core's wire loads, and a kit dfxtp_1 on the buffer output as the converter's sampler. The control
@@ -33,7 +33,7 @@ set wr_singlescale
 set wr_vecnames
 alter iic dc = 3.6000e-06
 tran 5n 32u 0 5n
-meas tran tp_0 trig v(ph5) val=0.8 rise=1 targ v(ph5) val=0.8 rise=6 from=10u
+meas tran tp_0 trig v(ph5) val=0.7 rise=1 targ v(ph5) val=0.7 rise=6 from=10u
 meas tran victl_0 avg v(ictl) from=10u to=32u
 meas tran ir_0 avg i(vring) from=10u to=32u
 meas tran ib_0 avg i(vbuf) from=10u to=32u
@@ -44,7 +44,7 @@ print f_0 victl_0 iring_0 ibuf_0
 wrdata rf0.dat v(ph5)
 alter iic dc = 3.8250e-06
 tran 5n 32u 0 5n
-meas tran tp_1 trig v(ph5) val=0.8 rise=1 targ v(ph5) val=0.8 rise=6 from=10u
+meas tran tp_1 trig v(ph5) val=0.7 rise=1 targ v(ph5) val=0.7 rise=6 from=10u
 meas tran victl_1 avg v(ictl) from=10u to=32u
 meas tran ir_1 avg i(vring) from=10u to=32u
 meas tran ib_1 avg i(vbuf) from=10u to=32u
@@ -55,7 +55,7 @@ print f_1 victl_1 iring_1 ibuf_1
 wrdata rf1.dat v(ph5)
 alter iic dc = 4.0500e-06
 tran 5n 32u 0 5n
-meas tran tp_2 trig v(ph5) val=0.8 rise=1 targ v(ph5) val=0.8 rise=6 from=10u
+meas tran tp_2 trig v(ph5) val=0.7 rise=1 targ v(ph5) val=0.7 rise=6 from=10u
 meas tran victl_2 avg v(ictl) from=10u to=32u
 meas tran ir_2 avg i(vring) from=10u to=32u
 meas tran ib_2 avg i(vbuf) from=10u to=32u
@@ -66,7 +66,7 @@ print f_2 victl_2 iring_2 ibuf_2
 wrdata rf2.dat v(ph5)
 alter iic dc = 4.2750e-06
 tran 5n 32u 0 5n
-meas tran tp_3 trig v(ph5) val=0.8 rise=1 targ v(ph5) val=0.8 rise=6 from=10u
+meas tran tp_3 trig v(ph5) val=0.7 rise=1 targ v(ph5) val=0.7 rise=6 from=10u
 meas tran victl_3 avg v(ictl) from=10u to=32u
 meas tran ir_3 avg i(vring) from=10u to=32u
 meas tran ib_3 avg i(vbuf) from=10u to=32u
@@ -77,7 +77,7 @@ print f_3 victl_3 iring_3 ibuf_3
 wrdata rf3.dat v(ph5)
 alter iic dc = 4.5000e-06
 tran 5n 32u 0 5n
-meas tran tp_4 trig v(ph5) val=0.8 rise=1 targ v(ph5) val=0.8 rise=6 from=10u
+meas tran tp_4 trig v(ph5) val=0.7 rise=1 targ v(ph5) val=0.7 rise=6 from=10u
 meas tran victl_4 avg v(ictl) from=10u to=32u
 meas tran ir_4 avg i(vring) from=10u to=32u
 meas tran ib_4 avg i(vbuf) from=10u to=32u
@@ -88,7 +88,7 @@ print f_4 victl_4 iring_4 ibuf_4
 wrdata rf4.dat v(ph5)
 alter iic dc = 4.7250e-06
 tran 5n 32u 0 5n
-meas tran tp_5 trig v(ph5) val=0.8 rise=1 targ v(ph5) val=0.8 rise=6 from=10u
+meas tran tp_5 trig v(ph5) val=0.7 rise=1 targ v(ph5) val=0.7 rise=6 from=10u
 meas tran victl_5 avg v(ictl) from=10u to=32u
 meas tran ir_5 avg i(vring) from=10u to=32u
 meas tran ib_5 avg i(vbuf) from=10u to=32u
@@ -99,7 +99,7 @@ print f_5 victl_5 iring_5 ibuf_5
 wrdata rf5.dat v(ph5)
 alter iic dc = 4.9500e-06
 tran 5n 32u 0 5n
-meas tran tp_6 trig v(ph5) val=0.8 rise=1 targ v(ph5) val=0.8 rise=6 from=10u
+meas tran tp_6 trig v(ph5) val=0.7 rise=1 targ v(ph5) val=0.7 rise=6 from=10u
 meas tran victl_6 avg v(ictl) from=10u to=32u
 meas tran ir_6 avg i(vring) from=10u to=32u
 meas tran ib_6 avg i(vbuf) from=10u to=32u
@@ -110,7 +110,7 @@ print f_6 victl_6 iring_6 ibuf_6
 wrdata rf6.dat v(ph5)
 alter iic dc = 5.1750e-06
 tran 5n 32u 0 5n
-meas tran tp_7 trig v(ph5) val=0.8 rise=1 targ v(ph5) val=0.8 rise=6 from=10u
+meas tran tp_7 trig v(ph5) val=0.7 rise=1 targ v(ph5) val=0.7 rise=6 from=10u
 meas tran victl_7 avg v(ictl) from=10u to=32u
 meas tran ir_7 avg i(vring) from=10u to=32u
 meas tran ib_7 avg i(vbuf) from=10u to=32u
@@ -121,7 +121,7 @@ print f_7 victl_7 iring_7 ibuf_7
 wrdata rf7.dat v(ph5)
 alter iic dc = 5.4000e-06
 tran 5n 32u 0 5n
-meas tran tp_8 trig v(ph5) val=0.8 rise=1 targ v(ph5) val=0.8 rise=6 from=10u
+meas tran tp_8 trig v(ph5) val=0.7 rise=1 targ v(ph5) val=0.7 rise=6 from=10u
 meas tran victl_8 avg v(ictl) from=10u to=32u
 meas tran ir_8 avg i(vring) from=10u to=32u
 meas tran ib_8 avg i(vbuf) from=10u to=32u

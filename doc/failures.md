@@ -4,6 +4,103 @@ Newest first. Each entry: what was tried, what the run showed (figure and corner
 Block runs named here were made on scratch decks at the typical corner unless a corner is named; the
 sign-off figures are in the README's results table.
 
+## Corner work: the channel over the whole supply and temperature range
+
+Block runs on block decks (benches/ring_fit.sp, gm_alone.sp, frontend_ic.sp: the block alone with ideal
+bench sources at its ports) and core benches, at the locked corners and the crossings of char/crossings.toml.
+
+### plarvo_ring
+
+- **D1: the high-range SDR fell when hot.** The ring alone (ring_fit, first cut) gave 61.5 dB at 0 C,
+  76.7 at 27 C and 46.7 at 70 C at tt and 1.8 V, and 41.4 dB at 70 C and 1.62 V (normalised k2 +0.087);
+  with MRL shorted it still had k2 +0.060 there, so the bow was the ring's own, not the cancellation's.
+  Cause: the swing h - f followed vdd (kh was referred to vdd) while the switch thresholds fall when hot;
+  hot, they added up to less than the swing, both switches of a stage conducted at once and each edge
+  waited for the other switch to release. Fix: both clamps gated on kp, so the swing is two clamp
+  thresholds and not a share of vdd (supply dependence of f0 at tt, 70 C from 38 % to 7 %); clamps ten
+  times the switches, so the two switches are never on together (k2 a uniform -0.026 to -0.035 at ss,
+  0 C, tt and tt, 70 C at both ends); a res_high_po of 0.58 k in the control diode's source (RL, in place
+  of the triode MRL on vdd) cancels that bow. Left: the cancellation does not track process; the ring
+  alone spreads from k2 +0.014 (ss_1v62_0c, 56.8 dB) to -0.018 (ff_1v98_70c, 54.2 dB).
+- **D2: the ring nearly stalled at sf, 0 C, 1.62 V** (first cut: no frequency, 2.3 us rising edges). From
+  the device currents: the header and its node were fine (h at 1.19 V, 0.42 V of headroom); the pfet_01v8
+  switch MPA (1/0.15, 0.43 V of reverse body bias) passed 0.27 falling to 0.07 uA of the header's 0.92 uA
+  at V_SG 0.85 V, and the rest stayed in the clamp. Fix: pfet_01v8_lvt switches: 422 kHz, 63.6 dB there.
+- **lvt pmos switch alone, clamps as they were:** D2 fixed, but tt, 70 C ran at 663 and 479 kHz at the two
+  supply ends with k2 +0.07: the swing still followed vdd and the switches overlapped when hot. Fix: the
+  clamps on kp and ten times wider (above).
+- **lvt switches 1 um wide:** fs, 70 C, 1.62 V ran at 339 kHz and gave no frequency at x = -0.2: the low
+  level stuck at 0.37 V against f at 0.26 V, the switch not carrying the footer current at a V_GS equal to
+  the swing (0.68 V). Fix: 4 um switches (548 kHz).
+- **Control diode, replica and footers three times wide with RL 1.2 k:** k2 overshot (+0.031 at tt,
+  +0.055 at ss) and the ring drew 15.3 uA. Fix: RL 0.58 k.
+- **kp from an nfet diode on a poly level (the low level proportional to I_c):** k3 -0.045 at ss and sf,
+  0 C; fs, 70 C ran at 330 kHz with k2 -0.19. Dropped.
+- **Switch and clamp bodies tied to h:** no oscillation at fs, 70 C: h (0.79 V) fell under kp (0.80 V),
+  because the wide lvt clamp needs almost no V_SG at fast pfets and 70 C. Dropped.
+- **Shorter devices on ictl for start-up (control diode, replica, footers 2 x 10 in place of 2 x 20,
+  same W):** start-up 23.5 us in place of 29.3 at sf, 0 C, 1.62 V and V(ictl) 30 mV lower, but the ring
+  alone fell to 52.9 dB at ss_1v62_0c (k2 +0.022) with 54.6 at ff_1v98_70c: the wider process spread of
+  the bow costs the SDR row's margin to buy a start-up margin that the row already has. Not taken.
+- **D7, the ringing on vco:** the startup bench at ss_1v62_0c and 1.62 V gives 55 mV above the rail and
+  26 mV under it at a 10 ns step limit, 62 and 62 mV at 1 ns: not numerical; the kit inverter's
+  gate-drain coupling at the buffer's output, harmless at the sampler's input.
+
+### plarvo_mirror, plarvo_bias
+
+- **D4, ip side: V(ip) 0.631 V against the pair's source at 0.734 V** (fs, 70 C, 1.62 V; the pair's
+  margins 0.040 V on the ip side and 0.034 V on the ictl side; fit 38.6 dB, k_d3 -0.156). Cause: bottom
+  stacks at W/L 15 (V_ov about 0.1 V) give V_GS 0.61 to 0.67 V over the corners. Fix: 1680/(2 x 15),
+  W/L 56 in moderate inversion: V(ip) 0.548 V there and 69 to 83 mV lower at every corner; the ip side's
+  margin 0.120 V.
+- **Bottoms 2400/(2 x 20), to keep the plan's L_eff of 40 um:** V(ip) 0.544 V and 2.97 uVrms, but the
+  start-up took 30.9 us at tt (12.1 before): ip charges four times 48000 um2 of gate at I_T, about
+  0.05 V/us. Fix: L_eff 30 at the same W/L (50400 um2 a stack): 16.6 us and 3.80 uVrms at tt, 4.29 at
+  ss_1v62_0c (budget 4.5). 1800/40 left 3 mV of the window at fs, 70 C.
+- **Cascodes widened with their bias device MC1, the triode MC2 left at 1.5/20:** V(na) rose to 0.29 V
+  and the output compliance stayed at 0.43 V at fs, 70 C: a lower vbc gives MC2 less gate drive. Fix:
+  MC2 2.2/20: V(na) 0.19 to 0.23 V, compliance 0.37 V or less.
+- **Open, numerical, in the first cut too:** node na (between MCI and MI1) drifts smoothly to 4.8 V at
+  10 to 11 us in the tt start-up transient (7.6 V at 8 us in the first cut) while MCI and MI1 are both
+  off, which is not physical, and pulls vbc down by 0.17 V through MCI's gate capacitance.
+
+### plarvo_gm
+
+- **D3: range ratio 9.613 at sf, 0 C, 1.62 V, 5.0 % under typical (10.118).** Cause: the tails' output
+  resistance (2 to 3 M, lower near the edge of saturation) shunts R_h, and their V_SD follows the supply;
+  ideal 20 uA tails gave 10.98 (gm_alone). Fix: a cascode on each tail, gate at vbp, and R_h back to 20
+  units: 9.78 to 10.08 over the corners and crossings against 9.94 at tt.
+- **The transconductor alone 51.8 dB at sf, 0 C, 1.62 V with review R3's margin met (0.198 V), 56.0 dB at
+  ss_1v62_0c (0.237 V).** Cause: the tails' soft saturation; ideal tails gave 88.8 dB, so a 0.2 V margin
+  is not enough for a 60 dB share. Fix: the cascodes (61.8 and 68.5 dB).
+- **Cascode 400/1 at vbp with its well at vdd:** 55.5 dB at sf, 0 C, 1.62 V, ratio 9.90, the tail at
+  V_dsat + 0.015 V: the cascode's body effect raised its V_SG. Fix: cascode wells on their own sources.
+- **Cascodes from 400/0.5 to 2000/4 with the L = 2 pair:** at most 59.4 dB at sf, 0 C, 1.62 V (64.8 dB at
+  1.66 V, 70.8 at 1.70 V): the stack had 0.34 V. Fix: the pair at L = 4, whose V_SG moves 9 mV less from
+  sf, 0 C to fs, 70 C: 60.7 dB.
+- **Pair at L = 1:** 61.8 dB at sf, 0 C, but only 0.101 V of pair margin at fs, 70 C with 0.55 V drains
+  (50 dB at 0.62 V). Dropped.
+- **Pair at L = 4, W/L 1200:** g_m 391 uS, u = 0.104. Fix: W/L 1400 and every resistor unit 48.5 um long:
+  u = 0.0997, G_m 35.5 uS.
+
+### Benches
+
+- **The fit bench took 3 minutes a corner,** most of it in nine supply ramps and start-ups that the
+  startup bench already covers. Fix: each run from the operating point with the ring held, en at 1 us.
+  Measured from 3 us after en, k_d3 came out 5 % low (tt, 70 C, 1.62 V, first cut): the running ring's
+  average current moves the bias and control nodes for a few microseconds. From 7 us after en, windows
+  that start 5, 7, 9 and 15 us after en agree within 0.005 dB and k_d3 within 0.5 %: 24 us a run.
+- **The converter's samples to discard, first run:** at tt and 1.98 V the startup bench's bitstream held
+  a whole VCO period with no change now and then (runs of 1 0 0 0 1 where the VCO changes every 0.90 or
+  1.19 us), at 10 ns and at 2 ns step limits, with the simulator breakpoints of the counts bench; at 1 ns
+  it follows the VCO. Cause: numerical, the kit flip-flops mis-resolved (as in section "Benches" below).
+  Fix: the figure comes from a run at a 1 ns step limit (bench startup_samples, outside CI); the startup
+  row, which times the VCO, keeps 10 ns.
+- **The samples to discard never settled at ss_1v62_0c (82 of 91):** a settled count error keeps a band
+  1.16 counts wide there (the VCO's duty cycle 57/43 %, which the XOR converter's two edges count), so no
+  sample was within one count of every later one. Fix: the count is held within one count of the settled
+  mean (scripts/count.tcl discard).
+
 ## Sign-off runs
 
 - **No run of the count, start-up and fit benches started at ss_1v62_0c** (make test at commit 44357f4:
