@@ -4,7 +4,9 @@ Plarvo: findings of the plan's review
 
 The plan (Plarvo architecture) was reviewed before design work, by reviewers who had no part in it, in
 one round (R1 to R13, from the design review of the Plarvo plan), and a second review of the plan added
-three cases (S1 to S3). This table is the project's own record of each finding: the failing case, its
+three cases (S1 to S3). The first cut's runs at 24 corners and crossings gave the findings D1 to D8 (the
+design review of the Plarvo plan, section "Review after the first cut"), and the plan changed by their
+fixes was reviewed again (E1 to E3, section "The changed plan" below). This table is the project's own record of each finding: the failing case, its
 severity, the fix or the reason for none, and the test or run that covers it, with its state in this
 tree. "Open" means the part that covers it is not built yet; each such item stands in signoff/pending.
 
@@ -31,13 +33,15 @@ tree. "Open" means the part that covers it is not built yet; each such item stan
      - serious
      - Pair n-wells at vdd (body effect counted); ip <= V_S(V_G,min) - 0.15 V; mirror V_ov about 0.2 V.
      - `make optable` (V_S, V_D, V_DS - V_dsat of every signal device); fit and counts benches at every
-       corner of the sign-off run. Crossings (fs skew) not yet run.
+       corner of the sign-off run; the crossings (Crossings, pair margins; D4 below).
    * - R3
      - ss, 0 C, 1.62 V, +250 mV: a tail at V_dsat + 50 mV loses 1.7 to 2 % of its current in soft
        saturation, a cubic that takes the high-range SDR to 34 to 37 dB.
      - serious
-     - Tail V_SD >= V_dsat + 0.2 V at that point; tails with V_dsat <= 0.2 V.
-     - `make optable` (high range at +-250 mV); fit bench (sdr_high) at ss_1v62_0c in the sign-off run.
+     - Tail V_SD >= V_dsat + 0.2 V at that point; tails with V_dsat <= 0.2 V. Replaced after the first
+       cut by cascoded tails (D3 below; E-review, section "The changed plan").
+     - `make optable` (high range at +-250 mV); fit bench (sdr_high) at ss_1v62_0c in the sign-off run;
+       the crossings' cascode margins (Crossings).
    * - R4
      - Range ratio at ff_1v98_70c with u = 0.25 moves -5.2 to -6.1 %, at ss_1v62_0c +5.5 %.
      - serious
@@ -118,3 +122,136 @@ tree. "Open" means the part that covers it is not built yet; each such item stan
        inverter): about 250 ns of setup and hold for a decimator on the rising edge.
      - The converter as built (counts bench samples y on the rising edge). Open: the decimator's flow
        constraint with the converter's real minimum and maximum delays (signoff/pending).
+   * - D1
+     - The high-range SDR fell with temperature and supply: 46.6 dB at tt, 70 C, 1.8 V; 41.5 dB at 70 C,
+       1.62 V at tt, ss and ff; 38.6 and 40.7 dB at fs, 70 C. Cause, from the ring alone (ring_fit): its
+       swing followed vdd while its switch thresholds fall when hot, so hot both switches of a stage
+       conducted at once (k2 +0.087 at tt, 70 C, 1.62 V; +0.060 with MRL shorted).
+     - serious
+     - Ring: both clamps gated on kp (a swing of two thresholds, not a share of vdd), clamps ten times the
+       switches (a dead zone), res_high_po 0.58 k in the control diode's source in place of the triode
+       MRL; the transconductor's tails cascoded (D3). At least 54.1 dB at every locked corner and supply
+       end (ff_1v98_70c, 1.98 V) and 58.5 dB at every crossing.
+     - fit bench: sdr_high at every locked corner and supply end; rows sdr_high_hot and sdr_high_fs_hot
+       at the crossings kept (signoff/plarvo_crossings.toml); block benches ring_fit, gm_alone and
+       frontend_ic (crossings configuration); Crossings.
+   * - D2
+     - The ring nearly stalled at sf, 0 C, 1.62 V (145 kHz, 3 us rising edges; no start-up, noise or fit
+       figure). Cause: its pfet_01v8 switch, with 0.43 V of reverse body bias, passed 0.07 to 0.27 uA of
+       the header's 0.92 uA at V_SG 0.85 V.
+     - serious
+     - pfet_01v8_lvt switches, 4/0.35 (1 um nearly stalled at fs, 70 C, 1.62 V). 423.6 kHz there, start-up
+       29.3 us, noise 4.93 uVrms, SDR 58.9 dB.
+     - rows startup_sf_cold, noise_low_sf_cold, sdr_high_hot (sf_0c_1v62) in
+       signoff/plarvo_crossings.toml; Crossings.
+   * - D3
+     - The range ratio followed the supply through the tails' V_SD, whose output resistance shunts R_h:
+       9.613 at sf, 0 C, 1.62 V (-5.0 % of 10.118); ideal tails gave 10.98.
+     - serious
+     - A cascode on each tail (pfet_01v8_lvt 2000/4 in weak inversion, gate at vbp, well on its source),
+       R_h back to 20 units. Before mismatch 9.788 to 10.080 against 9.960 at tt, 1.8 V (-1.7 % to +1.2 %)
+       over the locked corners, their supply ends and the crossings.
+     - gm_ratio: rows range_ratio_typ, _high, _low with 20 fixed-seed samples a locked corner and the two
+       goals; row range_ratio_sf_cold and its goals (signoff/plarvo_crossings.toml); Crossings.
+   * - D4
+     - At fs, 70 C, 1.62 V the pair left saturation at +-250 mV (margins 0.034 and 0.040 V; k_d3 -0.156):
+       its drains ip and ictl sat at 0.61 to 0.64 V, its source at 0.734 V.
+     - serious
+     - Inside the specified chain, by sizing: mirror bottoms 1680/(2 x 15) in moderate inversion
+       (V(ip) 0.548 V there), the ring's control diode three times wider (V(ictl) 0.06 V lower), the pair at
+       L = 4 (W/L 1400). The pair's least margin 0.098 V there (optable). The cascoded tails change the
+       plan's window rule; the changed plan was reviewed (E1 to E3).
+     - optable at every crossing (Crossings, pair margin); row sdr_high_fs_hot (fs_70c, both supply ends).
+   * - D5
+     - f0 followed the supply: up to 23 % between 1.62 V and 1.98 V at one corner (fs, 70 C); 15 to 30 mV/V
+       at the low range's input.
+     - minor
+     - The ring's swing no longer follows vdd (D1): f0 now moves 1.1 % (fs, 70 C) to 3.3 % (sf, 70 C) between the supply ends, about 4 to 12 mV/V at
+       the low range's input. Open
+       against the 1 % target.
+     - noise bench f0 at both supply ends of every locked corner and crossing (Crossings); open item
+       f0_supply in signoff/pending.
+   * - D6
+     - f0 at zero input spanned 349 to 752 kHz against the plan's 350 to 650 kHz.
+     - minor
+     - Open: the ring's delay follows its switch thresholds; the core runs at 355.9 to 676.8 kHz over the locked
+       corners and crossings, above 650 kHz at ff_1v98_70c.
+     - noise bench f0 (Crossings); open item f0_window in signoff/pending.
+   * - D7
+     - At ss_1v62_0c the VCO ran near 2.5 MHz for about 2 us after en, and vco rang by tens of mV after each
+       edge at a 10 ns step limit.
+     - minor
+     - The fast phase stays, and is why samples are discarded: at ss_1v62_0c, 1.62 V the VCO runs at 1.3
+       to 2.0 MHz from 14 to 18 us, while ictl takes the transconductor's whole I_T + I_0 until the
+       mirror's input has charged, then falls through 602 and 474 kHz to the settled 366 kHz (its periods
+       in the startup_samples run below). The ringing is real, not numerical: 55 and 26 mV past the rails at a 10 ns step limit, 62 and
+       62 mV at 1 ns (startup deck at ss_1v62_0c, 1.62 V, at 138e569): the buffer's output inverter's
+       gate-drain coupling. Samples to discard after the supply at 90 %: 38 to 40 at the three locked
+       corners and both supply ends (startup_samples at a 1 ns step limit, at 138e569).
+     - bench startup_samples (crossings configuration); scripts/count.tcl discard with its known-answer
+       tests.
+   * - D8
+     - Every fix must keep the noise estimate at or under 6 uVrms at every corner and supply end.
+     - minor
+     - Met: 4.05 to 5.43 uVrms over the locked corners, their supply ends and the crossings (mirror 3.3 to
+       4.3, tails 1.0 to 1.4, the ring's diode about 1.0 and starving devices 0.8 to 1.0 uVrms).
+     - noise bench: noise_low and noise_low_stretch rows at every locked corner and supply end; row
+       noise_low_sf_cold; Crossings.
+
+The changed plan
+================
+
+The fixes of D1 to D4 changed the plan: the tails got cascodes, which replace review R3's rule "V_SD,tail
+>= V_dsat,tail + 0.2 V" by the cascode's margin (about 0.1 V at sf, 0 C, 1.62 V) over a tail at about
+V_dsat + 0.06 V; the mirror's bottom devices have an effective L of 30 um, not the plan's 40 um or more,
+in moderate inversion (noise 3.3 to 4.3 uVrms against the mirror's budget of 4.5; an L of 40 um at the
+same W/L took the start-up to 30.9 us at tt); the ring's stages have clamps gated on kp, ten times the
+switches, lvt pmos switches and a poly resistor in the control diode's source; the fit bench starts each
+run from the held operating point. A reviewer who had no part in the design, given the specification, the
+plan, the locked rows, this list of changes and the cells' sizes (not the project's documents), worked
+headroom, range, start-up, noise and CPU cases on the schematic and reported three faults:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by (state)
+   * - E1
+     - The ring swings between its clamp levels, not rail to rail as the plan's window table has it; the
+       fit bench timed ph5 at vdd/2, 42 mV under ph5's top at fs, 70 C, 1.98 V (0.295 to 1.032 V), so a
+       slightly lower top would leave the fit no crossings.
+     - minor
+     - ph5 timed at 0.7 V in the fit, noise and ring_fit benches: the clamp levels lie at 0.30 to 0.42 V
+       and 1.03 to 1.48 V over the corners and crossings, and do not follow vdd. Figures unchanged within
+       0.1 dB (fit at ff_1v98_70c and fs, 70 C, 1.98 V). The window table's "rail to rail" stands
+       replaced by the clamp levels; plarvo_buf restores ph5 to the rails.
+     - fit and noise benches at every locked corner and crossing.
+   * - E2
+     - f0 lies outside the plan's 350 to 650 kHz at ff_1v98_70c (685 and 672 kHz in the fit bench; 822 and
+       807 kHz at +250 mV, about 18 % under the converter's 1 MHz limit).
+     - minor
+     - None yet: D6.
+     - open item f0_window in signoff/pending.
+   * - E3
+     - In the start-up transient floating long-channel nodes rise far past the supply: the footer drain
+       f1 to 6.73 V at ss_1v62_0c, 1.62 V; the stacks' midpoints to 1.8 to 3.5 V; the ring's header bias
+       0.28 V above vdd. An isolated pair of nfet_01v8 90/20 in series, with no terminal above 0.6 V,
+       pumps its midpoint to 3.05 to 3.55 V (0.61 V at L = 8), so it is likely the model's charge
+       partition (capmod 2, xpart 0) and not silicon; not settled. The start-up figure hardly moves: 28.11
+       us as run, 28.10 with 2 pF on every midpoint, 27.95 with 20 M from each f node to vss.
+     - minor
+     - Proposed: a check in the start-up benches that every saved inner node stays within 0.3 V of the
+       rails, and the isolated two-device case kept as a recorded model test. Not built.
+     - open item startup_nodes in signoff/pending.
+
+What held, by the reviewer's runs: the pair's least V_SD 0.154 V at fs, 70 C with the gate at 0.375 V;
+the cascodes' least margin 0.097 V (sf, 0 C, 1.62 V); the tail node moves +1.5 / -0.7 mV over +-250 mV; the
+ring starts within 2.6 us from an operating point with en = 1 and cleanly from en at every fit point; the
+fit's frequency over 8 to 24 us agrees with that over 40 to 64 us within 0.003 %; the core draws 63.4 to
+64.2 uA at tt; start-up 30.46 us at sf, 0 C, 1.62 V with I_ref 10 % low (4.5 uA). Its estimate of the fit
+post's time (54 s a run) did not reproduce here: 0.23 s. Not checked by the reviewer: the counts bench,
+mismatch on fit, noise and start-up, extraction, the model.

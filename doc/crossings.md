@@ -1,0 +1,100 @@
+# Crossings
+
+The specification's rows hold from 1.62 V to 1.98 V and from 0 C to 70 C; CI runs three locked corners
+(tt; ss_1v62_0c; ff_1v98_70c), with the short benches at both supply ends. Before the corners count as
+closed, each block's shortest bench runs once, outside CI, at the crossings that the range allows (Plarvo
+specification, "The check"): both skews at both temperature ends, hot at low supply for ss, tt and ff,
+fast and cold at high supply, and passives against transistors. `make crossings` runs them from
+char/crossings.toml (each of its ten corners at 1.62 V and at 1.98 V, so twenty crossings) and prints the
+table below, which `tclsh scripts/crossings.tcl build/crossings` generates from the benches' own logs.
+Every figure is from the schematic netlists with estimated wire loads, no mismatch.
+
+Columns: the fit bench's high-range SDR at 250 mV and its k_d2, k_d3; the noise bench's zero-input f0
+(low range) and its noise estimate; the gm_ratio bench's range ratio; the startup bench's start-up time;
+the optable bench's least |V_DS| - |V_dsat| of the pair's devices and of the tails' devices over its three
+inputs (0 V low range, +-250 mV high range). "no value": the run printed no figure.
+
+Corners: sf_0c, sf_70c, fs_0c, fs_70c (both skews, 0 C and 70 C); ss_70c, tt_70c, ff_70c (70 C); ff_0c
+(0 C); ss_0c_rclow (ss, 0 C, resistors and capacitors low); ff_70c_rchigh (ff, 70 C, resistors and
+capacitors high). Process corners are the kit's; unnamed passives are typical.
+
+## After the repairs
+
+`make crossings` at commit 8dc50ca (the circuits of the corner work, review findings D1 to D8 and E1;
+the fit bench from the held operating point, ph5 timed at 0.7 V). All 50 runs ran. The tail margin here
+is that of the tails' cascodes MC1 and MC2, which take the signal swing; the tail devices under them sit
+at 0.060 to 0.068 V over V_dsat by design (Plarvo: findings of the plan's review, section "The changed
+plan").
+
+- sdr_high at least 58.5 dB at every crossing (ff_70c, 1.98 V); at least 50 dB is the row, 53 dB the
+  repairs' target (D1). The kept crossings are rows of signoff/plarvo_crossings.toml.
+- The ring runs everywhere: f0 412.1 to 600.9 kHz over the crossings (355.9 to 676.8 kHz with the locked
+  corners, above the plan's 650 kHz at ff_1v98_70c: D6, open); between the supply ends f0 moves 1.1 %
+  (fs_70c) to 3.3 % (sf_70c) (D5, open against 1 %).
+- Range ratio 9.788 (ss_0c_rclow, 1.62 V) to 10.080 (ff_70c_rchigh, 1.98 V) against 9.960 at tt, 1.8 V
+  (the sign-off run's range_ratio_typ): -1.7 % to +1.2 % (D3).
+- Noise estimate 4.10 to 5.35 uVrms (D8); start-up 25.1 to 29.3 us (sf_0c, 1.62 V), under the 32 us row.
+- The pair's least margin 0.098 V (fs_70c, 1.62 V; D4), the tail cascodes' 0.097 V (sf_0c, 1.62 V).
+
+| crossing | SDR high (dB) | k_d2 (1/V^2) | k_d3 (1/V^3) | f0 (kHz) | noise (uVrms) | ratio | startup (us) | pair margin (V) | tail margin (V) |
+|---|---|---|---|---|---|---|---|---|---|
+| ff_0c vdd=1.62 | 77.7 | -0.0004 | 0.0051 | 517.7 | 4.83 | 9.971 | 25.1 | 0.268 | 0.250 |
+| ff_0c vdd=1.98 | 78.3 | 0.0005 | 0.0042 | 503.7 | 4.74 | 10.003 | 25.7 | 0.321 | 0.550 |
+| ff_70c vdd=1.62 | 59.3 | -0.0059 | 0.0034 | 600.9 | 4.76 | 9.944 | 26.4 | 0.188 | 0.322 |
+| ff_70c vdd=1.98 | 58.5 | -0.0065 | 0.0037 | 583.7 | 4.67 | 9.982 | 25.8 | 0.242 | 0.622 |
+| ff_70c_rchigh vdd=1.62 | 64.8 | -0.0028 | 0.0014 | 537.1 | 5.35 | 10.045 | 27.2 | 0.189 | 0.322 |
+| ff_70c_rchigh vdd=1.98 | 63.7 | -0.0032 | 0.0027 | 521.3 | 5.26 | 10.080 | 26.4 | 0.243 | 0.621 |
+| fs_0c vdd=1.62 | 72.6 | 0.0014 | 0.0004 | 490.9 | 4.73 | 9.956 | 25.3 | 0.177 | 0.290 |
+| fs_0c vdd=1.98 | 71.0 | 0.0017 | 0.0019 | 481.0 | 4.64 | 9.984 | 25.9 | 0.229 | 0.590 |
+| fs_70c vdd=1.62 | 70.5 | 0.0009 | -0.0118 | 552.4 | 4.67 | 9.923 | 27.0 | 0.098 | 0.362 |
+| fs_70c vdd=1.98 | 69.2 | -0.0020 | -0.0011 | 546.4 | 4.59 | 9.961 | 25.9 | 0.150 | 0.662 |
+| sf_0c vdd=1.62 | 58.9 | 0.0039 | 0.0462 | 423.6 | 4.93 | 9.906 | 29.3 | 0.464 | 0.097 |
+| sf_0c vdd=1.98 | 59.6 | 0.0065 | 0.0007 | 412.1 | 4.84 | 9.984 | 27.4 | 0.521 | 0.391 |
+| sf_70c vdd=1.62 | 69.0 | -0.0015 | 0.0107 | 484.9 | 4.84 | 9.921 | 28.2 | 0.386 | 0.169 |
+| sf_70c vdd=1.98 | 71.3 | -0.0016 | 0.0010 | 469.1 | 4.75 | 9.968 | 27.1 | 0.443 | 0.464 |
+| ss_0c_rclow vdd=1.62 | 64.2 | 0.0034 | 0.0231 | 462.6 | 4.18 | 9.788 | 28.6 | 0.377 | 0.135 |
+| ss_0c_rclow vdd=1.98 | 66.4 | 0.0034 | 0.0051 | 452.1 | 4.10 | 9.829 | 29.1 | 0.433 | 0.431 |
+| ss_70c vdd=1.62 | 63.3 | 0.0039 | 0.0083 | 465.9 | 4.74 | 9.910 | 29.1 | 0.300 | 0.207 |
+| ss_70c vdd=1.98 | 74.2 | 0.0011 | 0.0028 | 452.4 | 4.66 | 9.946 | 28.5 | 0.356 | 0.503 |
+| tt_70c vdd=1.62 | 72.9 | -0.0011 | 0.0055 | 524.2 | 4.74 | 9.928 | 28.2 | 0.244 | 0.265 |
+| tt_70c vdd=1.98 | 66.2 | -0.0027 | 0.0048 | 509.4 | 4.66 | 9.967 | 27.6 | 0.299 | 0.563 |
+
+
+## The first cut
+
+`make crossings` at commit 4919444, whose circuits are those of 7b08c4a (the first cut), with the fit
+bench of that commit (each input from a supply ramp, measured 16 us after en). The misses it shows are
+the review findings D1 to D4 (Plarvo: findings of the plan's review, "Review after the first cut"):
+
+- sdr_high (at least 50 dB) missed hot at low supply at every process (tt_70c 41.5, ss_70c 39.3, ff_70c
+  44.3, ff_70c_rchigh 46.8 dB at 1.62 V) and at fs_70c at both ends (38.6 and 40.7 dB): D1, and at fs
+  D4 (the pair's margin 0.034 V).
+- At sf_0c and 1.62 V the ring nearly stalls: the noise, fit and startup benches give no figure (D2).
+- The range ratio is 9.613 at sf_0c and 1.62 V, 5.0 % under its typical 10.118 (D3); the tails' margin is
+  0.198 V there, under the 0.2 V of review R3.
+- f0 at zero input spans 444.6 to 666.1 kHz over the crossings (D6) and moves by up to 23 % between the
+  supply ends at one corner (fs_70c: 666.1 and 510.9 kHz; D5).
+
+| crossing | SDR high (dB) | k_d2 (1/V^2) | k_d3 (1/V^3) | f0 (kHz) | noise (uVrms) | ratio | startup (us) | pair margin (V) | tail margin (V) |
+|---|---|---|---|---|---|---|---|---|---|
+| ff_0c vdd=1.62 | 63.9 | -0.0032 | 0.0175 | 479.5 | 5.08 | 10.057 | 11.5 | 0.216 | 0.354 |
+| ff_0c vdd=1.98 | 56.4 | -0.0089 | 0.0037 | 526.8 | 5.00 | 10.194 | 10.6 | 0.269 | 0.656 |
+| ff_70c vdd=1.62 | 44.3 | 0.0360 | 0.0082 | 647.4 | 4.97 | 10.142 | 12.2 | 0.124 | 0.439 |
+| ff_70c vdd=1.98 | 58.4 | 0.0069 | 0.0027 | 565.4 | 4.91 | 10.244 | 12.5 | 0.177 | 0.740 |
+| ff_70c_rchigh vdd=1.62 | 46.8 | 0.0239 | 0.0048 | 568.6 | 5.59 | 10.166 | 12.7 | 0.125 | 0.439 |
+| ff_70c_rchigh vdd=1.98 | 63.0 | 0.0036 | 0.0006 | 497.7 | 5.52 | 10.274 | 12.7 | 0.178 | 0.740 |
+| fs_0c vdd=1.62 | 52.5 | 0.0149 | 0.0064 | 488.8 | 4.98 | 10.109 | 12.2 | 0.125 | 0.395 |
+| fs_0c vdd=1.98 | 87.3 | -0.0002 | 0.0009 | 507.8 | 4.91 | 10.215 | 10.9 | 0.176 | 0.698 |
+| fs_70c vdd=1.62 | 38.6 | 0.0767 | -0.1557 | 666.1 | 4.90 | 10.181 | 13.0 | 0.034 | 0.480 |
+| fs_70c vdd=1.98 | 40.7 | 0.0577 | -0.0143 | 510.9 | 4.82 | 10.256 | 13.6 | 0.085 | 0.782 |
+| sf_0c vdd=1.62 | no value | no value | no value | no value | no value | 9.613 | no value | 0.415 | 0.198 |
+| sf_0c vdd=1.98 | 56.6 | -0.0090 | 0.0085 | 444.6 | 5.10 | 10.054 | 10.9 | 0.472 | 0.494 |
+| sf_70c vdd=1.62 | 54.8 | 0.0091 | 0.0478 | 527.2 | 5.03 | 9.912 | 13.5 | 0.324 | 0.282 |
+| sf_70c vdd=1.98 | 63.3 | -0.0038 | 0.0072 | 540.0 | 4.97 | 10.142 | 13.2 | 0.381 | 0.579 |
+| ss_0c_rclow vdd=1.62 | 56.9 | 0.0049 | 0.0775 | 447.7 | 4.38 | 9.776 | 12.4 | 0.327 | 0.236 |
+| ss_0c_rclow vdd=1.98 | 61.7 | -0.0058 | 0.0087 | 501.2 | 4.33 | 10.039 | 11.8 | 0.383 | 0.534 |
+| ss_70c vdd=1.62 | 39.3 | 0.0701 | 0.0399 | 544.5 | 4.93 | 9.984 | 13.2 | 0.237 | 0.320 |
+| ss_70c vdd=1.98 | 48.4 | 0.0230 | 0.0127 | 516.8 | 4.88 | 10.156 | 12.6 | 0.293 | 0.618 |
+| tt_70c vdd=1.62 | 41.5 | 0.0519 | 0.0243 | 589.0 | 4.95 | 10.073 | 12.8 | 0.180 | 0.380 |
+| tt_70c vdd=1.98 | 52.7 | 0.0136 | 0.0076 | 542.0 | 4.89 | 10.204 | 13.2 | 0.235 | 0.680 |
+
