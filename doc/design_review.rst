@@ -187,7 +187,8 @@ tree. "Open" means the part that covers it is not built yet; each such item stan
        in the startup_samples run below). The ringing is real, not numerical: 55 and 26 mV past the rails at a 10 ns step limit, 62 and
        62 mV at 1 ns (startup deck at ss_1v62_0c, 1.62 V, at 138e569): the buffer's output inverter's
        gate-drain coupling. Samples to discard after the supply at 90 %: 38 to 40 at the three locked
-       corners and both supply ends (startup_samples at a 1 ns step limit, at 138e569).
+       corners and both supply ends (startup_samples at a 1 ns step limit, at 138e569); the simulated
+       bitstream strays from the VCO's phase by up to 2 counts now and then (open item counts_phase).
      - bench startup_samples (crossings configuration); scripts/count.tcl discard with its known-answer
        tests.
    * - D8

@@ -28,65 +28,83 @@ frequency-to-digital converter of kit cells. Its noise is estimated as input-ref
 | file | block |
 |---|---|
 | `xschem/plarvo_bias.sch` | bias: pfet_01v8_lvt diode on iref gives vbp; a second branch gives the mirror's cascode gate vbc |
-| `xschem/plarvo_gm.sch` | degenerated PMOS transconductor, two tails, res_high_po degeneration switched by rng |
+| `xschem/plarvo_gm.sch` | degenerated PMOS transconductor, two cascoded tails, res_high_po degeneration switched by rng |
 | `xschem/plarvo_mirror.sch` | low-voltage cascode mirror in nfet_01v8 and the centre current I_0 |
 | `xschem/plarvo_ring.sch` | five-stage current-starved ring VCO, stage 1 a starved NAND with en |
 | `xschem/plarvo_buf.sch` | level-restoring buffer on ph5 |
 | `spice/plarvo_f2d.spice` | XOR frequency-to-digital converter of sky130_fd_sc_hd cells |
 | `spice/plarvo_core.spice` | bias, transconductor, mirror, ring, buffer, with estimated wire loads |
-| `spice/plarvo_channel.spice` | core and converter: the whole circuit |
+| `spice/plarvo_channel.spice` | core and converter: the whole ci## Results
 
-## Results
-
-Figures of the run `make test` (that is, `signoff run signoff/plarvo.toml`) at commit 01bbb04 on
-2026-12-21 (later commits change only comments and documents), in a fresh clone on this project's 8-core machine; the sign-off tool's own table of that run
-is build/signoff/plarvo/spec/table.md. Every figure is from the schematic netlists with estimated wire
-loads (no layout is drawn yet), at the corners tt, ss_1v62_0c and ff_1v98_70c; the crossings have not
-been run. The run's verdict was SIGNOFF OPEN: every failed item is on signoff/pending (the model, the
-decimator and their rows are not built yet), so nothing is signed off.
+Figures of the run `make test` (`.ci/run`, in a fresh clone with an empty HOME, on this project's 8-core
+machine) at commit @@COMMIT on 2026-12-22 (later commits change only documents); the sign-off tool's own
+tables of that run are build/signoff/plarvo/spec/table.md and build/signoff/plarvo_crossings/spec/table.md.
+Every figure is from the schematic netlists with estimated wire loads (no layout is drawn yet), at the
+locked corners tt, ss_1v62_0c and ff_1v98_70c, the short benches at both supply ends (1.62 V and 1.98 V)
+of each. The run's verdict was SIGNOFF OPEN for signoff/plarvo.toml (every failed item is on
+signoff/pending: the model, the decimator and their rows are not built yet) and SIGNOFF PASS for
+signoff/plarvo_crossings.toml; nothing is signed off while a row stands pending.
 
 | row | limit | tt | ss_1v62_0c | ff_1v98_70c | status |
 |---|---|---|---|---|---|
-| count_monotonic_typ: least count step, five DC inputs a range, whole channel | >= 1 count | 4 (both ranges) | | | met |
-| count_monotonic: the same at every corner | >= 1 count | 4 | 3 | 7 | met |
-| supply_current: core and converter, tt, 1.8 V, 27 C | <= 80 uA | 63.5 to 67.8 | | | met |
-| startup: supply at 90 % to the VCO period within 1 % | <= 32 us | 12.1 | 12.9 | 13.1 | met |
-| noise_low: low range, 1 Hz to 250 Hz, ESTIMATE | <= 10 uVrms | 4.97 | 5.69 | 4.25 | met (schematic; the row names the extracted core) |
-| noise_low_stretch | <= 6 uVrms | 4.97 | 5.69 | 4.25 | met (stretch) |
-| sdr_high: high range at 250 mV, nine-point third-order fit | >= 50 dB | 71.8 | 55.7 | 54.3 | met (schematic; the row names the extracted core) |
-| range_ratio_typ | 9.5 to 10.5 | 10.118 | | | met (stretch) |
-| range_ratio_high / _low, 20 fixed-seed mismatch samples a corner | <= 10.5 / >= 9.5 | 10.05 to 10.16 | 9.71 to 9.80 | 10.11 to 10.21 | met (stretch) |
-| goals: ratio within 5 % of typical | <= 5 % | +0.92 % above, -4.04 % below | | | met |
+@@ROWS
 | sndr_low, sndr_high_stretch, model_gain | | | | | not built (pending) |
 | decimator rows | | | | | not built (pending) |
 
-Counts of the whole channel at tt in that run (128 cycles; -0.8, -0.4, 0, +0.4, +0.8 of full scale):
-56, 60, 65, 71, 75 in the low range and 56, 60, 66, 71, 75 in the high range.
+@@COUNTS
+
+Crossings kept as rows (signoff/plarvo_crossings.toml, the same run; the first cut missed each of them):
+@@XROWS
+
+The crossing sweep outside CI (`make crossings`, twenty crossings, at commit 8dc50ca) and the mismatch run
+at tt (`make mismatch`, at commit 22f95bc) are recorded in doc/crossings.md: high-range SDR at least 58.5 dB
+at every crossing, range ratio -1.7 % to +1.2 % of typical, noise 4.10 to 5.35 uVrms, start-up at most
+29.3 us; over 20 samples at tt the zero-input f0 spreads with a sigma of 0.84 % and k_d2 lies within
+-0.00068 to 0.00144 /V^2. Two review findings stay open on signoff/pending: f0 reaches 676.8 kHz at
+ff_1v98_70c, over the plan's 650 kHz (D6), and it moves 1.1 to 3.3 % between the supply ends (D5).
 
 ### Run time
 
-Measured in the same run, eight benches running at once on 8 cores (one thread each): counts 8.1 and 8.4
-minutes (low and high range) at tt, fit 3.0 minutes, startup 0.9 minutes, noise 0.27 minutes, gm_ratio
-0.2 minutes a sample (61 samples over the corners). The whole `.ci/run` took 9 minutes 19 seconds of wall
-time and 72 core-minutes.
+Measured in the same run, the benches spread by signoff over 8 cores, one thread a run: @@TIMES The
+whole `.ci/run` took @@WALL of wall time and @@CPU core-minutes (user and system time of the run).
 
 ## Design notes
 
-- The degeneration's physical R_l is 41.7 k, not the plan's 50 k: with the pair's wells at vdd (review
-  R2) the body effect multiplies it by 1 + g_mb/g_m = 1.19, so the effective 49.6 k gives the planned
-  G_m of 36 uS and u = 0.10.
-- The ring's phases swing between clamp levels (0.27 V to 1.40 V at tt), not rail to rail as the plan's
-  voltage-window table has it: source-follower clamps hold the idle starving devices' drains, which keeps
-  the ring's frequency linear in I_c (Design failures, section "plarvo_ring, plarvo_buf (first cut)"). plarvo_buf restores ph5 to the rails.
-- f0 is 653 kHz at ff_1v98_70c and 348 kHz at ss_1v62_0c (noise bench, make test run below), just
-  outside the plan's 350 to 650 kHz window at both ends; the count steps stay above 1 and the 2 MHz
-  clock's 1 MHz ceiling is not reached. To be centred with the corner work.
-- The benches simulate one copy of the circuit once per DC input rather than several copies in one
-  transient, and add simulator breakpoints after each clock edge (a pulse source on its own resistor in
-  the bench): both are explained in Design failures, section "Benches".
+- The degeneration's physical R_l is 42.7 k and R_h 467 k (20 units of res_high_po 0.69 x 48.5 um): with
+  the pair's wells at vdd (review R2) the body effect multiplies it by 1 + g_mb/g_m = 1.19, so G_m is
+  35.5 uS in the low range and u = (2/g_m)/((1 + eta) R_l) = 0.0997.
+- The tails are cascoded (pfet_01v8_lvt 2000/4 in weak inversion, gates at vbp, wells on their own
+  sources): their output resistance no longer shunts R_h, so the range ratio does not follow the supply
+  (review finding D3), and their soft saturation no longer adds a cubic at the cold, low-supply corners
+  (D1). The tail devices sit about 0.06 V over V_dsat under the cascodes, which carry the signal swing
+  with 0.097 V of margin or more; this replaces review R3's rule for the tails (Plarvo: findings of the
+  plan's review, section "The changed plan", reviewed from outside).
+- The mirror's bottom devices have an effective L of 30 um, not the plan's 40 um, at W/L 56 in moderate
+  inversion: ip sits at 0.51 to 0.61 V, low enough for the pair's saturation at fs, 70 C, 1.62 V (D4),
+  with the mirror's flicker at 3.3 to 4.3 uVrms; 40 um took the start-up to 30.9 us at tt.
+- The ring's phases swing between clamp levels gated on kp (0.30 to 0.42 V and 1.03 to 1.48 V over the
+  corners and crossings), not rail to rail; plarvo_buf restores ph5 to the rails. The clamps are ten
+  times the switches, so the two switches of a stage are never on together, and the swing does not
+  follow vdd; a 0.58 k poly resistor in the control diode's source cancels the stages' own bow. The
+  benches time ph5 at 0.7 V, inside the swing everywhere.
+- f0 runs from 355.9 kHz (ss_1v62_0c) to 676.8 kHz (ff_1v98_70c), over the plan's 350 to 650 kHz at the
+  fast corner; the ring's delay follows its switch thresholds (D6, open). The converter's 1 MHz ceiling
+  keeps about 18 % of room at full scale there.
+- Start-up now takes 25 to 29 us (12 to 13 us in the first cut): ip charges about 100,000 um2 of mirror
+  gate at I_T, and ictl settles after it through the control diode; after the supply reaches 90 %, 38 to
+  40 converter samples are to be discarded (review finding D7; bench startup_samples at a 1 ns step).
+- The simulated converter mis-resolves a sample that lands on a VCO edge now and then, at every step
+  limit tried, so a count of the counts bench can stray by up to 2 from the VCO's phase (Design failures,
+  section "Benches" of the corner work; a check against the phase stands on signoff/pending).
+- The benches simulate one copy of the circuit once per DC input, and add simulator breakpoints after
+  each clock edge (a source on its own resistor in the bench): both are explained in Design failures,
+  section "Benches". The fit bench starts each input from the operating point with the ring held and
+  raises en; start-up from a supply ramp is the startup bench's.
 - Noise is an estimate: .noise at the operating point with the ring held (en = 0), plus the starving
   devices' term from the replica branch, the I_ref term from the interface requirement, and the stated
   ring-jitter and quantization terms (benches/noise.sp says how each is formed).
+
+ormed).
 
 ## Key parameters
 
@@ -119,11 +137,15 @@ Two commands, from the project's root:
   in each range; it prints each input's count of ones over 128 clock cycles and the least step between
   adjacent inputs.
 - `make test`: the tests, as CI runs them (`.ci/run` calls it): builds the leaf cells' netlists from
-  the schematics, runs the measurement scripts' known-answer tests, runs `signoff run` on
-  `signoff/plarvo.toml`, and prints `signoff/pending`.
+  the schematics, runs the measurement scripts' known-answer tests, runs `signoff run` on every
+  configuration in `signoff/` (`plarvo.toml`, the locked rows; `plarvo_crossings.toml`, the crossings
+  kept as rows), and prints `signoff/pending`.
 
 Other targets: `make netlist`, `make bench-NAME CORNER=...` (one bench at one corner: counts, startup,
-noise, fit, gm_ratio, optable), `make optable` (operating points at tt), `make signoff`, `make tcltest`.
+noise, fit, gm_ratio, optable), `make optable` (operating points at tt), `make signoff`, `make tcltest`,
+and outside CI `make crossings` (the short benches at the twenty crossings of char/crossings.toml, with
+their table) and `make mismatch` (20 fixed-seed samples at tt of the noise and fit benches). The block
+benches ring_fit, gm_alone, frontend_ic and startup_samples run from char/crossings.toml with `signoff sim`.
 
 The project needs `signoff`, the project's sign-off tool (`signoff help`), with xschem, ngspice, tclsh
 with tcllib and the SKY130 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` is signed off;

@@ -85,6 +85,18 @@ bench sources at its ports) and core benches, at the locked corners and the cros
 
 ### Benches
 
+- **The counts of the changed channel stray from the VCO's phase by up to 2 counts, at every step limit
+  tried; open.** tt, high range: 52, 57, 62, 64, 71 (least step 2). At +0.4 of full scale the VCO's
+  interpolated frequency over the counted window gives 65.7 counts (2 f T); the bench's 20 ns limit
+  counted 64, a 5 ns limit 67, 1 ns 66. At ss_1v62_0c, high range, -0.4: 43.6 from the VCO in both a 20 ns
+  and a 1 ns run (340.7 and 340.5 kHz); 20 ns counted 43, 1 ns 45, with one edge where the retiming
+  flip-flop took the wrong value. Cause: numerical, at samples that land on a VCO edge, where the kit
+  flip-flops resolve from near their metastable point; the first cut's fix (breakpoints after each
+  clock edge) does not cover every such case with the changed ring, and a 1 ns limit does not either.
+  Breakpoints every 0.2 ns for 4 ns after each clock ramp counted 66 at tt, +0.4, but 75 at
+  ff_1v98_70c, high range, -0.4, between 72 and 84: dropped. The count rows keep their margin (least
+  steps 2 to 7 against 1); a check of each count against the VCO's phase, as the gain bench will make it
+  (review R5), is listed in signoff/pending (counts_phase).
 - **The fit bench took 3 minutes a corner,** most of it in nine supply ramps and start-ups that the
   startup bench already covers. Fix: each run from the operating point with the ring held, en at 1 us.
   Measured from 3 us after en, k_d3 came out 5 % low (tt, 70 C, 1.62 V, first cut): the running ring's
