@@ -34,10 +34,12 @@ frequency-to-digital converter of kit cells. Its noise is estimated as input-ref
 | `xschem/plarvo_buf.sch` | level-restoring buffer on ph5 |
 | `spice/plarvo_f2d.spice` | XOR frequency-to-digital converter of sky130_fd_sc_hd cells |
 | `spice/plarvo_core.spice` | bias, transconductor, mirror, ring, buffer, with estimated wire loads |
-| `spice/plarvo_channel.spice` | core and converter: the whole ci## Results
+| `spice/plarvo_channel.spice` | core and converter: the whole circuit |
+
+## Results
 
 Figures of the run `make test` (`.ci/run`, in a fresh clone with an empty HOME, on this project's 8-core
-machine) at commit @@COMMIT on 2026-12-22 (later commits change only documents); the sign-off tool's own
+machine) at commit 6e90233 on 2026-12-22 (later commits change only documents); the sign-off tool's own
 tables of that run are build/signoff/plarvo/spec/table.md and build/signoff/plarvo_crossings/spec/table.md.
 Every figure is from the schematic netlists with estimated wire loads (no layout is drawn yet), at the
 locked corners tt, ss_1v62_0c and ff_1v98_70c, the short benches at both supply ends (1.62 V and 1.98 V)
@@ -47,26 +49,53 @@ signoff/plarvo_crossings.toml; nothing is signed off while a row stands pending.
 
 | row | limit | tt | ss_1v62_0c | ff_1v98_70c | status |
 |---|---|---|---|---|---|
-@@ROWS
+| count_monotonic_typ: least count step, five DC inputs a range, whole channel | >= 1 count | 4 (low), 2 (high) | | | met |
+| count_monotonic: the same at every corner | >= 1 count | 2 | 2 (high), 3 (low) | 6 (high), 7 (low) | met |
+| supply_current: core and converter, tt, 1.8 V, 27 C | <= 80 uA | 62.6 to 67.1 | | | met |
+| startup: supply at 90 % to the VCO period within 1 %, at 1.62 V / 1.98 V | <= 32 us | 26.2 / 27.0 | 28.1 / 28.6 | 26.5 / 26.1 | met |
+| noise_low: low range, 1 Hz to 250 Hz, ESTIMATE, at 1.62 V / 1.98 V | <= 10 uVrms | 4.78 / 4.69 | 5.43 / 5.34 | 4.12 / 4.05 | met (schematic; the row names the extracted core) |
+| noise_low_stretch | <= 6 uVrms | as above | | | met (stretch) |
+| sdr_high: high range at 250 mV, nine-point third-order fit, at 1.62 V / 1.98 V | >= 50 dB | 74.3 / 78.1 | 57.0 / 56.0 | 55.3 / 54.1 | met (schematic; the row names the extracted core) |
+| range_ratio_typ | 9.5 to 10.5 | 9.960 | | | met (stretch) |
+| range_ratio_high / _low, 20 fixed-seed mismatch samples a corner | <= 10.5 / >= 9.5 | 9.926 to 10.024 | 9.978 to 10.074 | 9.810 to 9.906 | met (stretch) |
+| goals: ratio within 5 % of typical | <= 5 % | +1.15 % above, -1.51 % below | | | met |
 | sndr_low, sndr_high_stretch, model_gain | | | | | not built (pending) |
 | decimator rows | | | | | not built (pending) |
 
-@@COUNTS
+Counts of the whole channel in that run (128 cycles; -0.8, -0.4, 0, +0.4, +0.8 of full scale): tt 53, 57,
+61, 66, 71 (low range) and 52, 57, 62, 64, 71 (high); ss_1v62_0c 41, 44, 47, 50, 54 and 40, 43, 48, 50, 54;
+ff_1v98_70c 72, 79, 86, 93, 100 and 73, 79, 86, 92, 99. The least steps of 2 stand where a count strays
+from the VCO's phase (tt, high range, +0.4: 64 counted where the VCO's frequency gives 65.7): the
+simulated converter mis-resolves a sample that lands on a VCO edge now and then (Design failures,
+section "Benches" of the corner work; open item counts_phase).
 
 Crossings kept as rows (signoff/plarvo_crossings.toml, the same run; the first cut missed each of them):
-@@XROWS
+
+| row | limit | figure | status |
+|---|---|---|---|
+| sdr_high_hot: ss, tt, ff and ff with passives high at 70 C, 1.62 V; sf, 0 C, 1.62 V | >= 50 dB | 58.9 (sf, 0 C) to 72.9 dB | met |
+| sdr_high_fs_hot: fs, 70 C, 1.62 V / 1.98 V | >= 50 dB | 70.5 / 69.2 dB | met |
+| startup_sf_cold: sf, 0 C, 1.62 V | <= 32 us | 29.3 us | met |
+| noise_low_sf_cold: sf, 0 C, 1.62 V | <= 10 uVrms | 4.93 uVrms | met |
+| range_ratio_sf_cold and its goals: sf, 0 C, 1.62 V | within 5 % of typical | 9.906, -0.54 % | met |
 
 The crossing sweep outside CI (`make crossings`, twenty crossings, at commit 8dc50ca) and the mismatch run
-at tt (`make mismatch`, at commit 22f95bc) are recorded in doc/crossings.md: high-range SDR at least 58.5 dB
+at tt (`make mismatch`, at commit 22f95bc) are recorded in the project's Crossings record (doc folder):
+high-range SDR at least 58.5 dB
 at every crossing, range ratio -1.7 % to +1.2 % of typical, noise 4.10 to 5.35 uVrms, start-up at most
 29.3 us; over 20 samples at tt the zero-input f0 spreads with a sigma of 0.84 % and k_d2 lies within
--0.00068 to 0.00144 /V^2. Two review findings stay open on signoff/pending: f0 reaches 676.8 kHz at
-ff_1v98_70c, over the plan's 650 kHz (D6), and it moves 1.1 to 3.3 % between the supply ends (D5).
+-0.00068 to 0.00144 /V^2. Open on signoff/pending beside the parts not built: f0 reaches 676.8 kHz at
+ff_1v98_70c, over the plan's 650 kHz (review finding D6), and moves 1.1 to 3.3 % between the supply ends
+(D5); the start-up benches do not yet check that inner nodes stay within the rails (E3); the counts are
+not yet checked against the VCO's phase (counts_phase).
 
 ### Run time
 
-Measured in the same run, the benches spread by signoff over 8 cores, one thread a run: @@TIMES The
-whole `.ci/run` took @@WALL of wall time and @@CPU core-minutes (user and system time of the run).
+Measured in the same run, the benches spread by signoff over 8 cores, one thread a run: counts 3.9 to
+4.3 minutes a run (six runs, a range at a corner), fit 0.65 to 0.94 (thirteen runs), startup 0.4 to 0.5,
+noise 0.1 to 0.2, gm_ratio 0.05 to 0.12 a sample (63 runs); each from its run folder's first and last
+file times. The whole `.ci/run` took 5 minutes 45 seconds of wall time and 43 core-minutes (the user and
+system time of the run).
 
 ## Design notes
 
@@ -103,8 +132,6 @@ whole `.ci/run` took @@WALL of wall time and @@CPU core-minutes (user and system
 - Noise is an estimate: .noise at the operating point with the ring held (en = 0), plus the starving
   devices' term from the replica branch, the I_ref term from the interface requirement, and the stated
   ring-jitter and quantization terms (benches/noise.sp says how each is formed).
-
-ormed).
 
 ## Key parameters
 
