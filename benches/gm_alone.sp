@@ -8,8 +8,8 @@
 * current that the mirror adds: a constant that sets k_d1's scale and leaves the SDR alone) goes to
 * scripts/fit.tcl -pairs (the post). Suffix _d55: drains at 0.55 V; _d62: at 0.62 V. At +250 mV inp is
 * at 0.625 V (MT1, MC1 at their lowest V_SD) and M2's gate at 0.375 V (M2 at its lowest V_SD);
-* the _m figures are the mirror image at -250 mV. Schematic figures; run under a configuration of its
-* own with this post:
+* the _m figures are the mirror image at -250 mV. Schematic figures; bench gm_alone of the crossings
+* configuration (char/crossings.toml), whose post runs:
 *   tclsh scripts/fit.tcl -amp 0.25 -pairs "$(awk 'NR>1{printf "%s %s ", $1, $2}' $SIGNOFF_DIR/gm_pairs_d55.dat)" -sdrname sdr_gm_d55_db
 * (and the same for d62).
 *---- Include ------------------------------------------------------------------------------------

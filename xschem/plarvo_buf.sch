@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {plarvo_buf: restores ph5 (0.27 to 1.40 V, slow ramps) to rail-to-rail edges; y is the inverse of a.} -400 -1400 0 0 0.3 0.3 {}
+T {plarvo_buf: restores ph5 (between the ring's clamp levels: low 0.30 to 0.42 V, high 1.03 to 1.48 V over the corners and crossings; slow ramps) to rail-to-rail edges; y is the inverse of a.} -400 -1400 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -1200 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -1170 0 0 {name=p2 lab=vss}
 C {iopin.sym} -400 -1140 0 0 {name=p3 lab=a}
@@ -20,7 +20,7 @@ C {lab_pin.sym} 20 -980 0 1 {name=l5 lab=b1}
 C {lab_pin.sym} -20 -950 0 0 {name=l6 lab=a}
 C {lab_pin.sym} 20 -920 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 20 -950 0 1 {name=l8 lab=vss}
-T {0.42/1: threshold 0.69 V, inside the 0.27..1.40 V swing} 60 -970 0 0 0.2 0.2 {}
+T {0.42/1: threshold about 0.69 V at tt, inside the swing at every corner (0.27 V or more from the nearest clamp level)} 60 -970 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 -1100 0 0 {name=M2P L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 -1070 0 1 {name=l9 lab=b2}
 C {lab_pin.sym} 680 -1100 0 0 {name=l10 lab=b1}
