@@ -39,7 +39,7 @@ frequency-to-digital converter of kit cells. Its noise is estimated as input-ref
 ## Results
 
 Figures of the run `make test` (`.ci/run`, in a fresh clone with an empty HOME, on this project's 8-core
-machine) at commit 6e90233 on 2026-12-22 (later commits change only documents); the sign-off tool's own
+machine) at commit 6e90233 on 2026-12-22 (later commits change only documents and comments); the sign-off tool's own
 tables of that run are build/signoff/plarvo/spec/table.md and build/signoff/plarvo_crossings/spec/table.md.
 Every figure is from the schematic netlists with estimated wire loads (no layout is drawn yet), at the
 locked corners tt, ss_1v62_0c and ff_1v98_70c, the short benches at both supply ends (1.62 V and 1.98 V)
