@@ -58,7 +58,7 @@ echo "noise at ictl: each device's share of the input-referred noise, V rms over
 print all
 let n_core = inoise_total
 set n_core = $&n_core
-* the ring's control diode (two series devices), for the footers' own term; its 0.75 k source resistor
+* the ring's control diode (two series devices), for the footers' own term; its 0.58 k source resistor
 * (poly, thermal noise only) stays in the core total
 let v_diode = sqrt(inoise_total.m.xc.xring.xmd1.msky130_fd_pr__nfet_01v8^2 + inoise_total.m.xc.xring.xmd2.msky130_fd_pr__nfet_01v8^2)
 set v_diode = $&v_diode

@@ -1,5 +1,6 @@
 * ring_fit: the ring VCO alone, f(I_c) over I_c = 4.5 uA x (1 + x), x from -0.2 to +0.2 in nine runs;
-* prints, for each run k, f_k (Hz, from 5 periods of ph5 at 0.7 V, inside its swing at every corner), victl_k (V(ictl), V), iring_k and ibuf_k
+* prints, for each run k, f_k (Hz, from 5 periods of ph5 at 0.7 V, inside its swing at every corner),
+* victl_k (V(ictl), V), iring_k and ibuf_k
 * (the ring's and the buffer's average supply currents while running, A); the post (scripts/fit.tcl
 * -amp 0.2) fits f(x) and prints sdr_ring_db. The ring is loaded as in the core: plarvo_buf on ph5 with
 * the core's wire loads, and a kit dfxtp_1 on the buffer output as the converter's sampler. The control

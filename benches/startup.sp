@@ -11,9 +11,10 @@
 .include fixture.spice
 *---- Parameters ---------------------------------------------------------------------------------
 .param iref=5u
-* tstep: the transient's step limit. 10 ns serves the startup row, which times the VCO; the converter's
-* kit flip-flops need 1 ns here (at 10 ns and at 2 ns they lost a pair of counts now and then at tt,
-* 1.98 V), so the samples to discard (discard_samples, review finding D7) come from a run at 1 ns.
+* tstep: the transient's step limit. 10 ns serves the startup row, which times the VCO. For the
+* converter's bitstream (discard_samples, review finding D7) the runs use 1 ns: at 10 ns and at 2 ns the
+* kit flip-flops lost a pair of counts now and then (tt, 1.98 V); at 1 ns a count can still stray by one
+* or two now and then (Design failures, section "Benches" of the corner work).
 .param tstep=10n
 *---- Force: supply ramp, bias sink, electrodes at zero input, clock, en with the supply --------------
 vdd vdd 0 pwl(0 0 5u {vdd})

@@ -6,9 +6,10 @@ The plan (Plarvo architecture) was reviewed before design work, by reviewers who
 one round (R1 to R13, from the design review of the Plarvo plan), and a second review of the plan added
 three cases (S1 to S3). The first cut's runs at 24 corners and crossings gave the findings D1 to D8 (the
 design review of the Plarvo plan, section "Review after the first cut"), and the plan changed by their
-fixes was reviewed again (E1 to E3, section "The changed plan" below). This table is the project's own record of each finding: the failing case, its
-severity, the fix or the reason for none, and the test or run that covers it, with its state in this
-tree. "Open" means the part that covers it is not built yet; each such item stands in signoff/pending.
+fixes was reviewed again (E1 to E3, section "The changed plan" below). This table is the project's own
+record of each finding: the failing case, its severity, the fix or the reason for none, and the test or
+run that covers it, with its state in this tree. "Open" means that the part that covers it is not built
+yet, or that its figure is not met; each such item stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
