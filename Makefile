@@ -9,9 +9,9 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BENCHES := counts startup noise fit gm_ratio optable
 
-.PHONY: all netlist channel test tcltest signoff pending optable crossings mismatch clean $(BENCHES:%=bench-%)
+.PHONY: all netlist layout channel test tcltest signoff pending optable crossings mismatch clean $(BENCHES:%=bench-%)
 
-all: netlist
+all: netlist layout
 
 # Leaf cells: xschem netlists, built from the schematics (never committed). xschem wants a .xschem
 # folder in HOME, so it gets one of its own under build/.
@@ -22,6 +22,21 @@ build/xschem/%.spice: xschem/%.sch
 	HOME=$(CURDIR)/build/home xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) \
 	  -o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1 || { cat build/xschem/$*.log; exit 1; }
 	@test -s $@ || { echo "error: xschem wrote no netlist for $*"; exit 1; }
+
+# Drawn cells: each layout/CELL.tcl draws its cell in Magic with the kit's device generators and
+# writes build/gds/CELL.gds (never committed); its log ends with Magic's own DRC count, which must
+# be 0 (the sign-off's DRC and LVS of each cell run in signoff/CELL.toml).
+DRAWN := plarvo_bias
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.tcl layout/draw.tcl layout/place.tcl
+	@mkdir -p build/layout build/gds
+	@rm -f $@
+	HOME=$(CURDIR)/build/home $(MAGIC) $< < /dev/null > build/layout/$*.log 2>&1 || true
+	@grep -q '^$*: 0 DRC errors' build/layout/$*.log || { tail -20 build/layout/$*.log; \
+	  echo "error: $* was not drawn clean (build/layout/$*.log)"; rm -f $@; exit 1; }
+	@test -s $@
 
 # The main job: the whole channel at the typical corner, five DC inputs in each range, its counts.
 channel: netlist
@@ -64,7 +79,7 @@ mismatch: netlist
 tcltest:
 	tclsh tests/all.tcl
 
-signoff: netlist
+signoff: netlist layout
 	status=0; for c in $(CONFIGS); do signoff run $$c || status=1; done; exit $$status
 
 pending:
@@ -73,7 +88,7 @@ pending:
 
 # The tests, as CI runs them: the scripts' known-answer tests, then the whole sign-off of every
 # configuration in signoff/, then the list of what stays open.
-test: netlist
+test: netlist layout
 	tclsh tests/all.tcl
 	status=0; for c in $(CONFIGS); do signoff run $$c || status=1; done; \
 	  $(MAKE) --no-print-directory pending; exit $$status
