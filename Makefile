@@ -50,7 +50,7 @@ $(BENCHES:%=bench-%): bench-%: netlist
 # Operating-point table of every signal device at one corner (review R2, R3): the deck echoes it into
 # its run log, and this target prints it.
 optable: netlist
-	signoff sim $(CONFIG) optable --corner $(CORNER) --out build/optable
+	signoff sim $(CONFIG) optable --corner $(CORNER) --schematic --out build/optable
 	@grep -h '^optable' build/optable/spec/optable/*/run.log
 
 # The crossings of the supply and temperature range, outside CI (char/crossings.toml): the short benches

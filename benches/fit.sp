@@ -23,7 +23,7 @@ xrng vddl rngp vddl 0 drive
 vx x 0 dc -0.25
 xin x inp inn diff_input
 *---- DUT: the core, loaded by the sampler flip-flop of a converter ---------------------------------
-xc vdd 0 inp inn rngp en iref vco plarvo_core
+xc vdd vdd 0 inp inn rngp en iref vco plarvo_core
 xl 0 vco 0 0 vddl vddl q sky130_fd_sc_hd__dfxtp_1
 *---- Save ---------------------------------------------------------------------------------------
 .save v(xc.ph5)

@@ -5,8 +5,8 @@
 *  - .noise of the core at its operating point (en = 0, the ring held), output at ictl, referred to the
 *    differential input: the transconductor, mirror, bias, I_0, the ring's control diode and the
 *    electrodes, each device's share printed;
-*  - the starving-device term: the ring's header and footer devices, from the noise of its replica
-*    branch (a second .noise, output at the headers' bias node);
+*  - the starving-device term: the ring's header and footer devices, from the noise of its control
+*    diode and replica branch (a second .noise, output at the headers' bias node);
 *  - the bias-current term: the interface requirement on I_ref noise (10 ppm rms of I_ref, 1 Hz to
 *    250 Hz; second review of the plan, case 2) times the measured transfer from iref to the input;
 *  - the ring-jitter term: a ring figure of merit of 155 dB at the ring's own power P,
@@ -14,6 +14,11 @@
 *  - the quantization term: (1/12)(pi^2/3)/OSR^3 in density, over (dd/dv)^2 with dd/dv = 2 f0 k_d1 / f_s.
 * f0 and k_d1 come from two short transients of this core at this corner (0 and +12.5 mV), timing ph5
 * at 0.7 V, inside its swing between the ring's clamp levels at every corner and crossing.
+* A drawn cell is simulated from its extraction, where each finger is a device of its own with a
+* number for a name: the deck prints every device's share of both .noise runs, and the post,
+* scripts/noise.tcl, finds the ring's control diode, replica and pfet diode by the nets they join in
+* the ring's netlist of this run (cells.spice), forms the starving-device term and prints
+* noise_low_uvrms, the root sum of squares of the five terms.
 *---- Include ------------------------------------------------------------------------------------
 .include ../spice/plarvo_core.spice
 .include fixture.spice
@@ -21,6 +26,8 @@
 .param iref=5u iref_noise_ppm=10 fs=2meg fhi=250 flo=1
 *---- Force --------------------------------------------------------------------------------------
 vdd vdd 0 {vdd}
+* the ring's and its buffer's supply pin, from a source of its own: its current is the ring's power
+vddr vddr 0 {vdd}
 * The bias current from an ideal, noiseless sink: the user's sink noise enters as the stated term.
 iref iref 0 dc {iref} ac 0
 * en low for the operating point and .noise; it rises at 2 us in the transients.
@@ -36,7 +43,7 @@ vpar_ppm par_ppm 0 {iref_noise_ppm}
 vpar_fs par_fs 0 {fs}
 vpar_band par_band 0 {fhi - flo}
 *---- DUT: the core, loaded by a converter's sampler flip-flop ------------------------------------
-xc vdd 0 inp inn rngp en iref vco plarvo_core
+xc vdd vddr 0 inp inn rngp en iref vco plarvo_core
 xl 0 vco 0 0 vdd vdd q sky130_fd_sc_hd__dfxtp_1
 *---- Control ------------------------------------------------------------------------------------
 .control
@@ -58,19 +65,14 @@ echo "noise at ictl: each device's share of the input-referred noise, V rms over
 print all
 let n_core = inoise_total
 set n_core = $&n_core
-* the ring's control diode (two series devices), for the footers' own term; its 0.58 k source resistor
-* (poly, thermal noise only) stays in the core total
-let v_diode = sqrt(inoise_total.m.xc.xring.xmd1.msky130_fd_pr__nfet_01v8^2 + inoise_total.m.xc.xring.xmd2.msky130_fd_pr__nfet_01v8^2)
-set v_diode = $&v_diode
+* (the ring's control diode's share, for the footers' own term, is read from these lines by the post;
+* its 0.58 k source resistor, poly with thermal noise only, stays in the core total)
 * .noise at the headers' bias node (the ring's vbp), referred to the input: the replica branch
 noise v(xc.xring.vbp) vd dec 20 1 250 1
 setplot noise4
 echo "noise at the ring's header bias: each device's share referred to the input, V rms (inoise_total.*)"
-print inoise_total inoise_total.m.xc.xring.xmr1.msky130_fd_pr__nfet_01v8 inoise_total.m.xc.xring.xmr2.msky130_fd_pr__nfet_01v8 inoise_total.m.xc.xring.xmp.msky130_fd_pr__pfet_01v8_lvt
-let v_rep = sqrt(inoise_total.m.xc.xring.xmr1.msky130_fd_pr__nfet_01v8^2 + inoise_total.m.xc.xring.xmr2.msky130_fd_pr__nfet_01v8^2)
-let v_pdiode = inoise_total.m.xc.xring.xmp.msky130_fd_pr__pfet_01v8_lvt
-set v_rep = $&v_rep
-set v_pdiode = $&v_pdiode
+print all
+echo "end of the device shares"
 * transfer from iref to the input: two small-signal runs at 10 Hz
 ac lin 1 10 10
 let h_in = mag(v(xc.ictl))
@@ -86,34 +88,21 @@ alter @vd[acmag] = 1
 * f0, k_d1 and the ring's power: two transients started by en at 2 us
 tran 2n 40u 0 10n
 meas tran tper_zero trig v(xc.ph5) val=0.7 rise=3 targ v(xc.ph5) val=0.7 rise=11
-meas tran idd_run avg i(vdd) from=10u to=40u
+meas tran iddr_run avg i(vddr) from=10u to=40u
 let f_zero = 8 / tper_zero
 set f_zero = $&f_zero
-let i_run = -idd_run
-set i_run = $&i_run
-* the ring's power: the core's supply current while running, less the static currents that the
-* bias, transconductor and centre current draw from vdd (read at the end of the first transient;
-* the buffer's small share stays in)
-let i_front = abs(@m.xc.xbias.xmd.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xc.xbias.xmb.msky130_fd_pr__pfet_01v8_lvt[id])
-let i_front = i_front + abs(@m.xc.xgm.xmt1.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xc.xgm.xmt2.msky130_fd_pr__pfet_01v8_lvt[id])
-let i_front = i_front + abs(@m.xc.xmir.xm0.msky130_fd_pr__pfet_01v8_lvt[id])
-set i_front = $&i_front
+* the ring's power: the current of its own supply pin while running (stages, replica, clamp bias and
+* the buffer)
+let i_ring = -iddr_run
+set i_ring = $&i_ring
 alter vd dc = 0.0125
 tran 2n 40u 0 10n
 meas tran tper_plus trig v(xc.ph5) val=0.7 rise=3 targ v(xc.ph5) val=0.7 rise=11
 let f_plus = 8 / tper_plus
 let k_d1 = (f_plus - $f_zero) / ($f_zero * 0.0125)
 let f0 = $f_zero
-* Starving-device term. The period is the sum of ten edges, five charged by headers and five
-* discharged by footers, so df/f = (1/10) sum dI_k/I_k. Each footer is a fifth of the control
-* diode and each header a fifth of the replica's pfet diode, at a fifth of their current: a fifth of
-* the area at the same density, so each has five times the relative noise power, and the five
-* independent footers together move f as one device of the diode's size moving half the edges:
-* input-referred, half the control diode's share. The same holds for the headers against the pfet
-* diode. The replica's nfet and pfet diode move all five headers together: half their shares at the
-* headers' bias node, which the input reaches through the replica as the headers' signal does.
-let n_starve = sqrt(($v_diode / 2)^2 + ($v_pdiode / 2)^2 + ($v_rep^2 + $v_pdiode^2) / 4)
-let p_ring = $vdd_now * ($i_run - $i_front)
+* The starving-device term is the post's (scripts/noise.tcl, which holds its derivation).
+let p_ring = $vdd_now * $i_ring
 * ring-jitter term at the ring's own power
 let s_jit = 2 * 10^(-15.5) * (1e-3 / p_ring) / (k_d1 * k_d1)
 let n_jit = sqrt(s_jit * $p_band)
@@ -123,15 +112,11 @@ let ddv = 2 * f0 * k_d1 / $p_fs
 let n_q = sqrt((1 / 12) * (pi * pi / 3) / (osr * osr * osr)) / ddv
 let n_core = $n_core
 let n_iref = $n_iref
-let noise_low_uvrms = 1e6 * sqrt(n_core * n_core + n_starve * n_starve + n_iref * n_iref + n_jit * n_jit + n_q * n_q)
 let core_uvrms = 1e6 * n_core
-let starving_uvrms = 1e6 * n_starve
 let iref_term_uvrms = 1e6 * n_iref
 let jitter_uvrms = 1e6 * n_jit
 let quant_uvrms = 1e6 * n_q
 let p_ring_uw = 1e6 * p_ring
-echo "noise: the figure below is an ESTIMATE (.noise at the operating point plus stated terms), not a simulation of the clocked circuit's noise"
-print f0 k_d1 p_ring_uw core_uvrms starving_uvrms iref_term_uvrms jitter_uvrms quant_uvrms
-print noise_low_uvrms
+print f0 k_d1 p_ring_uw core_uvrms iref_term_uvrms jitter_uvrms quant_uvrms
 .endc
 .end

@@ -20,7 +20,7 @@ vx x 0 dc 0
 xin x inp inn diff_input
 *---- DUT ----------------------------------------------------------------------------------------
 vvss vss 0 0
-xc vdd vss inp inn rngp en iref vco plarvo_core
+xc vdd vdd vss inp inn rngp en iref vco plarvo_core
 xl 0 vco 0 0 vdd vdd q sky130_fd_sc_hd__dfxtp_1
 *---- Control ------------------------------------------------------------------------------------
 .control

@@ -5,7 +5,7 @@
 .include plarvo_core.spice
 .include plarvo_f2d.spice
 .subckt plarvo_channel vdd vss inp inn rng en iref clk y
-xcore vdd vss inp inn rng en iref vco plarvo_core
+xcore vdd vdd vss inp inn rng en iref vco plarvo_core
 xf2d vdd vss vco clk y plarvo_f2d
 * vco from the core's buffer to the sampler flip-flop: the converter sits beside the core, about 50 um
 cw_vco vco vss 10f

@@ -6,12 +6,16 @@
 * once the core is drawn (Plarvo specification, "The check": schematics are simulated with estimated wire
 * loads). Estimate: met1/met2 routing at about 0.15 fF/um plus vias, over the distance between the blocks
 * of a core about 300 um wide.
-.subckt plarvo_core vdd vss inp inn rng en iref vco
+* vddr supplies the ring and its buffer alone: a pin of its own, so that a bench can read the ring's
+* power (the noise bench's ring-jitter term; the drawn ring's devices have numbers for names, so their
+* currents can't be read one by one) and a chip can route the switching ring's supply apart from the
+* front end's. The channel ties it to vdd.
+.subckt plarvo_core vdd vddr vss inp inn rng en iref vco
 xbias vdd vss iref vbp vbc plarvo_bias
 xgm vdd vss inp inn rng vbp ip ictl plarvo_gm
 xmir vdd vss ip ictl vbp vbc plarvo_mirror
-xring vdd vss ictl en ph1 ph2 ph3 ph4 ph5 plarvo_ring
-xbuf vdd vss ph5 vco plarvo_buf
+xring vddr vss ictl en ph1 ph2 ph3 ph4 ph5 plarvo_ring
+xbuf vddr vss ph5 vco plarvo_buf
 * vbp runs from the bias across the transconductor to the mirror's I_0 device: about 300 um
 cw_vbp vbp vss 50f
 * vbc: bias to mirror, about 150 um
