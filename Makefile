@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BENCHES := counts startup noise fit gm_ratio optable
 
-.PHONY: all netlist layout channel test tcltest signoff pending optable crossings mismatch clean $(BENCHES:%=bench-%)
+.PHONY: all netlist layout layout-png channel test tcltest signoff pending optable crossings mismatch clean $(BENCHES:%=bench-%)
 
 all: netlist layout
 
@@ -37,6 +37,12 @@ build/gds/%.gds: layout/%.tcl layout/draw.tcl layout/place.tcl
 	@grep -q '^$*: 0 DRC errors' build/layout/$*.log || { tail -20 build/layout/$*.log; \
 	  echo "error: $* was not drawn clean (build/layout/$*.log)"; rm -f $@; exit 1; }
 	@test -s $@
+
+# Small PNGs of the drawn cells for the datasheet and README (committed; generator layout/render.py,
+# KLayout's Python module with the kit's layer colours).
+layout-png: layout
+	@mkdir -p doc/layout
+	for c in $(DRAWN); do $(PYTHON_EXE) layout/render.py build/gds/$$c.gds doc/layout/$$c.png 800 || exit 1; done
 
 # The main job: the whole channel at the typical corner, five DC inputs in each range, its counts.
 channel: netlist

@@ -4,6 +4,36 @@ Newest first. Each entry: what was tried, what the run showed (figure and corner
 Block runs named here were made on scratch decks at the typical corner unless a corner is named; the
 sign-off figures are in the README's results table.
 
+## Layout: the core drawn in Magic and signed off extracted
+
+### Drawing steps and plarvo_bias
+
+- **No port made of a label.** Magic's `port make` returned an error with no message when called from a
+  procedure inside a Tcl namespace (the same call from a global procedure worked). Fix: draw::port runs
+  it at the global level.
+- **Via1 short of first and second metal in one direction** (152 errors on the bias cell). Cause:
+  Magic's via1 contact type holds the least enclosure on every side, and the rule wants 0.085 um in one
+  direction. Fix: the via's metals 0.03 um larger on every side (0.06 um at via2).
+- **Two risers of different nets on one x.** A device with one drain stripe had its drain riser and
+  its gate riser at the same x: their third-metal stubs overlapped and joined two nets, which Magic's
+  DRC does not see (one shape). Fix: each device's risers stand apart, the first terminal's at its bar's
+  left end, the second's at the right end, the gate's a quarter along.
+- **A gate via's pad 0.13 um from a drain stripe.** Cause: on a thin gate bar the via pad grew down
+  towards the stripes. Fix: the pad sits on the bar's lower edge and grows up.
+- **The bias resistor extracted as res_generic_po.** The GDS had no RPM layer. Cause: Magic 8.3.629
+  leaves the precision resistor's RPM out of a GDS written after a DRC check or an earlier GDS write in
+  the same session (a cell written twice: the first file had it, the second not). Fix: draw::finish
+  writes the GDS first, then checks DRC.
+- **The noise bench failed on the drawn bias cell:** it read device currents and noise shares by
+  instance name, and an extraction numbers its devices (one a finger). Fix: the ring's power from a
+  supply pin of its own on plarvo_core (vddr), and the shares of the ring's control diode, replica and
+  pfet diode found by the nets they join, in a post (scripts/noise.tcl).
+- **A bias-diode fault that stopped the ring.** The planned circuit fault, the bias diode at minimum
+  length (0.35 um for pfet_01v8_lvt; the generator raises 0.15 to it), moves vbp so far that I_0 and the
+  tails nearly stop and the ring does not start: the noise bench gives no value, which is no catch. The
+  circuit fault moved to the mirror (its bottom devices with a dropped zero in L), which keeps the
+  channel running and raises noise_low to 13.5 to 13.8 uVrms at tt on the schematic.
+
 ## Corner work: the channel over the whole supply and temperature range
 
 Block runs on block decks (benches/ring_fit.sp, gm_alone.sp, frontend_ic.sp: the block alone with ideal
