@@ -12,6 +12,12 @@
 #                                  -> D A B A A B A D
 #       Unit order of an interdigitated row: the same mirrored spread, with `ends` dummy units
 #       at each end of the row (the dummies are not counted in any group).
+#   place::tworows {A 2 B 6} -dummy D -ends 1
+#                                  -> {D B A B B D} {D B B A B D}
+#       Unit orders of two rows in common centroid (the plarvo_mirror array): the first row holds
+#       half of each group, spread in proportion, with `ends` dummies at each end; the second row
+#       is the first reversed, so the array is point-symmetric and every group's centroid lies at
+#       its centre in both directions. Every count must be even.
 #   place::spread {A 2 B 2}        -> A B A B
 #       One half's order for the counts given (the proportional spread used above).
 #   place::mergerects RECTS        -> the bounding boxes of the groups of touching rectangles
@@ -109,6 +115,32 @@ proc place::interdigit {groups args} {
     }
     set row [place::centroid $groups]
     return [concat [lrepeat $ends $dummy] $row [lrepeat $ends $dummy]]
+}
+
+proc place::tworows {groups args} {
+    set dummy D
+    set ends 1
+    foreach {key value} $args {
+        switch -- $key {
+            -dummy { set dummy $value }
+            -ends {
+                if {![string is integer -strict $value] || $value < 0} {
+                    error "place: -ends must be a whole number, got \"$value\""
+                }
+                set ends $value
+            }
+            default { error "place: unknown option $key" }
+        }
+    }
+    place::checkgroups $groups
+    set half {}
+    foreach {name n} $groups {
+        if {$name eq $dummy} { error "place: group $name has the dummy's name" }
+        if {$n % 2} { error "place: group $name has an odd count $n: two rows cannot halve it" }
+        lappend half $name [expr {$n / 2}]
+    }
+    set row [concat [lrepeat $ends $dummy] [place::spread $half] [lrepeat $ends $dummy]]
+    return [list $row [lreverse $row]]
 }
 
 proc place::mergerects {rects} {

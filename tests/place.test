@@ -81,6 +81,49 @@ test interdigit-garbled-ends {a garbled dummy count fails} -body {
     place::interdigit {A 2 B 2} -ends one
 } -returnCodes error -result {place: -ends must be a whole number, got "one"}
 
+# The centroid of each group over both rows of place::tworows (row r at height r).
+proc centroids2 {rows} {
+    set out {}
+    foreach name [lsort -unique [concat {*}$rows]] {
+        set sx 0.0; set sy 0.0; set n 0
+        set r 0
+        foreach row $rows {
+            foreach i [lsearch -all -exact $row $name] { set sx [expr {$sx + $i}]; set sy [expr {$sy + $r}]; incr n }
+            incr r
+        }
+        lappend out $name [expr {$sx / $n}] [expr {$sy / $n}]
+    }
+    return $out
+}
+
+test tworows-known {four groups of six, the mirror's array: one dummy at each end} -body {
+    place::tworows {MI1 6 MI2 6 MO1 6 MO2 6} -dummy D -ends 1
+} -result {{D MI1 MI2 MO1 MO2 MI1 MI2 MO1 MO2 MI1 MI2 MO1 MO2 D} {D MO2 MO1 MI2 MI1 MO2 MO1 MI2 MI1 MO2 MO1 MI2 MI1 D}}
+
+test tworows-centred {every group's centroid at the array's centre, both ways} -body {
+    centroids2 [place::tworows {MI1 6 MI2 6 MO1 6 MO2 6} -ends 0]
+} -result {MI1 5.5 0.5 MI2 5.5 0.5 MO1 5.5 0.5 MO2 5.5 0.5}
+
+test tworows-unequal-ab {unequal groups, small one given first} -body {
+    place::tworows {A 2 B 6} -dummy D -ends 1
+} -result {{D B A B B D} {D B B A B D}}
+
+test tworows-unequal-ba {unequal groups, small one given last: the same rows} -body {
+    place::tworows {B 6 A 2} -dummy D -ends 1
+} -result {{D B A B B D} {D B B A B D}}
+
+test tworows-odd {an odd count cannot be halved between the rows} -body {
+    place::tworows {A 4 B 3}
+} -returnCodes error -result {place: group B has an odd count 3: two rows cannot halve it}
+
+test tworows-garbled {a garbled count fails} -body {
+    place::tworows {A 4 B four}
+} -returnCodes error -result {place: count of B is "four", not a whole number of at least 1}
+
+test tworows-dummy-name {a group named like the dummy fails} -body {
+    place::tworows {D 2 B 2} -dummy D
+} -returnCodes error -result {place: group D has the dummy's name}
+
 test spread-known {proportional spread of one half} -body {
     place::spread {A 1 B 3}
 } -result {B A B B}
