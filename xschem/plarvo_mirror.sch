@@ -12,19 +12,19 @@ C {iopin.sym} -400 -280 0 0 {name=p5 lab=vbp}
 C {iopin.sym} -400 -250 0 0 {name=p6 lab=vbc}
 T {plarvo_mirror: low-voltage cascode mirror in nfet_01v8: input ip (I_T - i), output sinks I_T - i from ictl;
 M0 adds I_0 = 4.5 uA from vbp, so the control diode on ictl takes I_c = I_0 + 2i} -400 -560 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MCI L=4 W=160 nf=16 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MCI L=4 W=160 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=ip}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vbc}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=na}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
 T {MCI, MCO: cascodes, gate at vbc, W/L = 160/4 (40 at 20 uA): V_dsat about 0.09 V, so the output complies down to} 60 -40 0 0 0.18 0.18 {}
 T {V(nb) + V_dsat + 50 mV = 0.31 to 0.37 V over the corners and crossings (ictl sits at 0.45 V or more); V_DS - V_dsat of MCI 0.18 V or more} 60 -26 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} -250 0 0 0 {name=MCO L=4 W=160 nf=16 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -250 0 0 0 {name=MCO L=4 W=160 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -230 -30 0 0 {name=l5 lab=ictl}
 C {lab_pin.sym} -270 0 0 0 {name=l6 lab=vbc}
 C {lab_pin.sym} -230 30 0 0 {name=l7 lab=nb}
 C {lab_pin.sym} -230 0 0 0 {name=l8 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MI1 L=15 W=1680 nf=112 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MI1 L=15 W=1680 nf=12 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=l9 lab=na}
 C {lab_pin.sym} -20 300 0 0 {name=l10 lab=ip}
 C {lab_pin.sym} 20 330 0 0 {name=l11 lab=na1}
@@ -33,17 +33,17 @@ T {MI1+MI2, MO1+MO2: bottom devices, two L = 15 in series (L = 30), W = 1680, W/
 T {ip = V_GS at 20 uA is 0.55 V at tt and 0.548 V at fs 70 C (0.63 V with 600/40), 0.50 to 0.60 V over the corners:} 60 260 0 0 0.18 0.18 {}
 T {at least 0.18 V under the pair's V_S(0.375 V). Flicker 3.8 uVrms input-referred at tt, 4.3 at ss 0 C (budget 4.5). L = 30, not the plan's 40:} 60 274 0 0 0.18 0.18 {}
 T {ip charges this gate area (50400 um2 a stack) at I_T in start-up (startup 16 to 19 us); 2400/40 gives 3.0 uVrms but 31 us at tt} 60 288 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 550 0 0 {name=MI2 L=15 W=1680 nf=112 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 550 0 0 {name=MI2 L=15 W=1680 nf=12 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 520 0 0 {name=l13 lab=na1}
 C {lab_pin.sym} -20 550 0 0 {name=l14 lab=ip}
 C {lab_pin.sym} 20 580 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 20 550 0 0 {name=l16 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -250 300 0 0 {name=MO1 L=15 W=1680 nf=112 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -250 300 0 0 {name=MO1 L=15 W=1680 nf=12 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -230 270 0 0 {name=l17 lab=nb}
 C {lab_pin.sym} -270 300 0 0 {name=l18 lab=ip}
 C {lab_pin.sym} -230 330 0 0 {name=l19 lab=nb1}
 C {lab_pin.sym} -230 300 0 0 {name=l20 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -250 550 0 0 {name=MO2 L=15 W=1680 nf=112 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -250 550 0 0 {name=MO2 L=15 W=1680 nf=12 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -230 520 0 0 {name=l21 lab=nb1}
 C {lab_pin.sym} -270 550 0 0 {name=l22 lab=ip}
 C {lab_pin.sym} -230 580 0 0 {name=l23 lab=vss}
