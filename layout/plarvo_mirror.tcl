@@ -23,7 +23,7 @@ source [file join $here draw.tcl]
 set root [file dirname $here]
 draw::start plarvo_mirror [file join $root build layout plarvo_mirror]
 
-set gap [draw::um2u 2.0]
+set gap [draw::um2u 1.0]
 set pitch [draw::um2u 1.5]
 set nfet sky130_fd_pr__nfet_01v8
 set pfet sky130_fd_pr__pfet_01v8_lvt
