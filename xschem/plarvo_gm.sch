@@ -14,31 +14,31 @@ C {iopin.sym} -400 -220 0 0 {name=p7 lab=ip}
 C {iopin.sym} -400 -190 0 0 {name=p8 lab=in}
 T {plarvo_gm: degenerated pfet_01v8_lvt pair, wells at vdd, cascoded tails. ip = I_T - i (inp-gated), in = I_T + i, i = v_id / ((1 + eta) R + 2/g_m), eta = g_mb/g_m = 0.19.
 rng = 0: low range, R_l = R_h || (R_b + R_on) = 42.7 k, G_m = 2i/v_id = 35.6 uS; rng = 1: high range, R_h = 467 k, G_m = 3.57 uS; ratio 9.98 (tt)} -400 -560 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MT1 L=14 W=360 nf=40 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MT1 L=14 W=360 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l1 lab=t1}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vbp}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-T {MT1, MT2: I_T = 20 uA each, 40 unit fingers (ratio 4 to MD). V_dsat 0.17 V (0.14 V at sf, 0 C); V_SD held by MC1, MC2 at V_dsat + 0.06 V,} 60 -40 0 0 0.18 0.18 {}
+T {MT1, MT2: I_T = 20 uA each, W four times MD's (ratio 4), in 4 fingers of 90. V_dsat 0.17 V (0.14 V at sf, 0 C); V_SD held by MC1, MC2 at V_dsat + 0.06 V,} 60 -40 0 0 0.18 0.18 {}
 T {which does not swing with the signal. L = 14 sets the flicker (0.9 to 1.3 uVrms each, input-referred) against C_vbp for the 10 us start-up} 60 -26 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 150 0 0 {name=MC1 L=4 W=2000 nf=100 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 150 0 0 {name=MC1 L=4 W=2000 nf=20 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 180 0 0 {name=l105 lab=s1}
 C {lab_pin.sym} -20 150 0 0 {name=l106 lab=vbp}
 C {lab_pin.sym} 20 120 0 0 {name=l107 lab=t1}
 C {lab_pin.sym} 20 150 0 0 {name=l108 lab=t1}
 T {MC1, MC2: tail cascodes, gate at vbp (no bias of their own, nothing to start), W/L = 500 in weak inversion: V_SG sits V_dsat,T + 0.06 V under the tails',} 60 110 0 0 0.18 0.18 {}
 T {wells on their sources (no body effect); L = 4 for their own gain. V_SD - V_dsat 0.09 V at sf, 0 C, 1.62 V, gate at 0.625 V (D3, D1)} 60 124 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -250 150 0 0 {name=MC2 L=4 W=2000 nf=100 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -250 150 0 0 {name=MC2 L=4 W=2000 nf=20 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -230 180 0 0 {name=l109 lab=s2}
 C {lab_pin.sym} -270 150 0 0 {name=l110 lab=vbp}
 C {lab_pin.sym} -230 120 0 0 {name=l111 lab=t2}
 C {lab_pin.sym} -230 150 0 0 {name=l112 lab=t2}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -250 0 0 0 {name=MT2 L=14 W=360 nf=40 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -250 0 0 0 {name=MT2 L=14 W=360 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -230 30 0 0 {name=l5 lab=t2}
 C {lab_pin.sym} -270 0 0 0 {name=l6 lab=vbp}
 C {lab_pin.sym} -230 -30 0 0 {name=l7 lab=vdd}
 C {lab_pin.sym} -230 0 0 0 {name=l8 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 300 0 0 {name=M1 L=4 W=5600 nf=112 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 300 0 0 {name=M1 L=4 W=5600 nf=40 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 330 0 0 {name=l9 lab=ip}
 C {lab_pin.sym} -20 300 0 0 {name=l10 lab=inp}
 C {lab_pin.sym} 20 270 0 0 {name=l11 lab=s1}
@@ -46,7 +46,7 @@ C {lab_pin.sym} 20 300 0 0 {name=l12 lab=vdd}
 T {M1 (inp), M2 (inn): W/L = 1400 holds the pair in weak inversion, g_m = 395 uS at 20 uA (2/g_m = 5.06 k, u = 2/(g_m (1 + eta) R_l) = 0.0997);} 60 260 0 0 0.18 0.18 {}
 T {L = 4 (not 2): its V_SG moves 9 mV less from sf, 0 C to fs, 70 C, room that the cascoded tails need at sf, 0 C, 1.62 V;} 60 274 0 0 0.18 0.18 {}
 T {the pair's V_SD - V_dsat 0.104 V at fs, 70 C, 1.62 V, drains at 0.56 V, gate at 0.375 V; flicker 0.16 uVrms each (4.7 times the area of L = 2)} 60 288 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -250 300 0 0 {name=M2 L=4 W=5600 nf=112 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -250 300 0 0 {name=M2 L=4 W=5600 nf=40 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -230 330 0 0 {name=l13 lab=in}
 C {lab_pin.sym} -270 300 0 0 {name=l14 lab=inn}
 C {lab_pin.sym} -230 270 0 0 {name=l15 lab=s2}
@@ -150,7 +150,7 @@ C {lab_pin.sym} 20 1170 0 0 {name=l91 lab=m2}
 C {lab_pin.sym} 20 1200 0 0 {name=l92 lab=vdd}
 T {MSP: range switch, on at rng = 0 with V_SG about 1.05 V: R_on 220 ohm at tt, 130 to 290 ohm} 60 1160 0 0 0.18 0.18 {}
 T {over the corners (under 0.7 % of R_l); well at vdd} 60 1174 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1500 0 0 {name=MSN L=0.15 W=10 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1500 0 0 {name=MSN L=0.15 W=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1470 0 0 {name=l93 lab=m1}
 C {lab_pin.sym} -20 1500 0 0 {name=l94 lab=rngb}
 C {lab_pin.sym} 20 1530 0 0 {name=l95 lab=m2}
