@@ -233,3 +233,87 @@ proc draw::finish {cell gds} {
     }
     return $count
 }
+
+# ---- plarvo_ring: single-finger devices and the MIM capacitor ----
+
+# A single-finger MOS device's terminals from its first metal, for devices whose stripes are too
+# short for draw::mosterms (W = 0.42 um): guard, the guard ring's bottom metal (the shape reaching
+# lowest); sd, the two stripes (the leftmost and the rightmost of the rest); top and bot, the gate
+# contacts between them, above and below the channel.
+proc draw::mosterms1 {dev} {
+    set m1 [lsort -integer -index 1 [dict get $dev m1]]
+    set guard [list [lindex $m1 0]]
+    set rest [lsort -integer -index 0 [lrange $m1 1 end]]
+    if {[llength $rest] < 3} { error "draw::mosterms1: [dict get $dev name] has [llength $rest] shapes inside its guard ring" }
+    set left [lindex $rest 0]
+    set right [lindex [lsort -integer -index 2 $rest] end]
+    set sd [list $left $right]
+    set ylo [lindex $left 1]
+    set yhi [lindex $left 3]
+    set top {}
+    set bot {}
+    foreach r $rest {
+        if {$r eq $left || $r eq $right} continue
+        if {([lindex $r 1] + [lindex $r 3]) / 2 > ($ylo + $yhi) / 2} { lappend top $r } else { lappend bot $r }
+    }
+    return [dict create sd $sd top $top bot $bot guard $guard]
+}
+
+# Join a single-finger device's two stripes sideways: a via1 on the left stripe at `frac` of its
+# height and on the right stripe 0.5 um higher (apart where the stripes are close; both kept inside
+# their stripes), and a second-metal bar from each via outward by `ext` (the left stripe's to the left,
+# the right stripe's to the right), so that the risers on them stand clear of the device.
+# Returns a dict: s and d (the bars, left and right), gate (the top gate contact), guard.
+proc draw::mosside {dev frac ext {bar 60}} {
+    set t [draw::mosterms1 $dev]
+    lassign [dict get $t sd] l r
+    set out {}
+    foreach term {s d} stripe [list $l $r] dir {-1 1} up {0 100} {
+        lassign $stripe x1 y1 x2 y2
+        set x [expr {($x1 + $x2) / 2}]
+        set y [expr {int(round($y1 + $frac * ($y2 - $y1))) + $up}]
+        set y [expr {max($y1 + 32, min($y2 - 32, $y))}]
+        draw::via via1 $x $y
+        set xo [expr {$x + $dir * $ext}]
+        set b [list [expr {min($x, $xo) - 32}] [expr {$y - $bar / 2}] [expr {max($x, $xo) + 32}] [expr {$y + $bar / 2}]]
+        draw::rect metal2 {*}$b
+        dict set out $term $b
+    }
+    dict set out gate [lindex [dict get $t top] 0]
+    dict set out guard [dict get $t guard]
+    return $out
+}
+
+# A kit MIM capacitor (cap_mim_m3_1 w x l), drawn by the kit's generator with its bottom plate's
+# lower left corner at x y. Returns a dict: name, plate (the bottom plate's third metal) and top
+# (the top plate's fourth metal), in the parent's coordinates.
+proc draw::mim {name x y w l} {
+    set model sky130_fd_pr__cap_mim_m3_1
+    set params [sky130::${model}_defaults]
+    dict set params w $w
+    dict set params l $l
+    box values $x $y $x $y
+    magic::gencell sky130::$model $name {*}$params
+    select cell $name
+    set bbox [box values]
+    set def [instance list celldef $name]
+    pushbox
+    writeall force $def
+    popbox
+    set m3 [draw::shapes $def {metal3 via3}]
+    set m4 [draw::shapes $def {metal4}]
+    set ox [expr {[lindex $bbox 0] - [tcl::mathfunc::min {*}[lmap r $m3 {lindex $r 0}]]}]
+    set oy [expr {[lindex $bbox 1] - [tcl::mathfunc::min {*}[lmap r $m3 {lindex $r 1}]]}]
+    set shift [list $ox $oy $ox $oy]
+    set plate [lmap v [lindex $m3 0] d $shift {expr {$v + $d}}]
+    # the top plate is the largest fourth-metal shape (the other is the bottom plate's strap)
+    set best {}
+    set area 0
+    foreach r $m4 {
+        lassign $r x1 y1 x2 y2
+        if {($x2 - $x1) * ($y2 - $y1) > $area} { set area [expr {($x2 - $x1) * ($y2 - $y1)}]; set best $r }
+    }
+    set top [lmap v $best d $shift {expr {$v + $d}}]
+    select clear
+    return [dict create name $name plate $plate top $top]
+}
