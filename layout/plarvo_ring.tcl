@@ -6,13 +6,16 @@
 # between them (one track a net; the stages' own nets h, n, f, m share one track height, each stage
 # on its own stretch): the lower row's nets rise to the band on third metal, the upper row's fall to
 # it. Guard rings of one body are joined by first-metal rails along the rows' bottoms.
-#   - The control diode and its replica in common centroid: MD1 and MR1 side by side in the upper row,
-#     MR2 and MD2 below them in the lower row, all four in one orientation (5 fingers of 90 um each).
-#   - The stages in columns, in the ring's interleaved order 1 5 2 4 3 so that every phase wire spans
-#     at most two columns (ph5 back to stage 1 included); each stage drawn by one procedure, and each
-#     phase track drawn to the same length. Upper row of a stage: MPA MPB MH MKP MYP and the MIM XC
-#     (its top plate is the phase node; no other third or fourth metal over it); lower row: MNA MNB
-#     MKN MYN and the footers MFa MFb.
+#   - The control diode and its replica in common centroid: each of MD1 MD2 MR1 MR2 is 5 fingers of
+#     90 um, each finger in a guard ring of its own, all in one orientation; MD1 and MR1 alternate in
+#     the upper row, MR2 and MD2 below them in the lower row, so MD's and MR's centroids coincide.
+#   - The stages in columns, in the ring's interleaved order 1 5 2 4 3, so that no phase wire spans
+#     more than two columns (ph5 back to stage 1 included); each stage drawn by one procedure, and
+#     every phase track drawn to the same length. Upper row of a stage: MKP MH MPA MPB MYP and the MIM
+#     XC (its top plate is the phase node; no other third or fourth metal over it); lower row: MKN on
+#     the floor, MNA MNB MYN raised under the band (short phase risers), the footers MFa MFb. Stage 5
+#     leaves MYP and MYN out (the schematic's dummies stand for plarvo_buf, which ph5 drives) and keeps
+#     their places empty.
 #
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
 #       layout/plarvo_ring.tcl          (make build/gds/plarvo_ring.gds)
@@ -52,7 +55,10 @@ set xlow [expr {[right $rl] + $gap}]
 # the upper row's height: over the lower row's tallest device, the band of tracks, and a margin
 set lowtop [tcl::mathfunc::max [top [lindex $lowdiodes 0 1]] [top $mp]]
 set pitch [draw::um2u 1.2]
-set nets {vss ictl m f n dsrc dmid rmid ph1 ph2 ph3 ph4 ph5 en vbp h kp ir0 vdd}
+# vss and vdd have a track at each side of the band (vss for the lower row, vsu for the upper; vdd
+# for the upper row, vdl for the lower), joined at the band's left end, so that few risers cross it;
+# next to each phase track lies the track of a steady net, not another phase.
+set nets {vss ictl vdl m f n dsrc dmid ph1 kp ph2 en ph3 rmid ph4 ir0 ph5 vbp vsu vdd h}
 set k 0
 foreach net $nets { set ty($net) [expr {$lowtop + [draw::um2u 2.5] + $k * $pitch}]; incr k }
 set yup [expr {$ty(vdd) + [draw::um2u 3.0]}]
@@ -102,7 +108,7 @@ proc freex {x0 lo hi ya yb net} {
             }
         }
     }
-    error "freex: no free riser x near $x0 in $lo .. $hi for $ya .. $yb"
+    error "freex: no free riser x near $x0 in $lo .. $hi for $ya .. $yb (taken: [lmap u $used {expr {abs([lindex $u 0] - $x0) < 600 ? $u : [continue]}}])"
 }
 # A riser from a bar (rectangle, on metal `from`) to its net's track, at a fraction along the bar.
 # On a thin first-metal bar the via's pad sits on the bar's edge and grows away from the device:
@@ -121,9 +127,19 @@ proc dorise {net bar from frac {grow up}} {
     set xc [expr {($x1 + $x2) / 2}]
     set x0 [expr {$x2 - $x1 < 80 ? $xc : int(round($x1 + 40 + $frac * ($x2 - $x1 - 80)))}]
     set x [freex $x0 [expr {min($x1 + 40, $xc)}] [expr {max($x2 - 40, $xc)}] $y $ty($t) $net]
-    if {[info exists ::env(RING_DEBUG)]} { puts "rise $net $bar -> $x" }
     draw::riser $x $y $from $ty($t)
     lappend xs($net) $x
+}
+
+# A short gate's contact (a short device's top gate contact is narrow) widened for its riser: a
+# first-metal bar 4 um long over it, from its lower edge up (the stripes' tops lie 0.16 um or more
+# below). Returns the bar.
+proc flag {pad} {
+    lassign $pad x1 y1 x2 y2
+    set xc [expr {($x1 + $x2) / 2}]
+    set bar [list [expr {$xc - 400}] $y1 [expr {$xc + 400}] [expr {$y1 + 60}]]
+    draw::rect metal1 {*}$bar
+    return $bar
 }
 
 # ---- Bias part wiring ---------------------------------------------------------------------------
@@ -154,22 +170,22 @@ draw::rect metal2 $xc [expr {$yc - 30}] [expr {$xc + 220}] [expr {$yc + 30}]
 rise vss  [list [expr {$xc + 140}] [expr {$yc - 30}] [expr {$xc + 220}] [expr {$yc + 30}]] 2 0.5
 rise dsrc [lindex [dict get $r ends] 1] 1 0.5
 # MP: the pfet diode, drain and gate vbp, source vdd; its guard ring (body vdd) on its own riser
-rise vdd  [dict get $j(mp) s] 2 0.0
+rise vdl  [dict get $j(mp) s] 2 0.0
 rise vbp  [dict get $j(mp) d] 2 1.0
 rise vbp  [dict get $j(mp) gate] 1 0.25
-rise vdd  [lindex [dict get $j(mp) guard] 0] 1 0.5 down
+rise vdl  [lindex [dict get $j(mp) guard] 0] 1 0.5 down
 # MZP: drain and gate vss, source and body kp
-rise vss  [dict get $j(mzp) s] 2 0.0
+rise vsu  [dict get $j(mzp) s] 2 0.0
 rise kp   [dict get $j(mzp) d] 2 1.0
-rise vss  [dict get $j(mzp) gate] 1 0.5
+rise vsu  [dict get $j(mzp) gate] 1 0.5
 rise kp   [lindex [dict get $j(mzp) guard] 0] 1 0.5 down
 # MIR1: source vdd, gate vss, drain ir0; MIR2: source ir0, gate vss, drain kp
 rise vdd  [dict get $j(mir1) s] 2 0.0
 rise ir0  [dict get $j(mir1) d] 2 1.0
-rise vss  [dict get $j(mir1) gate] 1 0.5
+rise vsu  [dict get $j(mir1) gate] 1 0.5
 rise ir0  [dict get $j(mir2) s] 2 0.0
 rise kp   [dict get $j(mir2) d] 2 1.0
-rise vss  [dict get $j(mir2) gate] 1 0.5
+rise vsu  [dict get $j(mir2) gate] 1 0.5
 
 # The MIM's stubs: the bottom plate (third metal) falls to vss straight from its lower edge; the top
 # plate reaches past the bottom plate's lower edge on fourth metal, and falls to the phase track from
@@ -179,10 +195,10 @@ proc stubs {xc out} {
     global ty xs
     lassign [dict get $xc plate] px1 py1 px2 py2
     lassign [dict get $xc top] tx1 ty1 tx2 ty2
-    set xv [freex [expr {$px1 + 200}] [expr {$px1 + 100}] [expr {$px2 - 300}] $ty(vss) $py1 vss]
-    draw::rect metal3 [expr {$xv - 30}] $ty(vss) [expr {$xv + 30}] [expr {$py1 + 10}]
-    draw::via via3 $xv $ty(vss)
-    lappend xs(vss) $xv
+    set xv [freex [expr {$px1 + 200}] [expr {$px1 + 100}] [expr {$px2 - 300}] $ty(vsu) $py1 vss]
+    draw::rect metal3 [expr {$xv - 30}] $ty(vsu) [expr {$xv + 30}] [expr {$py1 + 10}]
+    draw::via via3 $xv $ty(vsu)
+    lappend xs(vsu) $xv
     # (1.34 um from the capacitor's edge, capm.11)
     set yv [expr {$py1 - 280}]
     set xt [freex [expr {($tx1 + $tx2) / 2}] [expr {$tx1 + 100}] [expr {$tx2 - 100}] $ty($out) $yv $out]
@@ -193,6 +209,23 @@ proc stubs {xc out} {
     lappend xs($out) $xt
 }
 
+# A rail over the devices given (one body), from the first's guard to the last's; every guard on it
+# must lie at the same height.
+proc rail {net devs grow} {
+    set gs {}
+    foreach d $devs {
+        set m1 [lsort -integer -index 1 [dict get $d m1]]
+        lappend gs [lindex $m1 0]
+    }
+    set y1 [lindex $gs 0 1]
+    set y2 [lindex $gs 0 3]
+    foreach g $gs {
+        if {[lindex $g 1] != $y1 || [lindex $g 3] != $y2} { error "rail $net: guard $g not at $y1 .. $y2" }
+    }
+    set bar [list [lindex $gs 0 0] $y1 [lindex $gs end 2] $y2]
+    draw::rect metal1 {*}$bar
+    return $gs
+}
 # ---- The stages ---------------------------------------------------------------------------------
 # One stage in a column from x: k its number, in and out its phases, ben the enable devices' gate
 # (en in stage 1, vdd in the others: both devices then on). Returns the column's right edge and the
@@ -200,16 +233,17 @@ proc stubs {xc out} {
 proc stage {k x in out ben dummy} {
     global nfet pfet plvt gap yup
     set ext [draw::um2u 1.0]
-    # upper row: MPA MPB MH MKP MYP, the MIM
+    # upper row: MKP MH MPA MPB MYP, the MIM (the switches over the footers, clear of the lower row's
+    # switches, whose risers cross the band; the header's gate riser moves along its wide contact)
     set u $x
+    set mkp [draw::dev mkp$k $plvt $u $yup w 80 l 0.5 nf 1 viagb 100]
+    set u [expr {[right $mkp] + $gap}]
+    set mh [draw::dev mh$k $plvt $u $yup w 20 l 10 nf 1 viagb 100]
+    set u [expr {[right $mh] + $gap}]
     set mpa [draw::dev mpa$k $plvt $u $yup w 4 l 0.35 nf 1 viagb 100 botc 0]
     set u [expr {[right $mpa] + $gap}]
     set mpb [draw::dev mpb$k $pfet $u $yup w 1 l 0.15 nf 1 viagb 100 botc 0]
     set u [expr {[right $mpb] + $gap}]
-    set mh [draw::dev mh$k $plvt $u $yup w 20 l 10 nf 1 viagb 100]
-    set u [expr {[right $mh] + $gap}]
-    set mkp [draw::dev mkp$k $plvt $u $yup w 80 l 0.5 nf 1 viagb 100]
-    set u [expr {[right $mkp] + $gap}]
     if {$dummy} {
         set myp [draw::dev myp$k $pfet $u $yup w 0.42 l 1 nf 1 viagb 100]
         set ::wmyp [expr {[right $myp] - $u}]
@@ -217,16 +251,19 @@ proc stage {k x in out ben dummy} {
     set u [expr {$u + $::wmyp + $gap}]
     set xc [draw::mim xc$k $u [expr {$yup + [draw::um2u 3.0]}] 14.6 14.6]
     set u [expr {[lindex [dict get $xc plate] 2] + $gap}]
-    # lower row: MNA MNB MKN MYN, the footers MFa MFb
+    # lower row: MKN MNA MNB MYN, the footers MFa MFb
+    # lower row: MKN on the row's floor; MNA MNB MYN (a few um tall, and on the phases) raised to just
+    # under the band, so that their risers are short, on a vss rail of their own
+    set yhi [expr {$::lowtop - [draw::um2u 7.0]}]
     set l $x
-    set mna [draw::dev mna$k $nfet $l 0 w 4 l 0.15 nf 1 viagb 100 botc 0]
-    set l [expr {[right $mna] + $gap}]
-    set mnb [draw::dev mnb$k $nfet $l 0 w 4 l 0.15 nf 1 viagb 100 botc 0]
-    set l [expr {[right $mnb] + $gap}]
     set mkn [draw::dev mkn$k $nfet $l 0 w 20 l 0.5 nf 1 viagb 100]
     set l [expr {[right $mkn] + $gap}]
+    set mna [draw::dev mna$k $nfet $l $yhi w 4 l 0.15 nf 1 viagb 100 botc 0]
+    set l [expr {[right $mna] + $gap}]
+    set mnb [draw::dev mnb$k $nfet $l $yhi w 4 l 0.15 nf 1 viagb 100 botc 0]
+    set l [expr {[right $mnb] + $gap}]
     if {$dummy} {
-        set myn [draw::dev myn$k $nfet $l 0 w 0.42 l 1 nf 1 viagb 100]
+        set myn [draw::dev myn$k $nfet $l $yhi w 0.42 l 1 nf 1 viagb 100]
         set ::wmyn [expr {[right $myn] - $l}]
     }
     set l [expr {$l + $::wmyn + $gap}]
@@ -237,46 +274,47 @@ proc stage {k x in out ben dummy} {
 
     # the upper row's stripes joined low (their risers fall), the lower row's high (theirs rise)
     set ups {mpa mpb mh mkp}
-    set lows {mna mnb mkn mfa mfb}
-    if {$dummy} { lappend ups myp; lappend lows myn }
+    set lows {mkn mna mnb mfa mfb}
+    set high {mna mnb}
+    if {$dummy} { lappend ups myp; lappend lows myn; lappend high myn }
     foreach d $ups { set j($d) [draw::mosside [set $d] 0.25 $ext] }
     foreach d $lows { set j($d) [draw::mosside [set $d] 0.75 $ext] }
     # MPA: h to out, gate in; MPB: h to out, gate ben
     rise h$k  [dict get $j(mpa) s] 2 0.0
     rise $out [dict get $j(mpa) d] 2 1.0
-    rise $in  [dict get $j(mpa) gate] 1 0.5
+    rise $in  [flag [dict get $j(mpa) gate]] 1 0.5
     rise h$k  [dict get $j(mpb) s] 2 0.0
     rise $out [dict get $j(mpb) d] 2 1.0
-    rise $ben [dict get $j(mpb) gate] 1 0.5
+    rise $ben [flag [dict get $j(mpb) gate]] 1 0.5
     # MH: vdd to h, gate vbp; MKP: h to vss, gate kp
     rise vdd  [dict get $j(mh) s] 2 0.0
     rise h$k  [dict get $j(mh) d] 2 1.0
     rise vbp  [dict get $j(mh) gate] 1 0.5
     rise h$k  [dict get $j(mkp) s] 2 0.0
-    rise vss  [dict get $j(mkp) d] 2 1.0
-    rise kp   [dict get $j(mkp) gate] 1 0.5
+    rise vsu  [dict get $j(mkp) d] 2 1.0
+    rise kp   [flag [dict get $j(mkp) gate]] 1 0.5
     # MYP: the dummy gate, drain and source on vdd
     if {$dummy} {
         rise vdd  [dict get $j(myp) s] 2 0.0
         rise vdd  [dict get $j(myp) d] 2 1.0
-        rise $out [dict get $j(myp) gate] 1 0.5
+        rise $out [flag [dict get $j(myp) gate]] 1 0.5
     }
     lappend ::mims [list $xc $out]
     # MNA: out to n, gate in; MNB: n to f, gate ben
     rise $out [dict get $j(mna) s] 2 0.0
     rise n$k  [dict get $j(mna) d] 2 1.0
-    rise $in  [dict get $j(mna) gate] 1 0.5
+    rise $in  [flag [dict get $j(mna) gate]] 1 0.5
     rise n$k  [dict get $j(mnb) s] 2 0.0
     rise f$k  [dict get $j(mnb) d] 2 1.0
-    rise $ben [dict get $j(mnb) gate] 1 0.5
+    rise [expr {$ben eq "vdd" ? "vdl" : $ben}] [flag [dict get $j(mnb) gate]] 1 0.5
     # MKN: vdd to f, gate kp; MYN: the dummy gate, drain and source on vss
-    rise vdd  [dict get $j(mkn) s] 2 0.0
+    rise vdl  [dict get $j(mkn) s] 2 0.0
     rise f$k  [dict get $j(mkn) d] 2 1.0
-    rise kp   [dict get $j(mkn) gate] 1 0.5
+    rise kp   [flag [dict get $j(mkn) gate]] 1 0.5
     if {$dummy} {
         rise vss  [dict get $j(myn) s] 2 0.0
         rise vss  [dict get $j(myn) d] 2 1.0
-        rise $out [dict get $j(myn) gate] 1 0.5
+        rise $out [flag [dict get $j(myn) gate]] 1 0.5
     }
     # MFa: f to m, gate ictl; MFb: m to vss, gate ictl
     rise f$k  [dict get $j(mfa) s] 2 0.0
@@ -285,8 +323,10 @@ proc stage {k x in out ben dummy} {
     rise m$k  [dict get $j(mfb) s] 2 0.0
     rise vss  [dict get $j(mfb) d] 2 1.0
     rise ictl [dict get $j(mfb) gate] 1 0.5
+    set g [rail vss [lmap d $high {set $d}] down]
+    rise vss [list [lindex $g 0 0] [lindex $g 0 1] [lindex $g end 2] [lindex $g 0 3]] 1 0.5 down
     return [dict create right [expr {max($u, $l)}] \
-        upper [lmap d $ups {set $d}] lower [lmap d $lows {set $d}] \
+        upper [lmap d $ups {set $d}] lower [list $mkn $mfa $mfb] \
         vddtap [lindex [dict get $j(mh) guard] 0] vsstap [lindex [dict get $j(mfa) guard] 0]]
 }
 
@@ -307,30 +347,13 @@ foreach k {1 5 2 4 3} {
 }
 
 # ---- Rails: the guard rings' bottom metal joined along each row --------------------------------------
-# A rail over the devices given (one body), from the first's guard to the last's; every guard on it
-# must lie at the same height.
-proc rail {net devs grow} {
-    set gs {}
-    foreach d $devs {
-        set m1 [lsort -integer -index 1 [dict get $d m1]]
-        lappend gs [lindex $m1 0]
-    }
-    set y1 [lindex $gs 0 1]
-    set y2 [lindex $gs 0 3]
-    foreach g $gs {
-        if {[lindex $g 1] != $y1 || [lindex $g 3] != $y2} { error "rail $net: guard $g not at $y1 .. $y2" }
-    }
-    set bar [list [lindex $gs 0 0] $y1 [lindex $gs end 2] $y2]
-    draw::rect metal1 {*}$bar
-    return $gs
-}
 # vss under the lower diodes (RL's guard ring on its own riser); vss under the upper diodes; vdd under MIR1 MIR2 and the stages' pfets; vss under the
 # stages' nfets; each rail reaches its track through risers on its devices' guard metal
 set g [rail vss [lmap u $lowdiodes {lindex $u 1}] down]
 foreach k {1 5 9} { rise vss [lindex $g $k] 1 0.5 down }
 rise vss [lindex [dict get $r guard] 0] 1 0.5 down
 set g [rail vss [lmap u $updiodes {lindex $u 1}] down]
-foreach k {0 4 8} { rise vss [lindex $g $k] 1 0.5 down }
+foreach k {0 4 8} { rise vsu [lindex $g $k] 1 0.5 down }
 set g [rail vdd $upper down]
 rise vdd [lindex $g 0] 1 0.5 down
 rail vss $lower down
@@ -371,12 +394,25 @@ foreach net [array names xs] {
         set x2 [tcl::mathfunc::max {*}$xs($net)]
     }
     set t [trackof $net]
-    if {$t eq $net} {
+    if {$net in {vsu vdl}} {
+        draw::track $ty($t) $x1 $x2
+        set track($net) [list $x1 $x2]
+    } elseif {$t eq $net} {
         # a port's track reaches 1 um further left for its label
         draw::track $ty($t) [expr {$x1 - 200}] $x2
         set track($net) [list $x1 $x2]
     } else {
         draw::track $ty($t) $x1 $x2
+    }
+}
+# the joins: vss to vsu and vdd to vdl, on third metal left of every track's start
+set xmin [tcl::mathfunc::min {*}[lmap n [array names track] {lindex $track($n) 0}]]
+foreach {a b} {vss vsu vdd vdl} dx {-700 -900} {
+    set xj [expr {$xmin + $dx}]
+    draw::rect metal3 [expr {$xj - 30}] [expr {min($ty($a), $ty($b))}] [expr {$xj + 30}] [expr {max($ty($a), $ty($b))}]
+    foreach n [list $a $b] {
+        draw::via via3 $xj $ty($n)
+        draw::track $ty($n) $xj [lindex $track($n) 0]
     }
 }
 foreach net {vdd vss ictl en ph1 ph2 ph3 ph4 ph5} {
