@@ -58,7 +58,7 @@ set pitch [draw::um2u 1.2]
 # vss and vdd have a track at each side of the band (vss for the lower row, vsu for the upper; vdd
 # for the upper row, vdl for the lower), joined at the band's left end, so that few risers cross it;
 # next to each phase track lies the track of a steady net, not another phase.
-set nets {vss ictl vdl m f n dsrc dmid ph1 kp ph2 en ph3 rmid ph4 ir0 ph5 vbp vsu vdd h}
+set nets {vss ictl vdl m f n kp dsrc dmid ph1 en ph2 rmid ph3 ir0 ph4 - ph5 - vbp vsu vdd h}
 set k 0
 foreach net $nets { set ty($net) [expr {$lowtop + [draw::um2u 2.5] + $k * $pitch}]; incr k }
 set yup [expr {$ty(vdd) + [draw::um2u 3.0]}]
