@@ -9,9 +9,9 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BENCHES := counts startup noise fit gm_ratio optable
 
-.PHONY: all netlist layout layout-png channel test tcltest signoff pending optable crossings mismatch clean $(BENCHES:%=bench-%)
+.PHONY: all netlist layout extracted layout-png channel test tcltest signoff pending optable crossings mismatch clean $(BENCHES:%=bench-%)
 
-all: netlist layout
+all: netlist layout extracted
 
 # Leaf cells: xschem netlists, built from the schematics (never committed). xschem wants a .xschem
 # folder in HOME, so it gets one of its own under build/.
@@ -38,6 +38,17 @@ build/gds/%.gds: layout/%.tcl layout/draw.tcl layout/place.tcl
 	  echo "error: $* was not drawn clean (build/layout/$*.log)"; rm -f $@; exit 1; }
 	@test -s $@
 
+# The netlists that the channel's benches simulate for the drawn cells: each cell's extraction by
+# signoff (capacitance only, the schematic's net names; the match against the schematic is its LVS),
+# with each group of parallel fingers merged into one device by scripts/merge.tcl (signoff's
+# extraction writes one device a finger, which would triple the transient benches' time).
+extracted: $(DRAWN:%=build/merged/%.spice)
+
+build/merged/%.spice: build/gds/%.gds build/xschem/%.spice signoff/%.toml scripts/merge.tcl
+	@mkdir -p build/merged
+	signoff extract signoff/$*.toml $* > build/merged/$*.log 2>&1 || { cat build/merged/$*.log; exit 1; }
+	tclsh scripts/merge.tcl build/extracted/$*.spice $@
+
 # Small PNGs of the drawn cells for the datasheet and README (committed; generator layout/render.py,
 # KLayout's Python module with the kit's layer colours).
 layout-png: layout
@@ -45,12 +56,12 @@ layout-png: layout
 	for c in $(DRAWN); do $(PYTHON_EXE) layout/render.py build/gds/$$c.gds doc/layout/$$c.png 800 || exit 1; done
 
 # The main job: the whole channel at the typical corner, five DC inputs in each range, its counts.
-channel: netlist
+channel: netlist layout extracted
 	signoff sim $(CONFIG) counts --corner tt --at rng=0,1 --out build/channel
 	@for d in build/channel/spec/counts/*/; do echo "$$(basename $$d): $$(grep -h '^count\|^min_step' $$d/post.log | tr '\n' ' ')"; done
 
 # One bench at one corner, while designing: make bench-noise CORNER=ss_1v62_0c
-$(BENCHES:%=bench-%): bench-%: netlist
+$(BENCHES:%=bench-%): bench-%: netlist layout extracted
 	signoff sim $(CONFIG) $* --corner $(CORNER)
 
 # Operating-point table of every signal device at one corner (review R2, R3): the deck echoes it into
@@ -66,7 +77,7 @@ optable: netlist
 XCONFIG  := char/crossings.toml
 XCORNERS := sf_0c sf_70c fs_0c fs_70c ss_70c tt_70c ff_70c ff_0c ss_0c_rclow ff_70c_rchigh
 XBENCHES := fit startup noise gm_ratio optable
-crossings: netlist
+crossings: netlist layout extracted
 	@rm -rf build/crossings; mkdir -p build/crossings
 	@for b in $(XBENCHES); do for c in $(XCORNERS); do echo "$$c $$b"; done; done | \
 	  xargs -P 4 -L 1 sh -c 'signoff sim $(XCONFIG) $$1 --corner $$0 --at vdd=1.62,1.98 --samples 0 -j 2 \
@@ -75,7 +86,7 @@ crossings: netlist
 
 # Mismatch at tt, 1.8 V, outside CI: 20 fixed-seed samples of the noise bench (zero-input f0) and of the
 # fit bench (k_d2), for the datasheet; each sample a row of build/mismatch/table.md.
-mismatch: netlist
+mismatch: netlist layout extracted
 	@rm -rf build/mismatch; mkdir -p build/mismatch
 	@for b in noise fit; do echo $$b; done | xargs -P 2 -L 1 sh -c 'signoff sim $(CONFIG) $$0 --corner tt \
 	  --at vdd=1.8 --samples 20 -j 4 --out build/mismatch/tt.$$0 > build/mismatch/tt.$$0.log 2>&1; \
@@ -85,7 +96,7 @@ mismatch: netlist
 tcltest:
 	tclsh tests/all.tcl
 
-signoff: netlist layout
+signoff: netlist layout extracted
 	status=0; for c in $(CONFIGS); do signoff run $$c || status=1; done; exit $$status
 
 pending:
@@ -94,7 +105,7 @@ pending:
 
 # The tests, as CI runs them: the scripts' known-answer tests, then the whole sign-off of every
 # configuration in signoff/, then the list of what stays open.
-test: netlist layout
+test: netlist layout extracted
 	tclsh tests/all.tcl
 	status=0; for c in $(CONFIGS); do signoff run $$c || status=1; done; \
 	  $(MAKE) --no-print-directory pending; exit $$status
