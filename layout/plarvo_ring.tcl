@@ -249,7 +249,7 @@ proc stage {k x in out ben dummy} {
         set ::wmyp [expr {[right $myp] - $u}]
     }
     set u [expr {$u + $::wmyp + $gap}]
-    set xc [draw::mim xc$k $u [expr {$yup + [draw::um2u 3.0]}] 14.6 14.6]
+    set xc [draw::mim xc$k $u [expr {$yup + [draw::um2u 3.0]}] 14.0 14.0]
     set u [expr {[lindex [dict get $xc plate] 2] + $gap}]
     # lower row: MKN MNA MNB MYN, the footers MFa MFb
     # lower row: MKN on the row's floor; MNA MNB MYN (a few um tall, and on the phases) raised to just

@@ -93,10 +93,10 @@ C {lab_pin.sym} 1380 -950 0 0 {name=l58 lab=en}
 C {lab_pin.sym} 1420 -980 0 1 {name=l59 lab=h1}
 C {lab_pin.sym} 1420 -950 0 1 {name=l60 lab=vdd}
 T {NAND second input, 1/0.15} 1460 -970 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -780 0 0 {name=XC1 model=cap_mim_m3_1 W=14.6 L=14.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -780 0 0 {name=XC1 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1400 -810 0 1 {name=l61 lab=ph1}
 C {lab_pin.sym} 1400 -750 0 1 {name=l62 lab=vss}
-T {MIM 14.6 x 14.6 um (0.44 pF): with the device capacitance sets f0 = 480 kHz at tt; the ring alone reaches 650 kHz at ff_1v98_70c, the core 677 kHz (over the plan's 650: review finding D6, open)} 1440 -800 0 0 0.2 0.2 {}
+T {MIM 14 x 14 um (0.40 pF): with the device and drawn wiring capacitance (about 60 fF a phase, extracted) sets the core's f0 at 356 to 363 kHz at ss_1v62_0c and 625 to 638 kHz at ff_1v98_70c, inside the plan's 350 to 650 kHz (14.6 um gave 327 to 336 kHz at ss once drawn)} 1440 -800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -800 0 0 {name=MNA1 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -830 0 1 {name=l63 lab=ph1}
 C {lab_pin.sym} 880 -800 0 0 {name=l64 lab=ph5}
@@ -164,10 +164,10 @@ C {lab_pin.sym} 2480 -950 0 0 {name=l104 lab=vdd}
 C {lab_pin.sym} 2520 -980 0 1 {name=l105 lab=h2}
 C {lab_pin.sym} 2520 -950 0 1 {name=l106 lab=vdd}
 T {NAND second input, 1/0.15} 2560 -970 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 -780 0 0 {name=XC2 model=cap_mim_m3_1 W=14.6 L=14.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 -780 0 0 {name=XC2 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2500 -810 0 1 {name=l107 lab=ph2}
 C {lab_pin.sym} 2500 -750 0 1 {name=l108 lab=vss}
-T {MIM 14.6 x 14.6 um (0.44 pF): with the device capacitance sets f0 = 480 kHz at tt; the ring alone reaches 650 kHz at ff_1v98_70c, the core 677 kHz (over the plan's 650: review finding D6, open)} 2540 -800 0 0 0.2 0.2 {}
+T {MIM 14 x 14 um (0.40 pF): with the device and drawn wiring capacitance (about 60 fF a phase, extracted) sets the core's f0 at 356 to 363 kHz at ss_1v62_0c and 625 to 638 kHz at ff_1v98_70c, inside the plan's 350 to 650 kHz (14.6 um gave 327 to 336 kHz at ss once drawn)} 2540 -800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 -800 0 0 {name=MNA2 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 -830 0 1 {name=l109 lab=ph2}
 C {lab_pin.sym} 1980 -800 0 0 {name=l110 lab=ph1}
@@ -235,10 +235,10 @@ C {lab_pin.sym} 3580 -950 0 0 {name=l150 lab=vdd}
 C {lab_pin.sym} 3620 -980 0 1 {name=l151 lab=h3}
 C {lab_pin.sym} 3620 -950 0 1 {name=l152 lab=vdd}
 T {NAND second input, 1/0.15} 3660 -970 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 -780 0 0 {name=XC3 model=cap_mim_m3_1 W=14.6 L=14.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 -780 0 0 {name=XC3 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3600 -810 0 1 {name=l153 lab=ph3}
 C {lab_pin.sym} 3600 -750 0 1 {name=l154 lab=vss}
-T {MIM 14.6 x 14.6 um (0.44 pF): with the device capacitance sets f0 = 480 kHz at tt; the ring alone reaches 650 kHz at ff_1v98_70c, the core 677 kHz (over the plan's 650: review finding D6, open)} 3640 -800 0 0 0.2 0.2 {}
+T {MIM 14 x 14 um (0.40 pF): with the device and drawn wiring capacitance (about 60 fF a phase, extracted) sets the core's f0 at 356 to 363 kHz at ss_1v62_0c and 625 to 638 kHz at ff_1v98_70c, inside the plan's 350 to 650 kHz (14.6 um gave 327 to 336 kHz at ss once drawn)} 3640 -800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3100 -800 0 0 {name=MNA3 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3120 -830 0 1 {name=l155 lab=ph3}
 C {lab_pin.sym} 3080 -800 0 0 {name=l156 lab=ph2}
@@ -306,10 +306,10 @@ C {lab_pin.sym} 4680 -950 0 0 {name=l196 lab=vdd}
 C {lab_pin.sym} 4720 -980 0 1 {name=l197 lab=h4}
 C {lab_pin.sym} 4720 -950 0 1 {name=l198 lab=vdd}
 T {NAND second input, 1/0.15} 4760 -970 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4700 -780 0 0 {name=XC4 model=cap_mim_m3_1 W=14.6 L=14.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4700 -780 0 0 {name=XC4 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {lab_pin.sym} 4700 -810 0 1 {name=l199 lab=ph4}
 C {lab_pin.sym} 4700 -750 0 1 {name=l200 lab=vss}
-T {MIM 14.6 x 14.6 um (0.44 pF): with the device capacitance sets f0 = 480 kHz at tt; the ring alone reaches 650 kHz at ff_1v98_70c, the core 677 kHz (over the plan's 650: review finding D6, open)} 4740 -800 0 0 0.2 0.2 {}
+T {MIM 14 x 14 um (0.40 pF): with the device and drawn wiring capacitance (about 60 fF a phase, extracted) sets the core's f0 at 356 to 363 kHz at ss_1v62_0c and 625 to 638 kHz at ff_1v98_70c, inside the plan's 350 to 650 kHz (14.6 um gave 327 to 336 kHz at ss once drawn)} 4740 -800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4200 -800 0 0 {name=MNA4 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4220 -830 0 1 {name=l201 lab=ph4}
 C {lab_pin.sym} 4180 -800 0 0 {name=l202 lab=ph3}
@@ -377,10 +377,10 @@ C {lab_pin.sym} 5780 -950 0 0 {name=l242 lab=vdd}
 C {lab_pin.sym} 5820 -980 0 1 {name=l243 lab=h5}
 C {lab_pin.sym} 5820 -950 0 1 {name=l244 lab=vdd}
 T {NAND second input, 1/0.15} 5860 -970 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 5800 -780 0 0 {name=XC5 model=cap_mim_m3_1 W=14.6 L=14.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5800 -780 0 0 {name=XC5 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {lab_pin.sym} 5800 -810 0 1 {name=l245 lab=ph5}
 C {lab_pin.sym} 5800 -750 0 1 {name=l246 lab=vss}
-T {MIM 14.6 x 14.6 um (0.44 pF): with the device capacitance sets f0 = 480 kHz at tt; the ring alone reaches 650 kHz at ff_1v98_70c, the core 677 kHz (over the plan's 650: review finding D6, open)} 5840 -800 0 0 0.2 0.2 {}
+T {MIM 14 x 14 um (0.40 pF): with the device and drawn wiring capacitance (about 60 fF a phase, extracted) sets the core's f0 at 356 to 363 kHz at ss_1v62_0c and 625 to 638 kHz at ff_1v98_70c, inside the plan's 350 to 650 kHz (14.6 um gave 327 to 336 kHz at ss once drawn)} 5840 -800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 5300 -800 0 0 {name=MNA5 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5320 -830 0 1 {name=l247 lab=ph5}
 C {lab_pin.sym} 5280 -800 0 0 {name=l248 lab=ph4}
