@@ -79,13 +79,31 @@ lappend row2 {*}[row M0 $x2 $y2 r2m]
 # never share an x where their spans meet (DRC would not see the short).
 set stubs {}
 set xs {}
+# Where a stub at the fraction asked for would meet another net's, the riser moves along its bar in
+# steps of 2 % of the bar either way, up to 40 %, to the first place that is clear.
+proc clear {net x ya yb} {
+    global stubs
+    foreach st $stubs {
+        lassign $st nb xb yb1 yb2
+        if {$net ne $nb && abs($x - $xb) < 150 && $ya < $yb2 + 100 && $yb1 < $yb + 100} { return 0 }
+    }
+    return 1
+}
 proc rise {net bar from frac ytrack} {
     global stubs xs
     lassign $bar x1 y1 x2 y2
-    set x [expr {int(round($x1 + 40 + $frac * ($x2 - $x1 - 80)))}]
     set y [expr {($y1 + $y2) / 2}]
     # on a thin first-metal gate bar the via's pad grows upwards, away from the stripes below
     if {$from == 1 && $y2 - $y1 < 76} { set y [expr {$y1 + 38}] }
+    set x [expr {int(round($x1 + 40 + $frac * ($x2 - $x1 - 80)))}]
+    for {set step 1} {$step <= 20 && ![clear $net $x [expr {min($y, $ytrack)}] [expr {max($y, $ytrack)}]]} {incr step} {
+        foreach sign {1 -1} {
+            set f [expr {$frac + $sign * 0.02 * $step}]
+            if {$f < 0.0 || $f > 1.0} continue
+            set x [expr {int(round($x1 + 40 + $f * ($x2 - $x1 - 80)))}]
+            if {[clear $net $x [expr {min($y, $ytrack)}] [expr {max($y, $ytrack)}]]} break
+        }
+    }
     draw::riser $x $y $from $ytrack
     lappend stubs [list $net $x [expr {min($y, $ytrack)}] [expr {max($y, $ytrack)}]]
     dict lappend xs $ytrack $x
