@@ -34,6 +34,72 @@ sign-off figures are in the README's results table.
   circuit fault moved to the mirror (its bottom devices with a dropped zero in L), which keeps the
   channel running and raises noise_low to 13.5 to 13.8 uVrms at tt on the schematic.
 
+### plarvo_gm
+
+- **Two risers of different nets on one x (s1 against vdd).** Both rows reach the shared tracks in one
+  channel. Fix: the script refuses a clashing riser; the pair's risers, drawn last, move along their long
+  bars in steps of 2 % until clear.
+- **Riser clashes at the range switch** (vss against rngb, m1 against rng): devices about 2 um wide leave
+  no room for three risers, and risers of neighbouring devices met in 3 um gaps. Fix: source and drain
+  taken out sideways on second metal (0.7 um out), the gate on a first-metal bar to a riser 1.5 um out,
+  with 4 um gaps.
+- **Latch-up rule LU.3, 50 errors in Magic's full rules** (p-diffusion more than 15 um from an n-tap):
+  fingers of 90 to 140 um in wide units leave the middle of the diffusion far from the guard ring's taps
+  (the kit's KLayout deck has no latch-up rule; the generator only warns). Fix: units at most 5 fingers
+  wide at L = 4 um (one finger at L = 14 um).
+- **Minimum first-metal area (met1.6), 9 errors:** a lone top gate contact on a one-finger device is
+  0.29 x 0.23 um. Fix: widened by 0.2 um on each side along the row.
+
+### plarvo_mirror
+
+- **Latch-up rule LU.2, 24 errors** (n-diffusion more than 15 um from a p-tap) with units of two 140/15
+  fingers: the shared diffusion of two L = 15 um fingers lies over 15 um from the guard ring's taps. Fix:
+  one finger a guard ring (about 3 um more a finger pair).
+- **The bench's sweep failed** (`RHS "20e-6 - i-sweep" invalid`): ngspice reads the hyphen in a current
+  source's sweep vector name as a minus. Fix: the swept values rebuilt from a vector of their own.
+- **A planted fault that could not be drawn.** The mirror's bottom devices at L = 1.5 um (a dropped zero)
+  raise noise_low to 13.5 to 13.8 uVrms on the schematic, but the cell script's rows of risers do not fit
+  units 13.5 um narrower: risers of different nets met even after the riser search (added then: a riser
+  that would meet another net's moves along its bar to the first clear place; the drawing at L = 15 um is
+  unchanged by it). The circuit fault went to the core's netlist instead (the range pin tied to vdd,
+  noise_low 40 to 55 uVrms).
+
+### plarvo_ring
+
+- **Latch-up rule LU.2 on the control diode** drawn as 5 fingers of 90/20 in one guard ring: the inner
+  stripes lie over 20 um from any tap. Fix: each finger a device in its own guard ring.
+- **draw::dev failed on the MIM** (no front-end layers to place it by). Fix: draw::mim places a MIM by its
+  bottom plate.
+- **draw::mosterms found no stripes on W = 0.42 um devices** (their stripes are not twice as tall as
+  wide). Fix: draw::mosterms1.
+- **No free x for a riser:** risers of the upper and lower rows crowded one x in the band. Fix: risers
+  checked by x and height, those with the least room placed first; short gate contacts get a 4 um bar;
+  devices reordered; vss and vdd tracks on both sides of the band.
+- **met1.2 / met2.2 spacing:** the vias on the two stripes of a 0.15 um device sat at one height, 0.12 um
+  apart. Fix: the right stripe's via 0.5 um higher.
+- **met1.6 minimum area** on the short devices' unconnected bottom gate contacts. Fix: no bottom contacts.
+- **met3.3d and capm.11:** a via3 under the MIM's top-plate tab 0.36 um from the bottom plate (the rules
+  want 0.4 um from wide third metal, 1.34 um from capm). Fix: via moved 1.4 um below the plate.
+- **met4.4a minimum area:** lone via pads where two tracks were not drawn. Fix: tracks drawn.
+- **LVS: one nfet and one pfet too many on ph5:** the schematic has dummy gates on stages 1 to 4 only
+  (ph5 drives plarvo_buf). Fix: stage 5 draws none.
+- **The first drawing ran at 397 kHz at tt** (phase wiring 78 to 97 fF): 90 um risers from switches on
+  the lower row's floor, and phase tracks side by side. Fix: switches raised under the band, phase tracks
+  apart: 54 to 61 fF, 428 kHz.
+- **f0 11 % under the schematic's once drawn** (ring alone at 4.5 uA: 428 against 480 kHz at tt, 327.5
+  to 336.1 kHz at ss_1v62_0c, under the plan's 350). Cause: the drawn phase wiring, about 60 fF a phase
+  (of which about 19.5 fF is Magic's third-to-fourth-metal plate capacitance across the MIM). Fix: MIM
+  14 x 14 um (13.8 um overshot to 654.7 kHz in the core at ff_1v98_70c, 1.62 V): the core's f0 356.2 to
+  363.1 kHz at ss_1v62_0c and 625.3 to 638.3 kHz at ff_1v98_70c (noise bench, extracted core).
+
+### Sign-off of the drawn core
+
+- **Transient benches three to four times slower on the extraction** (fit 2.9 minutes a run with the
+  transconductor and mirror drawn, against 0.65 to 0.94): the extraction writes one device a finger (329
+  transistors and resistors against the schematic's 111). Fix: the netlist simulated has each group of
+  parallel fingers merged into one device (scripts/merge.tcl; the ring alone gives the same f0 to six
+  digits, 428.337 kHz, merged or not), which the sign-off matches against the schematic.
+
 ## Corner work: the channel over the whole supply and temperature range
 
 Block runs on block decks (benches/ring_fit.sp, gm_alone.sp, frontend_ic.sp: the block alone with ideal
