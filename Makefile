@@ -26,7 +26,7 @@ build/xschem/%.spice: xschem/%.sch
 # Drawn cells: each layout/CELL.tcl draws its cell in Magic with the kit's device generators and
 # writes build/gds/CELL.gds (never committed); its log ends with Magic's own DRC count, which must
 # be 0 (the sign-off's DRC and LVS of each cell run in signoff/CELL.toml).
-DRAWN := plarvo_bias plarvo_gm plarvo_mirror plarvo_ring
+DRAWN := plarvo_bias plarvo_gm plarvo_mirror plarvo_ring plarvo_buf
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout: $(DRAWN:%=build/gds/%.gds)
 

@@ -183,6 +183,14 @@ proc draw::mosjoin {dev {bar 60}} {
     return $out
 }
 
+# A via1 on a source or drain stripe whose neighbour is close (stripes 0.44 um apart at L = 0.15 um):
+# its metals get their extra 0.03 um only along the stripe (vertically), none across it.
+proc draw::stripevia {x y} {
+    draw::rect via1 [expr {$x - 26}] [expr {$y - 26}] [expr {$x + 26}] [expr {$y + 26}]
+    draw::rect metal1 [expr {$x - 26}] [expr {$y - 32}] [expr {$x + 26}] [expr {$y + 32}]
+    draw::rect metal2 [expr {$x - 26}] [expr {$y - 32}] [expr {$x + 26}] [expr {$y + 32}]
+}
+
 # A stack of vias from one metal up to another at x y: from 1 (first metal) or 0 (local
 # interconnect) up to 4.
 proc draw::stack {x y from to} {

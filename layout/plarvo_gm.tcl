@@ -258,16 +258,11 @@ foreach dev [list $msp $msn] g {rng rngb} well {vdd vss} {
     rise $well [lindex [dict get $j guard] 0] 1 0.5
 }
 # The inverter: MIP (source vdd) and MIN (source vss), drains rngb, gates rng. Their stripes stand
-# 0.44 um apart: each via's pads get their extra 0.03 um only along the stripe.
-proc stripevia {x y} {
-    draw::rect via1 [expr {$x - 26}] [expr {$y - 26}] [expr {$x + 26}] [expr {$y + 26}]
-    draw::rect metal1 [expr {$x - 26}] [expr {$y - 32}] [expr {$x + 26}] [expr {$y + 32}]
-    draw::rect metal2 [expr {$x - 26}] [expr {$y - 32}] [expr {$x + 26}] [expr {$y + 32}]
-}
+# 0.44 um apart: each via's pads get their extra 0.03 um only along the stripe (draw::stripevia).
 foreach dev [list $mip $mn] src {vdd vss} {
     set t [draw::mosterms $dev]
     lassign [dict get $t sd] sl sr
-    foreach r [list $sl $sr] { stripevia [cx $r] [cy $r] }
+    foreach r [list $sl $sr] { draw::stripevia [cx $r] [cy $r] }
     outside $src [list [cx $sl] [expr {[cy $sl] - 26}] [cx $sl] [expr {[cy $sl] + 26}]] left $dev
     outside rngb [list [cx $sr] [expr {[cy $sr] - 26}] [cx $sr] [expr {[cy $sr] + 26}]] right $dev
     widen [dict get $t top]
