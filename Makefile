@@ -73,7 +73,8 @@ optable: netlist
 # The crossings of the supply and temperature range, outside CI (char/crossings.toml): the short benches
 # at every crossing corner, at both supply ends, no mismatch; one signoff sim a corner and bench, four at
 # once with two runs each (8 cores). Figures land in build/crossings/CORNER.BENCH/spec/; doc/crossings.md
-# records them with the commit they ran at.
+# records them with the commit they ran at. The drawn cells are simulated from their extraction, but the
+# operating-point table reads devices by name, so it runs on the schematic (--schematic).
 XCONFIG  := char/crossings.toml
 XCORNERS := sf_0c sf_70c fs_0c fs_70c ss_70c tt_70c ff_70c ff_0c ss_0c_rclow ff_70c_rchigh
 XBENCHES := fit startup noise gm_ratio optable
@@ -81,6 +82,7 @@ crossings: netlist layout extracted
 	@rm -rf build/crossings; mkdir -p build/crossings
 	@for b in $(XBENCHES); do for c in $(XCORNERS); do echo "$$c $$b"; done; done | \
 	  xargs -P 4 -L 1 sh -c 'signoff sim $(XCONFIG) $$1 --corner $$0 --at vdd=1.62,1.98 --samples 0 -j 2 \
+	    $$([ $$1 = optable ] && echo --schematic) \
 	    --out build/crossings/$$0.$$1 > build/crossings/$$0.$$1.log 2>&1; echo "done $$0 $$1 (exit $$?)"'
 	tclsh scripts/crossings.tcl build/crossings -tails "xgm.xmc1 xgm.xmc2" | tee build/crossings/table.md
 
