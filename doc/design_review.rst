@@ -257,3 +257,67 @@ fit's frequency over 8 to 24 us agrees with that over 40 to 64 us within 0.003 %
 64.2 uA at tt; start-up 30.46 us at sf, 0 C, 1.62 V with I_ref 10 % low (4.5 uA). Its estimate of the fit
 post's time (54 s a run) did not reproduce here: 0.23 s. Not checked by the reviewer: the counts bench,
 mismatch on fit, noise and start-up, extraction, the model.
+
+The drawn core
+==============
+
+Drawing the five cells (layout/, Magic Tcl with the kit's device generators) and simulating every bench
+on their extraction brought these findings of the project's own; each is covered by the run named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by (state)
+   * - L1
+     - The drawn ring's phase wiring, about 60 fF a phase (about 19.5 fF of it Magic's plate capacitance
+       between third and fourth metal across the MIM), took 11 % of f0: the ring alone at 4.5 uA ran at
+       327.5 to 336.1 kHz at ss_1v62_0c, under the plan's 350 kHz.
+     - serious
+     - MIM 14 x 14 um (0.40 pF) instead of 14.6 um: the core's f0 356.2 to 363.1 kHz at ss_1v62_0c and
+       625.3 to 638.3 kHz at ff_1v98_70c (noise bench on the extracted core), inside 350 to 650 kHz at
+       the locked corners, where the schematic had 677 kHz at ff_1v98_70c (D6).
+     - noise and fit benches' f0 at every locked corner in CI; the crossings sweep for D6's other
+       corners (open item f0_window until it has run on the drawn core).
+   * - L2
+     - The extraction writes one transistor a finger (329 in the drawn core against the schematic's
+       111): the fit bench took 2.9 minutes a run with only the transconductor and mirror drawn, three
+       to four times the schematic's, beyond the CI budget once the counts bench ran on it.
+     - serious
+     - The netlist simulated is the extraction with each group of parallel fingers merged into one
+       multi-finger device (scripts/merge.tcl), named as each cell's extracted netlist; the sign-off
+       matches it against the schematic and compares its capacitance with its own extraction's. The
+       ring alone gives 428.337 kHz at tt merged and unmerged.
+     - tests/merge.test; the sign-off's match of every merged netlist in each run.
+   * - L3
+     - The noise bench read device currents and noise shares by instance name (the ring's control
+       diode, replica and pfet diode; the bias, tails and I_0 for the ring's power), which an extraction
+       does not keep.
+     - serious
+     - The ring and its buffer get a supply pin of their own on plarvo_core (vddr; the channel ties it
+       to vdd), so the ring's power is its pin's current; the three groups' shares are found by the nets
+       they join in the run's netlist, by the bench's post (scripts/noise.tcl). Figures unchanged:
+       4.776 uVrms at tt, 1.62 V on the schematic, against 4.7761 before.
+     - tests/noise.test; the noise bench at every locked corner and crossing in CI.
+   * - L4
+     - Kit latch-up rules in Magic's full deck (LU.2, LU.3: diffusion within 15 um of a tap): wide
+       multi-finger units of long devices (L = 4 to 20 um) failed them; the generator only warns and the
+       kit's KLayout deck has no such rule.
+     - minor
+     - Each finger of the long devices in its own guard ring (units at most 5 fingers wide at L = 4
+       um); the schematics' finger counts (nf) follow the drawing, W and L unchanged.
+     - Magic's full DRC in each cell's configuration and in `make layout`.
+   * - L5
+     - The issue's example of a circuit fault, the bias diode at minimum length (0.35 um for
+       pfet_01v8_lvt), moves vbp so far that the tails and I_0 nearly stop and the ring never starts: no
+       noise figure, which is no catch. The mirror at L = 1.5 um (noise 13.5 to 13.8 uVrms on the
+       schematic) could not be drawn by its script.
+     - minor
+     - The circuit fault is a one-net slip in the core's netlist (the range pin tied to vdd), caught by
+       noise_low at 40 to 55 uVrms; the layout fault is a one-net slip in the bias cell's wiring, caught
+       by its LVS.
+     - the [[fault]] entries of signoff/plarvo.toml and signoff/plarvo_bias.toml.
