@@ -70,12 +70,12 @@ proc draw::shapes {def layers} {
     return [place::mergerects $rects]
 }
 
-# One kit device, drawn by the kit's generator with the parameters given (the rest are the kit's
-# defaults), its bounding box's lower left corner at x y. Returns a dict: name, model, bbox, and
-# m1 -- the merged first-metal shapes (with their contacts) in the parent's coordinates.
-proc draw::dev {name model x y args} {
+# A kit device drawn by the kit's generator (magic::gencell) as instance `name`, with the kit's
+# defaults changed by the key and value pairs given, its bounding box's lower left corner at x y; its
+# cell written to the scratch folder. Returns the instance's bounding box and the cell's name.
+proc draw::gen {name model x y pairs} {
     set params [sky130::${model}_defaults]
-    foreach {key value} $args { dict set params $key $value }
+    foreach {key value} $pairs { dict set params $key $value }
     box values $x $y $x $y
     magic::gencell sky130::$model $name {*}$params
     select cell $name
@@ -84,6 +84,14 @@ proc draw::dev {name model x y args} {
     pushbox
     writeall force $def
     popbox
+    return [list $bbox $def]
+}
+
+# One kit device, drawn by the kit's generator with the parameters given (the rest are the kit's
+# defaults), its bounding box's lower left corner at x y. Returns a dict: name, model, bbox, and
+# m1 -- the merged first-metal shapes (with their contacts) in the parent's coordinates.
+proc draw::dev {name model x y args} {
+    lassign [draw::gen $name $model $x $y $args] bbox def
     # the device cell's own box, to move its shapes into the parent's coordinates
     set own [draw::shapes $def {metal1 viali}]
     set all [draw::shapes $def {nwell pwell psubdiff nsubdiff ndiff pdiff poly locali metal1 xpolycontact}]
@@ -139,6 +147,18 @@ proc draw::resterms {dev} {
     set m1 [lsort -integer -index 1 [dict get $dev m1]]
     if {[llength $m1] != 3} { error "draw::resterms: [dict get $dev name] has [llength $m1] metal shapes, not 3" }
     return [dict create guard [list [lindex $m1 0]] ends [lrange $m1 1 2]]
+}
+
+# A resistor's two ends share one x, so one end is reached sideways: a via1 at the middle of the end's
+# metal and a second-metal bar 1.1 um to the right. Returns the bar's last 0.4 um, on which a riser (at
+# any fraction) stands 0.9 um beside the end, clear of the other end's riser.
+proc draw::sidestep {end} {
+    lassign $end x1 y1 x2 y2
+    set xc [expr {($x1 + $x2) / 2}]
+    set yc [expr {($y1 + $y2) / 2}]
+    draw::via via1 $xc $yc
+    draw::rect metal2 $xc [expr {$yc - 30}] [expr {$xc + 220}] [expr {$yc + 30}]
+    return [list [expr {$xc + 140}] [expr {$yc - 30}] [expr {$xc + 220}] [expr {$yc + 30}]]
 }
 
 # Join a MOS device's fingers: the gate contacts of each row by a first-metal bar over them, the
@@ -296,18 +316,7 @@ proc draw::mosside {dev frac ext {bar 60}} {
 # lower left corner at x y. Returns a dict: name, plate (the bottom plate's third metal) and top
 # (the top plate's fourth metal), in the parent's coordinates.
 proc draw::mim {name x y w l} {
-    set model sky130_fd_pr__cap_mim_m3_1
-    set params [sky130::${model}_defaults]
-    dict set params w $w
-    dict set params l $l
-    box values $x $y $x $y
-    magic::gencell sky130::$model $name {*}$params
-    select cell $name
-    set bbox [box values]
-    set def [instance list celldef $name]
-    pushbox
-    writeall force $def
-    popbox
+    lassign [draw::gen $name sky130_fd_pr__cap_mim_m3_1 $x $y [list w $w l $l]] bbox def
     set m3 [draw::shapes $def {metal3 via3}]
     set m4 [draw::shapes $def {metal4}]
     set ox [expr {[lindex $bbox 0] - [tcl::mathfunc::min {*}[lmap r $m3 {lindex $r 0}]]}]

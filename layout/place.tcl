@@ -94,10 +94,11 @@ proc place::centroid {groups} {
     return [concat $left $odd [lreverse $left]]
 }
 
-proc place::interdigit {groups args} {
+# The options of a row with dummies at its ends: -dummy NAME (default D) and -ends N (default 1).
+proc place::rowoptions {opts} {
     set dummy D
     set ends 1
-    foreach {key value} $args {
+    foreach {key value} $opts {
         switch -- $key {
             -dummy { set dummy $value }
             -ends {
@@ -109,6 +110,11 @@ proc place::interdigit {groups args} {
             default { error "place: unknown option $key" }
         }
     }
+    return [list $dummy $ends]
+}
+
+proc place::interdigit {groups args} {
+    lassign [place::rowoptions $args] dummy ends
     place::checkgroups $groups
     foreach {name n} $groups {
         if {$name eq $dummy} { error "place: group $name has the dummy's name" }
@@ -118,20 +124,7 @@ proc place::interdigit {groups args} {
 }
 
 proc place::tworows {groups args} {
-    set dummy D
-    set ends 1
-    foreach {key value} $args {
-        switch -- $key {
-            -dummy { set dummy $value }
-            -ends {
-                if {![string is integer -strict $value] || $value < 0} {
-                    error "place: -ends must be a whole number, got \"$value\""
-                }
-                set ends $value
-            }
-            default { error "place: unknown option $key" }
-        }
-    }
+    lassign [place::rowoptions $args] dummy ends
     place::checkgroups $groups
     set half {}
     foreach {name n} $groups {

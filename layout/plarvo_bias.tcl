@@ -72,12 +72,7 @@ rise vbc  [dict get $j(mb) d] 2 1.0
 rise vbp  [dict get $j(mb) gate] 1 0.25
 # RF1: bottom end vbp, top end iref
 # (the bottom end's riser stands 0.9 um to the right, reached on second metal, clear of the top's)
-lassign [lindex [dict get $r ends] 0] x1 y1 x2 y2
-set xc [expr {($x1 + $x2) / 2}]
-set yc [expr {($y1 + $y2) / 2}]
-draw::via via1 $xc $yc
-draw::rect metal2 $xc [expr {$yc - 30}] [expr {$xc + 180}] [expr {$yc + 30}]
-rise vbp  [list [expr {$xc + 140}] [expr {$yc - 30}] [expr {$xc + 220}] [expr {$yc + 30}]] 2 0.0
+rise vbp  [draw::sidestep [lindex [dict get $r ends] 0]] 2 0.5
 rise iref [lindex [dict get $r ends] 1] 1 0.5
 # MC1: drain and gate vbc, source nc
 rise nc   [dict get $j(mc1) s] 2 0.0

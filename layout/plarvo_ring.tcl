@@ -162,12 +162,7 @@ foreach u [concat $updiodes $lowdiodes] {
 }
 # RL: bottom end vss (reached 0.9 um to the right on second metal), top end dsrc
 set r [draw::resterms $rl]
-lassign [lindex [dict get $r ends] 0] x1 y1 x2 y2
-set xc [expr {($x1 + $x2) / 2}]
-set yc [expr {($y1 + $y2) / 2}]
-draw::via via1 $xc $yc
-draw::rect metal2 $xc [expr {$yc - 30}] [expr {$xc + 220}] [expr {$yc + 30}]
-rise vss  [list [expr {$xc + 140}] [expr {$yc - 30}] [expr {$xc + 220}] [expr {$yc + 30}]] 2 0.5
+rise vss  [draw::sidestep [lindex [dict get $r ends] 0]] 2 0.5
 rise dsrc [lindex [dict get $r ends] 1] 1 0.5
 # MP: the pfet diode, drain and gate vbp, source vdd; its guard ring (body vdd) on its own riser
 rise vdl  [dict get $j(mp) s] 2 0.0
