@@ -201,17 +201,22 @@ Two commands, from the project's root:
   in each range; it prints each input's count of ones over 128 clock cycles and the least step between
   adjacent inputs.
 - `make test`: the tests, as CI runs them (`.ci/run` calls it): builds the leaf cells' netlists from
-  the schematics, runs the measurement scripts' known-answer tests, runs `signoff run` on every
+  the schematics, draws the cells in Magic (`make layout`) and merges their extractions' parallel
+  fingers (`make extracted`), runs the scripts' known-answer tests, runs `signoff run` on every
   configuration in `signoff/` (`plarvo.toml`, the locked rows; `plarvo_crossings.toml`, the crossings
-  kept as rows), and prints `signoff/pending`.
+  kept as rows; `plarvo_bias.toml`, `plarvo_gm.toml`, `plarvo_mirror.toml`, `plarvo_ring.toml` and
+  `plarvo_buf.toml`, each drawn cell's DRC, LVS, extraction and row), and prints `signoff/pending`.
 
-Other targets: `make netlist`, `make bench-NAME CORNER=...` (one bench at one corner: counts, startup,
-noise, fit, gm_ratio, optable), `make optable` (operating points at tt), `make signoff`, `make tcltest`,
+Other targets: `make netlist`, `make layout`, `make extracted`, `make layout-png` (the cells' pictures in
+doc/layout), `make bench-NAME CORNER=...` (one bench at one corner: counts, startup,
+noise, fit, gm_ratio, optable), `make optable` (operating points at tt, on the schematic: it reads
+devices by name), `make signoff`, `make tcltest`,
 and outside CI `make crossings` (the short benches at the twenty crossings of char/crossings.toml, with
 their table) and `make mismatch` (20 fixed-seed samples at tt of the noise and fit benches). The block
 benches ring_fit, gm_alone, frontend_ic and startup_samples run from char/crossings.toml with `signoff sim`.
 
-The project needs `signoff`, the project's sign-off tool (`signoff help`), with xschem, ngspice, tclsh
-with tcllib and the SKY130 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` is signed off;
+The project needs `signoff`, the project's sign-off tool (`signoff help`), with xschem, Magic, ngspice,
+tclsh with tcllib, KLayout's Python module (`$PYTHON_EXE`, for the pictures only) and the SKY130 kit
+under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` is signed off;
 `SIGNOFF OPEN` means that what failed is on the pending list, `signoff/pending`, which holds every row not
 met and every part not built yet.
