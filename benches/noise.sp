@@ -24,6 +24,12 @@
 .include fixture.spice
 *---- Parameters ---------------------------------------------------------------------------------
 .param iref=5u iref_noise_ppm=10 fs=2meg fhi=250 flo=1
+* 1 Tohm from every node to ground, for the operating point that .noise and .ac compute again: on the
+* drawn core it failed at tt, 70 C and ff, 0 C, 1.98 V (gmin and source stepping both), and ngspice
+* then analyses the last iterate in silence (inoise 9 to 11 uVrms with the bias diode's share at 7 uV);
+* the long-channel stacks' midpoints have no DC path but through their devices (review E3). Its
+* current is 2 pA at 2 V and its noise current 1.3e-16 A/rtHz, far under every device's.
+.option rshunt=1e12
 *---- Force --------------------------------------------------------------------------------------
 vdd vdd 0 {vdd}
 * the ring's and its buffer's supply pin, from a source of its own: its current is the ring's power

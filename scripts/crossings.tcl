@@ -9,7 +9,7 @@
 # with the deck's run.log and, for a bench with a post script, post.log.
 # The figures are the benches' own printed lines "name = value":
 #   fit      sdr_high_db, k_d2, k_d3 (post.log)
-#   noise    f0 (low range, zero input), noise_low_uvrms (run.log)
+#   noise    f0 (low range, zero input; run.log), noise_low_uvrms (post.log)
 #   gm_ratio ratio (run.log)
 #   startup  startup_us (post.log)
 #   optable  the least |V_DS| - |V_dsat| of the pair's and of the tails'
@@ -31,7 +31,7 @@ namespace eval crossings {
         fit      post.log k_d2            "k_d2 (1/V^2)"    %.4f
         fit      post.log k_d3            "k_d3 (1/V^3)"    %.4f
         noise    run.log  f0              "f0 (kHz)"        kHz
-        noise    run.log  noise_low_uvrms "noise (uVrms)"   %.2f
+        noise    post.log noise_low_uvrms "noise (uVrms)"   %.2f
         gm_ratio run.log  ratio           "ratio"           %.3f
         startup  post.log startup_us      "startup (us)"    %.1f
     }

@@ -40,7 +40,8 @@ optable   xmir.xmi1  0.3  0.6  -0.40
 set full [list \
     tt fit 1.62 post.log "freq = 1\nf0 = 5e5\nk_d1 = 0.8\nk_d2 = 0.012345\nk_d3 = -0.002\nsdr_high_db = 55.55\n" \
     tt fit 1.98 post.log "k_d2 = 0.001\nk_d3 = 0.0005\nsdr_high_db = 61.04\n" \
-    tt noise 1.62 run.log "f0 = 4.9876e+05\nnoise_low_uvrms = 5.123\n" \
+    tt noise 1.62 run.log "f0 = 4.9876e+05\n" \
+    tt noise 1.62 post.log "starving_uvrms = 0.9\nnoise_low_uvrms = 5.123\n" \
     tt gm_ratio 1.62 run.log "Doing analysis\nratio = 10.118\n" \
     tt startup 1.62 post.log "startup_us = 12.34\n" \
     tt optable 1.62 run.log $optable_a]
