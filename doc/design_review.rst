@@ -167,17 +167,21 @@ yet, or that its figure is not met; each such item stands in signoff/pending.
      - f0 followed the supply: up to 23 % between 1.62 V and 1.98 V at one corner (fs, 70 C); 15 to 30 mV/V
        at the low range's input.
      - minor
-     - The ring's swing no longer follows vdd (D1): f0 now moves 1.1 % (fs, 70 C) to 3.3 % (sf, 70 C) between the supply ends, about 4 to 12 mV/V at
-       the low range's input. Open
-       against the 1 % target.
+     - The ring's swing no longer follows vdd (D1): f0 moved 1.1 % (fs, 70 C) to 3.3 % (sf, 70 C) between
+       the supply ends on the schematic; drawn, 0.7 to 1.1 % at the locked corners (fit bench) and 0.3 to
+       2.4 % at the crossings (noise bench; sf, 0 C the most), about 1 to 9 mV/V at the low range's input.
+       Open against the 1 % target.
      - noise bench f0 at both supply ends of every locked corner and crossing (Crossings); open item
        f0_supply in signoff/pending.
    * - D6
      - f0 at zero input spanned 349 to 752 kHz against the plan's 350 to 650 kHz.
      - minor
-     - Open: the ring's delay follows its switch thresholds; the core runs at 355.9 to 676.8 kHz over the locked
-       corners and crossings, above 650 kHz at ff_1v98_70c.
-     - noise bench f0 (Crossings); open item f0_window in signoff/pending.
+     - On the schematic the core ran at 355.9 to 676.8 kHz, above 650 kHz at ff_1v98_70c. Drawn, with
+       the MIM at 14 x 14 um (L1 below): 356.2 kHz (ss_1v62_0c, 1.98 V, noise bench) to 646.1 kHz
+       (ff_1v98_70c, 1.62 V, fit bench), 775.6 kHz at +250 mV there (the limit 780 kHz), and 407.8 to
+       573.9 kHz over the twenty crossings (Crossings, section "The drawn core", commit 5ae516b): met,
+       with 0.6 % of margin at ff_1v98_70c.
+     - fit and noise benches' f0 at every locked corner in CI; `make crossings`. Closed.
    * - D7
      - At ss_1v62_0c the VCO ran near 2.5 MHz for about 2 us after en, and vco rang by tens of mV after each
        edge at a 10 ns step limit.
@@ -281,8 +285,8 @@ on their extraction brought these findings of the project's own; each is covered
      - MIM 14 x 14 um (0.40 pF) instead of 14.6 um: the core's f0 356.2 to 363.1 kHz at ss_1v62_0c and
        625.3 to 638.3 kHz at ff_1v98_70c (noise bench on the extracted core), inside 350 to 650 kHz at
        the locked corners, where the schematic had 677 kHz at ff_1v98_70c (D6).
-     - noise and fit benches' f0 at every locked corner in CI; the crossings sweep for D6's other
-       corners (open item f0_window until it has run on the drawn core).
+     - noise and fit benches' f0 at every locked corner in CI; the crossings sweep (Crossings, section
+       "The drawn core"), which closed D6.
    * - L2
      - The extraction writes one transistor a finger (329 in the drawn core against the schematic's
        111): the fit bench took 2.9 minutes a run with only the transconductor and mirror drawn, three

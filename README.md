@@ -153,9 +153,10 @@ system time of the run).
   times the switches, so the two switches of a stage are never on together, and the swing does not
   follow vdd; a 0.58 k poly resistor in the control diode's source cancels the stages' own bow. The
   benches time ph5 at 0.7 V, inside the swing everywhere.
-- f0 runs from 355.9 kHz (ss_1v62_0c) to 676.8 kHz (ff_1v98_70c), over the plan's 350 to 650 kHz at the
-  fast corner; the ring's delay follows its switch thresholds (D6, open). The converter's 1 MHz ceiling
-  keeps about 18 % of room at full scale there.
+- f0 runs from 356.2 kHz (ss_1v62_0c) to 646.1 kHz (ff_1v98_70c) on the drawn core, inside the plan's
+  350 to 650 kHz, and 407.8 to 573.9 kHz over the crossings; the ring's MIM is 14 x 14 um, sized with
+  the drawn phase wiring (about 60 fF a phase), which took 11 % of f0 with the schematic's 14.6 um. At
+  +250 mV f0 reaches 775.6 kHz at ff_1v98_70c, under the plan's 780 kHz and the converter's 1 MHz.
 - Start-up now takes 25 to 29 us (12 to 13 us in the first cut): ip charges about 100,000 um2 of mirror
   gate at I_T, and ictl settles after it through the control diode; after the supply reaches 90 %, 38 to
   40 converter samples are to be discarded (review finding D7; bench startup_samples at a 1 ns step).
@@ -167,8 +168,14 @@ system time of the run).
   section "Benches". The fit bench starts each input from the operating point with the ring held and
   raises en; start-up from a supply ramp is the startup bench's.
 - Noise is an estimate: .noise at the operating point with the ring held (en = 0), plus the starving
-  devices' term from the replica branch, the I_ref term from the interface requirement, and the stated
-  ring-jitter and quantization terms (benches/noise.sp says how each is formed).
+  devices' term from the control diode and replica branch, the I_ref term from the interface
+  requirement, and the stated ring-jitter and quantization terms (benches/noise.sp and its post,
+  scripts/noise.tcl, say how each is formed). The drawn cells' devices have numbers for names, so the
+  post finds the ring's control diode, replica and pfet diode by the nets they join, and the ring's
+  power is read from its own supply pin, vddr, which the channel ties to vdd.
+- The drawn cells keep each schematic device's W and L; their finger counts follow the drawing (the
+  kit's latch-up rules want every diffusion within 15 um of a tap, so the long devices have one finger
+  or a few a guard ring), and the schematics' nf were set to match.
 
 ## Key parameters
 
