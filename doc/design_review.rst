@@ -325,3 +325,13 @@ on their extraction brought these findings of the project's own; each is covered
        noise_low at 40 to 55 uVrms; the layout fault is a one-net slip in the bias cell's wiring, caught
        by its LVS.
      - the [[fault]] entries of signoff/plarvo.toml and signoff/plarvo_bias.toml.
+   * - L6
+     - Simulated from signoff's extraction of the kit's layouts, the converter behind the bench's kit
+       clock buffer clkbuf_1 miscounts (about half of 2 f T at tt; a count falling by 8 between inputs
+       at ff_1v98_70c): its retiming flip-flop takes its input at the falling clock edge. The converter
+       alone counts right with an ideal clock.
+     - serious
+     - None yet: the kit's cells stay on the kit's netlists (no junction areas, no wiring) until the
+       cause is found; the core's five cells alone are extracted.
+     - open item kit_cells_extracted in signoff/pending.
+

@@ -94,6 +94,14 @@ sign-off figures are in the README's results table.
 
 ### Sign-off of the drawn core
 
+- **Counts about half of 2 f T with the kit's cells extracted** (tt: 25 to 45 against 52 to 71;
+  ff_1v98_70c falling by 8 counts between inputs). The kit's cells had been put on signoff's extraction
+  of the kit's layouts (junction areas and wiring, which the kit's netlists lack). The converter alone
+  gives the right count (60 for an ideal 470 kHz square wave) with an ideal clock of 0.3 to 2 ns edges,
+  and the wrong one (40, and 32 at a 1 ns step limit) when the same clock comes through the extracted
+  clkbuf_1: the retiming flip-flop then takes its input at the falling clock edge. Cause not found.
+  Fix for now: the kit's cells back on the kit's netlists (open item kit_cells_extracted).
+
 - **Transient benches three to four times slower on the extraction** (fit 2.9 minutes a run with the
   transconductor and mirror drawn, against 0.65 to 0.94): the extraction writes one device a finger (329
   transistors and resistors against the schematic's 111). Fix: the netlist simulated has each group of
