@@ -78,64 +78,85 @@ plarvo_bias.png and plarvo_buf.png.
 
 ## Results
 
-Figures of the run `make test` (`.ci/run`, in a fresh clone with an empty HOME, on this project's 8-core
-machine) at commit 6e90233 on 2026-12-22 (later commits change only documents and comments); the sign-off tool's own
-tables of that run are build/signoff/plarvo/spec/table.md and build/signoff/plarvo_crossings/spec/table.md.
-Every figure is from the schematic netlists with estimated wire loads (no layout is drawn yet), at the
-locked corners tt, ss_1v62_0c and ff_1v98_70c, the short benches at both supply ends (1.62 V and 1.98 V)
-of each. The run's verdict was SIGNOFF OPEN for signoff/plarvo.toml (every failed item is on
-signoff/pending: the model, the decimator and their rows are not built yet) and SIGNOFF PASS for
-signoff/plarvo_crossings.toml; nothing is signed off while a row stands pending.
+Figures of the run `make test` (`.ci/run`, in a fresh clone beside the shared documents, with an empty
+HOME, on this project's 8-core machine) at commit 5d67081 on 2026-12-22 (later commits change only
+documents and comments); the sign-off tool's own tables of that run are build/signoff/CONFIG/spec/table.md.
+The run's verdict was SIGNOFF OPEN for signoff/plarvo.toml (every failed item is on signoff/pending:
+the model, the decimator and their rows are not built yet) and SIGNOFF PASS for
+signoff/plarvo_crossings.toml and for each drawn cell's configuration; nothing is signed off while a row
+stands pending.
 
-| row | limit | tt | ss_1v62_0c | ff_1v98_70c | status |
+Which netlists: the core's five cells (plarvo_bias, plarvo_gm, plarvo_mirror, plarvo_ring, plarvo_buf)
+are simulated from their extraction (capacitance only, parallel fingers merged), with the estimated wire
+loads between them; the kit's standard cells (the converter, the bench fixture's drivers and sampler)
+from the kit's netlists (open item kit_cells_extracted), which is why the sign-off tool marks every row
+of the channel "met on the schematic". "extracted core" below means that. The locked corners are tt,
+ss_1v62_0c and ff_1v98_70c, the short benches at both supply ends (1.62 V and 1.98 V) of each.
+
+| row | limit | tt | ss_1v62_0c | ff_1v98_70c | netlists |
 |---|---|---|---|---|---|
-| count_monotonic_typ: least count step, five DC inputs a range, whole channel | >= 1 count | 4 (low), 2 (high) | | | met |
-| count_monotonic: the same at every corner | >= 1 count | 2 | 2 (high), 3 (low) | 6 (high), 7 (low) | met |
-| supply_current: core and converter, tt, 1.8 V, 27 C | <= 80 uA | 62.6 to 67.1 | | | met |
-| startup: supply at 90 % to the VCO period within 1 %, at 1.62 V / 1.98 V | <= 32 us | 26.2 / 27.0 | 28.1 / 28.6 | 26.5 / 26.1 | met |
-| noise_low: low range, 1 Hz to 250 Hz, ESTIMATE, at 1.62 V / 1.98 V | <= 10 uVrms | 4.78 / 4.69 | 5.43 / 5.34 | 4.12 / 4.05 | met (schematic; the row names the extracted core) |
+| count_monotonic_typ: least count step, five DC inputs a range, whole channel | >= 1 count | 4 (low), 4 (high) | | | extracted core |
+| count_monotonic: the same at every corner | >= 1 count | 4 | 2 (low), 3 (high) | 6 (low), 5 (high) | extracted core |
+| supply_current: core and converter, tt, 1.8 V, 27 C | <= 80 uA | 63.0 to 67.5 | | | extracted core |
+| startup: supply at 90 % to the VCO period within 1 %, at 1.62 V / 1.98 V | <= 32 us | 27.2 / 25.5 | 28.4 / 28.5 | 25.7 / 26.3 | extracted core |
+| noise_low: low range, 1 Hz to 250 Hz, ESTIMATE, at 1.62 V / 1.98 V | <= 10 uVrms | 4.80 / 4.71 | 5.47 / 5.37 | 4.13 / 4.06 | extracted core |
 | noise_low_stretch | <= 6 uVrms | as above | | | met (stretch) |
-| sdr_high: high range at 250 mV, nine-point third-order fit, at 1.62 V / 1.98 V | >= 50 dB | 74.3 / 78.1 | 57.0 / 56.0 | 55.3 / 54.1 | met (schematic; the row names the extracted core) |
-| range_ratio_typ | 9.5 to 10.5 | 9.960 | | | met (stretch) |
-| range_ratio_high / _low, 20 fixed-seed mismatch samples a corner | <= 10.5 / >= 9.5 | 9.926 to 10.024 | 9.978 to 10.074 | 9.810 to 9.906 | met (stretch) |
-| goals: ratio within 5 % of typical | <= 5 % | +1.15 % above, -1.51 % below | | | met |
+| sdr_high: high range at 250 mV, nine-point third-order fit, at 1.62 V / 1.98 V | >= 50 dB | 71.9 / 88.3 | 57.8 / 57.4 | 55.0 / 53.5 | extracted core |
+| range_ratio_typ | 9.5 to 10.5 | 9.968 | | | extracted core (stretch) |
+| range_ratio_high / _low, 20 fixed-seed mismatch samples a corner | <= 10.5 / >= 9.5 | 9.914 to 10.014 | 9.968 to 10.067 | 9.794 to 9.893 | extracted core (stretch) |
+| goals: ratio within 5 % of typical | <= 5 % | +0.99 % above, -1.75 % below | | | |
 | sndr_low, sndr_high_stretch, model_gain | | | | | not built (pending) |
 | decimator rows | | | | | not built (pending) |
 
-Counts of the whole channel in that run (128 cycles; -0.8, -0.4, 0, +0.4, +0.8 of full scale): tt 53, 57,
-61, 66, 71 (low range) and 52, 57, 62, 64, 71 (high); ss_1v62_0c 41, 44, 47, 50, 54 and 40, 43, 48, 50, 54;
-ff_1v98_70c 72, 79, 86, 93, 100 and 73, 79, 86, 92, 99. The least steps of 2 stand where a count strays
-from the VCO's phase (tt, high range, +0.4: 64 counted where the VCO's frequency gives 65.7): the
-simulated converter mis-resolves a sample that lands on a VCO edge now and then (Design failures,
-section "Benches" of the corner work; open item counts_phase).
+Counts of the whole channel in that run (128 cycles; -0.8, -0.4, 0, +0.4, +0.8 of full scale): tt 51, 55,
+60, 65, 69 (low range) and 51, 55, 61, 65, 69 (high); ss_1v62_0c 40, 43, 47, 50, 52 and 40, 43, 47, 50, 53;
+ff_1v98_70c 68, 75, 81, 88, 94 and 69, 74, 81, 88, 95. The simulated converter still mis-resolves a sample
+that lands on a VCO edge now and then (open item counts_phase).
 
-Crossings kept as rows (signoff/plarvo_crossings.toml, the same run; the first cut missed each of them):
+Crossings kept as rows (signoff/plarvo_crossings.toml, the same run, extracted core; the first cut missed
+each of them):
 
 | row | limit | figure | status |
 |---|---|---|---|
-| sdr_high_hot: ss, tt, ff and ff with passives high at 70 C, 1.62 V; sf, 0 C, 1.62 V | >= 50 dB | 58.9 (sf, 0 C) to 72.9 dB | met |
-| sdr_high_fs_hot: fs, 70 C, 1.62 V / 1.98 V | >= 50 dB | 70.5 / 69.2 dB | met |
-| startup_sf_cold: sf, 0 C, 1.62 V | <= 32 us | 29.3 us | met |
-| noise_low_sf_cold: sf, 0 C, 1.62 V | <= 10 uVrms | 4.93 uVrms | met |
-| range_ratio_sf_cold and its goals: sf, 0 C, 1.62 V | within 5 % of typical | 9.906, -0.54 % | met |
+| sdr_high_hot: ss, tt, ff and ff with passives high at 70 C, 1.62 V; sf, 0 C, 1.62 V | >= 50 dB | 59.2 (sf, 0 C) to 70.1 dB | met |
+| sdr_high_fs_hot: fs, 70 C, 1.62 V / 1.98 V | >= 50 dB | 71.4 / 67.6 dB | met |
+| startup_sf_cold: sf, 0 C, 1.62 V | <= 32 us | 29.9 us | met |
+| noise_low_sf_cold: sf, 0 C, 1.62 V | <= 10 uVrms | 4.95 uVrms | met |
+| range_ratio_sf_cold and its goals: sf, 0 C, 1.62 V | within 5 % of typical | 9.912, -0.56 % | met |
 
-The crossing sweep outside CI (`make crossings`, twenty crossings, at commit 8dc50ca) and the mismatch run
-at tt (`make mismatch`, at commit 22f95bc) are recorded in the project's Crossings record (doc folder):
-high-range SDR at least 58.5 dB
-at every crossing, range ratio -1.7 % to +1.2 % of typical, noise 4.10 to 5.35 uVrms, start-up at most
-29.3 us; over 20 samples at tt the zero-input f0 spreads with a sigma of 0.84 % and k_d2 lies within
--0.00068 to 0.00144 /V^2. Open on signoff/pending beside the parts not built: f0 reaches 676.8 kHz at
-ff_1v98_70c, over the plan's 650 kHz (review finding D6), and moves 1.1 to 3.3 % between the supply ends
-(D5); the start-up benches do not yet check that inner nodes stay within the rails (E3); the counts are
-not yet checked against the VCO's phase (counts_phase).
+Each drawn cell's own configuration (the same run; DRC in the kit's KLayout deck and Magic's full rules,
+LVS, extraction, and one row on the cell alone at the three locked corners, each at its own supply;
+the rows' comments give both supply ends, from `signoff sim`): all SIGNOFF PASS.
+
+| cell | area (um2) | wiring (fF) | row | limit | figure over the corners |
+|---|---|---|---|---|---|
+| plarvo_bias | 4,414 | 425 | bias_vbc: the mirror's cascode gate | 0.70 to 1.00 V | 0.815 to 0.855 V |
+| plarvo_gm | 107,036 | 15,205 | gm_cell_ratio: G_m,low / G_m,high | 9.5 to 10.5 | 9.863 to 10.040 |
+| plarvo_mirror | 178,948 | 4,184 | mirror_cell_gain: signal current gain | 0.99 to 1.01 | 0.99998 to 1.00000 |
+| plarvo_ring | 142,142 | 3,227 | ring_cell_f0: f0 at I_c = 4.5 uA | 300 to 800 kHz | 363.9 to 621.0 kHz |
+| plarvo_buf | 356 | 25 | buf_restore: output swing for a 0.42 to 1.03 V input | >= 0.9 of vdd | 0.99998 to 1.0 |
+
+Planted faults (the same run), each a patch under tests/faults applied to a copy by the sign-off:
+core_range_pin (the core's range pin tied to vdd, a part that stays schematic) is caught by noise_low at
+40.0 to 55.2 uVrms; bias_layout_net_slip (a riser of the bias cell's wiring on the wrong track) is caught
+by plarvo_bias's LVS. The faults in a circuit that moves a model figure and in the logic stand pending.
+
+The crossing sweep outside CI (`make crossings`, twenty crossings, extracted core, at commit 5ae516b, the
+noise bench again at ee8fa25) and the mismatch run at tt (`make mismatch`, schematic, at commit 22f95bc)
+are recorded in the project's Crossings record (doc folder): high-range SDR at least 57.7 dB at every
+crossing, range ratio -1.7 % / +1.2 % of typical, noise 4.13 to 5.36 uVrms, start-up at most 30.1 us,
+zero-input f0 407.8 to 573.9 kHz. Open on signoff/pending beside the parts not built: f0 moves 0.3 to
+2.4 % between the supply ends (review finding D5); the start-up benches do not yet check that inner nodes
+stay within the rails (E3); the counts are not yet checked against the VCO's phase (counts_phase); the
+kit's cells are not yet simulated from their extraction (kit_cells_extracted, review L6).
 
 ### Run time
 
-Measured in the same run, the benches spread by signoff over 8 cores, one thread a run: counts 3.9 to
-4.3 minutes a run (six runs, a range at a corner), fit 0.65 to 0.94 (thirteen runs), startup 0.4 to 0.5,
-noise 0.1 to 0.2, gm_ratio 0.05 to 0.12 a sample (63 runs); each from its run folder's first and last
-file times. The whole `.ci/run` took 5 minutes 45 seconds of wall time and 43 core-minutes (the user and
-system time of the run).
+Measured in the same run, the benches spread by signoff over 8 cores, one thread a run, each from its run
+folder's first and last file times: counts 4.0 to 4.4 minutes a run (six runs), fit 0.77 to 0.95
+(thirteen), startup 0.34 to 0.49, noise 0.15 to 0.20, gm_ratio 0.05 to 0.11 a sample (63 runs), the drawn
+cells' own benches under 0.05; the circuit fault's reruns of noise_low 81 seconds. The whole `.ci/run`
+took 12 minutes 58 seconds of wall time and 54.5 core-minutes (the user and system time of the run).
 
 ## Design notes
 
