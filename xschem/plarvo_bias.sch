@@ -15,7 +15,7 @@ C {lab_pin.sym} 20 30 0 0 {name=l1 lab=iref}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=iref}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-T {MD: diode for I_ref = 5 uA; 10 fingers of 9/14 at 0.5 uA each, the unit of MT1, MT2 (40) and M0 (9), same L and finger for the ratios.} 60 -40 0 0 0.18 0.18 {}
+T {MD: diode for I_ref = 5 uA; 10 fingers of 9/14 at 0.5 uA each; MT1, MT2 (360/14 in 4 fingers of 90, four times its W) and M0 (nine 9/14 fingers) share its L for the ratios.} 60 -40 0 0 0.18 0.18 {}
 T {I_ref at the 5 uA top: C_vbp V_SG / I_ref = 54 pF x 0.65 V / 5 uA = 7 us (budget 10 us), and the diode flicker in I_0 stays at 0.65 uVrms} 60 -26 0 0 0.18 0.18 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 0 300 0 0 {name=RF1 L=5 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 270 0 0 {name=l5 lab=iref}
