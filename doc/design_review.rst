@@ -179,7 +179,7 @@ yet, or that its figure is not met; each such item stands in signoff/pending.
      - On the schematic the core ran at 355.9 to 676.8 kHz, above 650 kHz at ff_1v98_70c. Drawn, with
        the MIM at 14 x 14 um (L1 below): 356.2 kHz (ss_1v62_0c, 1.98 V, noise bench) to 646.1 kHz
        (ff_1v98_70c, 1.62 V, fit bench), 775.6 kHz at +250 mV there (the limit 780 kHz), and 407.8 to
-       573.9 kHz over the twenty crossings (Crossings, section "The drawn core", commit 5ae516b): met,
+       573.9 kHz over the twenty crossings (Crossings, section "The drawn core", commit 3035a35): met,
        with 0.6 % of margin at ff_1v98_70c.
      - fit and noise benches' f0 at every locked corner in CI; `make crossings`. Closed.
    * - D7

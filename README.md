@@ -141,10 +141,10 @@ core_range_pin (the core's range pin tied to vdd, a part that stays schematic) i
 40.0 to 55.2 uVrms; bias_layout_net_slip (a riser of the bias cell's wiring on the wrong track) is caught
 by plarvo_bias's LVS. The faults in a circuit that moves a model figure and in the logic stand pending.
 
-The crossing sweep outside CI (`make crossings`, twenty crossings, extracted core, at commit 5ae516b, the
-noise bench again at ee8fa25) and the mismatch run at tt (`make mismatch`, schematic, at commit 22f95bc)
-are recorded in the project's Crossings record (doc folder): high-range SDR at least 57.7 dB at every
-crossing, range ratio -1.7 % / +1.2 % of typical, noise 4.13 to 5.36 uVrms, start-up at most 30.1 us,
+The crossing sweep outside CI (`make crossings`, twenty crossings, extracted core, at commit 3035a35, the
+circuits of that run) and the mismatch run at tt (`make mismatch`, schematic, at commit 22f95bc) are
+recorded in the project's Crossings record (doc folder): high-range SDR at least 57.8 dB at every
+crossing, range ratio -1.7 % / +1.2 % of typical, noise 4.13 to 5.36 uVrms, start-up at most 30.5 us,
 zero-input f0 407.8 to 573.9 kHz. Open on signoff/pending beside the parts not built: f0 moves 0.3 to
 2.4 % between the supply ends (review finding D5); the start-up benches do not yet check that inner nodes
 stay within the rails (E3); the counts are not yet checked against the VCO's phase (counts_phase); the

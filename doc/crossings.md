@@ -21,42 +21,44 @@ capacitors high). Process corners are the kit's; unnamed passives are typical.
 
 ## The drawn core
 
-`make crossings` at commit 5ae516b: every leaf cell drawn (layout/) and simulated from its extraction
-with parallel fingers merged, the kit's cells from their extraction, the estimated wire loads between the
-cells kept; the ring's MIM at 14 x 14 um. All 50 runs ran. The noise bench's twenty runs were made again
-at commit ee8fa25, after the first sweep showed that its operating point had failed in silence at tt,
-70 C, 1.98 V (10.39 uVrms; Design failures, section "Sign-off of the drawn core"): those are the noise
-column below; the f0 column is the same in both to 0.1 kHz. The operating-point table reads devices by
-name, which an extraction does not keep, so the two margin columns are the schematic's (`--schematic`).
+`make crossings` at commit 3035a35 (the circuits and benches of the final CI run, 5d67081): the core's
+five cells drawn (layout/) and simulated from their extraction with parallel fingers merged, the
+estimated wire loads between the cells kept, the kit's cells on the kit's netlists; the ring's MIM at 14
+x 14 um; the noise bench with 1 Tohm from every node to ground. All 50 runs ran, and no operating point
+failed. The operating-point table reads devices by name, which an extraction does not keep, so the two
+margin columns are the schematic's (`--schematic`). An earlier sweep of the drawn core, at 5ae516b with
+the kit's cells extracted (since put back on their netlists, open item kit_cells_extracted), showed the
+noise bench's operating point failing in silence at tt, 70 C, 1.98 V (10.39 uVrms; Design failures,
+section "Sign-off of the drawn core").
 
 | crossing | SDR high (dB) | k_d2 (1/V^2) | k_d3 (1/V^3) | f0 (kHz) | noise (uVrms) | ratio | startup (us) | pair margin (V) | tail margin (V) |
 |---|---|---|---|---|---|---|---|---|---|
-| ff_0c vdd=1.62 | 72.7 | -0.0011 | 0.0069 | 502.7 | 4.84 | 9.976 | 26.1 | 0.268 | 0.250 |
-| ff_0c vdd=1.98 | 82.6 | -0.0001 | -0.0033 | 492.3 | 4.75 | 10.009 | 24.4 | 0.321 | 0.549 |
-| ff_70c vdd=1.62 | 59.4 | -0.0059 | 0.0030 | 573.9 | 4.77 | 9.950 | 27.9 | 0.189 | 0.322 |
-| ff_70c vdd=1.98 | 57.7 | -0.0072 | 0.0026 | 561.3 | 4.68 | 9.987 | 25.2 | 0.243 | 0.621 |
-| ff_70c_rchigh vdd=1.62 | 63.6 | -0.0032 | 0.0023 | 520.0 | 5.36 | 10.050 | 28.3 | 0.190 | 0.322 |
-| ff_70c_rchigh vdd=1.98 | 62.1 | -0.0038 | 0.0008 | 507.9 | 5.27 | 10.085 | 27.1 | 0.243 | 0.621 |
-| fs_0c vdd=1.62 | 72.3 | 0.0015 | 0.0000 | 470.6 | 4.75 | 9.964 | 26.8 | 0.178 | 0.289 |
-| fs_0c vdd=1.98 | 71.1 | 0.0017 | 0.0011 | 464.4 | 4.66 | 9.992 | 24.9 | 0.230 | 0.590 |
-| fs_70c vdd=1.62 | 71.3 | 0.0003 | -0.0123 | 520.1 | 4.69 | 9.931 | 27.5 | 0.099 | 0.361 |
-| fs_70c vdd=1.98 | 68.3 | -0.0022 | -0.0014 | 518.3 | 4.60 | 9.969 | 26.4 | 0.152 | 0.662 |
-| sf_0c vdd=1.62 | 58.8 | 0.0036 | 0.0481 | 417.5 | 4.95 | 9.912 | 29.9 | 0.465 | 0.097 |
-| sf_0c vdd=1.98 | 62.9 | 0.0044 | -0.0011 | 407.8 | 4.86 | 9.993 | 30.1 | 0.522 | 0.391 |
-| sf_70c vdd=1.62 | 66.4 | -0.0023 | 0.0115 | 473.4 | 4.86 | 9.928 | 29.0 | 0.387 | 0.168 |
-| sf_70c vdd=1.98 | 65.5 | -0.0029 | 0.0059 | 460.3 | 4.77 | 9.977 | 27.7 | 0.444 | 0.463 |
-| ss_0c_rclow vdd=1.62 | 64.9 | 0.0022 | 0.0279 | 447.1 | 4.20 | 9.801 | 27.8 | 0.379 | 0.135 |
-| ss_0c_rclow vdd=1.98 | 69.4 | 0.0019 | 0.0128 | 439.3 | 4.13 | 9.843 | 28.0 | 0.435 | 0.431 |
-| ss_70c vdd=1.62 | 65.6 | 0.0029 | 0.0083 | 451.1 | 4.77 | 9.920 | 28.3 | 0.301 | 0.206 |
-| ss_70c vdd=1.98 | 81.7 | -0.0002 | 0.0036 | 441.0 | 4.68 | 9.959 | 29.4 | 0.357 | 0.503 |
-| tt_70c vdd=1.62 | 69.7 | -0.0017 | 0.0058 | 504.2 | 4.76 | 9.935 | 27.8 | 0.245 | 0.264 |
-| tt_70c vdd=1.98 | 64.4 | -0.0035 | 0.0021 | 493.5 | 4.68 | 9.975 | 26.6 | 0.300 | 0.563 |
+| ff_0c vdd=1.62 | 77.0 | -0.0007 | 0.0038 | 502.7 | 4.84 | 9.976 | 26.1 | 0.268 | 0.250 |
+| ff_0c vdd=1.98 | 76.0 | -0.0004 | 0.0070 | 492.3 | 4.75 | 10.009 | 24.4 | 0.321 | 0.549 |
+| ff_70c vdd=1.62 | 59.5 | -0.0058 | 0.0023 | 573.9 | 4.77 | 9.950 | 26.2 | 0.189 | 0.322 |
+| ff_70c vdd=1.98 | 57.8 | -0.0071 | 0.0038 | 561.3 | 4.68 | 9.987 | 25.2 | 0.243 | 0.621 |
+| ff_70c_rchigh vdd=1.62 | 63.8 | -0.0031 | 0.0009 | 519.9 | 5.36 | 10.050 | 28.3 | 0.190 | 0.322 |
+| ff_70c_rchigh vdd=1.98 | 62.5 | -0.0037 | 0.0008 | 507.9 | 5.27 | 10.085 | 27.1 | 0.243 | 0.621 |
+| fs_0c vdd=1.62 | 71.7 | 0.0016 | 0.0009 | 470.6 | 4.75 | 9.964 | 26.8 | 0.178 | 0.289 |
+| fs_0c vdd=1.98 | 71.4 | 0.0016 | -0.0000 | 464.4 | 4.66 | 9.992 | 24.9 | 0.230 | 0.590 |
+| fs_70c vdd=1.62 | 71.4 | 0.0003 | -0.0122 | 520.1 | 4.69 | 9.931 | 27.5 | 0.099 | 0.361 |
+| fs_70c vdd=1.98 | 67.6 | -0.0024 | -0.0007 | 518.3 | 4.60 | 9.969 | 26.4 | 0.152 | 0.662 |
+| sf_0c vdd=1.62 | 59.2 | 0.0045 | 0.0406 | 417.5 | 4.95 | 9.912 | 29.9 | 0.465 | 0.097 |
+| sf_0c vdd=1.98 | 63.6 | 0.0041 | -0.0000 | 407.8 | 4.86 | 9.993 | 27.7 | 0.522 | 0.391 |
+| sf_70c vdd=1.62 | 67.6 | -0.0020 | 0.0109 | 473.4 | 4.86 | 9.928 | 29.0 | 0.387 | 0.168 |
+| sf_70c vdd=1.98 | 66.4 | -0.0027 | 0.0029 | 460.3 | 4.77 | 9.977 | 27.7 | 0.444 | 0.463 |
+| ss_0c_rclow vdd=1.62 | 65.1 | 0.0025 | 0.0254 | 447.1 | 4.20 | 9.801 | 27.8 | 0.379 | 0.135 |
+| ss_0c_rclow vdd=1.98 | 69.5 | 0.0024 | 0.0051 | 439.3 | 4.13 | 9.843 | 28.0 | 0.435 | 0.431 |
+| ss_70c vdd=1.62 | 65.4 | 0.0029 | 0.0096 | 451.1 | 4.77 | 9.920 | 30.5 | 0.301 | 0.206 |
+| ss_70c vdd=1.98 | 77.7 | -0.0003 | 0.0055 | 441.0 | 4.68 | 9.959 | 29.4 | 0.357 | 0.503 |
+| tt_70c vdd=1.62 | 70.1 | -0.0017 | 0.0044 | 504.2 | 4.76 | 9.935 | 29.7 | 0.245 | 0.264 |
+| tt_70c vdd=1.98 | 65.0 | -0.0032 | 0.0005 | 493.5 | 4.68 | 9.975 | 26.6 | 0.300 | 0.563 |
 
-Over the twenty crossings: high-range SDR at least 57.7 dB (ff_70c, 1.98 V); noise 4.13 to 5.36 uVrms;
-range ratio 9.801 to 10.085, -1.7 % / +1.2 % of the typical 9.968; start-up at most 30.1 us (sf_0c, 1.98
+Over the twenty crossings: high-range SDR at least 57.8 dB (ff_70c, 1.98 V); noise 4.13 to 5.36 uVrms;
+range ratio 9.801 to 10.085, -1.7 % / +1.2 % of the typical 9.968; start-up at most 30.5 us (ss_70c, 1.62
 V; the row is 32 us); zero-input f0 407.8 to 573.9 kHz, inside the plan's 350 to 650 kHz, and the
-locked corners' 356.2 kHz (ss_1v62_0c, 1.98 V) and 646.1 kHz (ff_1v98_70c, 1.62 V, fit bench) bound it;
-f0 moves 0.3 to 2.4 % between the supply ends at one crossing (D5, open).
+locked corners' 356.2 kHz (ss_1v62_0c, 1.98 V, noise bench) and 646.1 kHz (ff_1v98_70c, 1.62 V, fit
+bench) bound it; f0 moves 0.3 to 2.4 % between the supply ends at one crossing (D5, open).
 
 ## After the repairs
 
