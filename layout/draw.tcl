@@ -7,6 +7,8 @@
 
 namespace eval draw {
     variable scratch ""
+    # every riser's third-metal stub claimed so far, as {net x ylo yhi} (draw::claim, draw::meets)
+    variable stubs {}
 }
 
 proc draw::um2u {um} { expr {int(round($um * 200.0))} }
@@ -224,6 +226,48 @@ proc draw::riser {x y from ytrack} {
     draw::stack $x $y $from 3
     draw::rect metal3 [expr {$x - 30}] $y [expr {$x + 30}] $ytrack
     draw::via via3 $x $ytrack
+}
+
+# Risers of two nets must never meet: their third-metal stubs at one x short, and Magic's DRC sees
+# one shape. A cell script asks draw::meets before it places a stub and draw::claim after; each
+# script gives its own clearance (dx across, dy along the stubs, in internal units).
+# The first claimed stub of another net closer than dx whose height comes within dy of ya .. yb, or "".
+proc draw::meets {net x ya yb {dx 150} {dy 150}} {
+    variable stubs
+    set lo [expr {min($ya, $yb)}]
+    set hi [expr {max($ya, $yb)}]
+    foreach st $stubs {
+        lassign $st n sx s1 s2
+        if {$n ne $net && abs($x - $sx) < $dx && $lo < $s2 + $dy && $s1 < $hi + $dy} { return $st }
+    }
+    return ""
+}
+proc draw::claim {net x ya yb} {
+    variable stubs
+    lappend stubs [list $net $x [expr {min($ya, $yb)}] [expr {max($ya, $yb)}]]
+}
+# A riser (draw::riser) for the net, after the check that it meets no other net's stub; then claimed.
+proc draw::riseto {net x y from ytrack {dx 150} {dy 150}} {
+    set other [draw::meets $net $x $y $ytrack $dx $dy]
+    if {$other ne ""} { error "draw: a riser of $net at x $x from $y to $ytrack meets the stub $other" }
+    draw::riser $x $y $from $ytrack
+    draw::claim $net $x $y $ytrack
+}
+# Every pair of claimed stubs of two nets that meet (the same clearances): a list of pairs.
+proc draw::clashes {{dx 150} {dy 150}} {
+    variable stubs
+    set out {}
+    set n [llength $stubs]
+    for {set i 0} {$i < $n} {incr i} {
+        lassign [lindex $stubs $i] na xa a1 a2
+        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+            lassign [lindex $stubs $j] nb xb b1 b2
+            if {$na ne $nb && abs($xa - $xb) < $dx && $a1 < $b2 + $dy && $b1 < $a2 + $dy} {
+                lappend out [list [lindex $stubs $i] [lindex $stubs $j]]
+            }
+        }
+    }
+    return $out
 }
 
 # A fourth-metal track of 0.3 um from x1 to x2 at y.

@@ -59,7 +59,7 @@ proc rise {net bar from frac} {
     # on a thin first-metal bar (a gate bar), the via's pad sits on the bar's lower edge and grows
     # upwards, away from the source and drain stripes below
     if {$from == 1 && $y2 - $y1 < 76} { set y [expr {$y1 + 38}] }
-    draw::riser $x $y $from $ty($net)
+    draw::riseto $net $x $y $from $ty($net)
     lappend xs($net) $x
 }
 # MD: source vdd, drain and gate iref

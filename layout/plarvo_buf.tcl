@@ -40,7 +40,7 @@ foreach net {a b1 b2 y vdd vss} k {1 2 3 4 5 6} { set ty($net) [expr {$top + $k 
 
 proc rise {net x y from} {
     global ty xs
-    draw::riser $x $y $from $ty($net)
+    draw::riseto $net $x $y $from $ty($net)
     lappend xs($net) $x
 }
 foreach {name model w l ns ng nd} $devs {

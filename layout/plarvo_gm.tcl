@@ -50,29 +50,15 @@ foreach net $nets {
     incr k
 }
 set y2 [expr {$ytop1 + [draw::um2u 5.0] + ($k - 1) * $pitch}]
-set risers {}
 
 # A riser at x y from a bar on metal `from` to the net's track; rise takes it at a fraction along a
 # bar: on a thin first-metal bar (a gate bar or a guard ring's bar) the via's pad sits on the bar's
 # edge and grows towards the track, away from the source and drain stripes.
-# No two risers of different nets may touch: DRC does not see a short between them.
-proc clash {net x ya yb} {
-    global risers
-    foreach r $risers {
-        lassign $r n xr y1 y2
-        if {$n ne $net && abs($x - $xr) < 150 && $ya < $y2 + 150 && $y1 < $yb + 150} { return $r }
-    }
-    return ""
-}
+# No two risers of different nets may touch (draw::meets, 0.75 um across and along).
 proc riseat {net x y from} {
-    global ty xs risers
-    set ya [expr {min($y, $ty($net))}]
-    set yb [expr {max($y, $ty($net))}]
-    set other [clash $net $x $ya $yb]
-    if {$other ne ""} { error "plarvo_gm: a riser of $net at x = $x $ya $yb meets $other" }
-    draw::riser $x $y $from $ty($net)
+    global ty xs
+    draw::riseto $net $x $y $from $ty($net)
     lappend xs($net) $x
-    lappend risers [list $net $x $ya $yb]
 }
 # A riser at a fraction along a bar; where it would meet another net's riser, it moves along the bar
 # by steps of 2 % either way.
@@ -87,7 +73,7 @@ proc rise {net bar from frac} {
         set f [expr {$frac + 0.02 * $step}]
         if {$f < 0 || $f > 1} continue
         set x [expr {int(round($x1 + 40 + $f * ($x2 - $x1 - 80)))}]
-        if {[clash $net $x [expr {min($y, $ty($net))}] [expr {max($y, $ty($net))}]] eq ""} break
+        if {[draw::meets $net $x $y $ty($net)] eq ""} break
     }
     riseat $net $x $y $from
 }

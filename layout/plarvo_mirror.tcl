@@ -75,46 +75,38 @@ set row2 [row [place::interdigit {MCI 2 MCO 2} -dummy DC -ends 1] 0 $y2 r2]
 set x2 [expr {[lindex [dict get [lindex $row2 end 1] bbox] 2] + $gap}]
 lappend row2 {*}[row M0 $x2 $y2 r2m]
 
-# Risers: each third-metal stub is kept (net, x, its y span) to check below that stubs of two nets
-# never share an x where their spans meet (DRC would not see the short).
-set stubs {}
+# Risers: each third-metal stub is claimed (draw::claim) for the check below that stubs of two nets
+# never stand closer than 0.75 um where their heights come within 0.5 um (DRC would not see the short).
 set xs {}
 # Where a stub at the fraction asked for would meet another net's, the riser moves along its bar in
 # steps of 2 % of the bar either way, up to 40 %, to the first place that is clear.
-proc clear {net x ya yb} {
-    global stubs
-    foreach st $stubs {
-        lassign $st nb xb yb1 yb2
-        if {$net ne $nb && abs($x - $xb) < 150 && $ya < $yb2 + 100 && $yb1 < $yb + 100} { return 0 }
-    }
-    return 1
-}
+proc clear {net x ya yb} { expr {[draw::meets $net $x $ya $yb 150 100] eq ""} }
 proc rise {net bar from frac ytrack} {
-    global stubs xs
+    global xs
     lassign $bar x1 y1 x2 y2
     set y [expr {($y1 + $y2) / 2}]
     # on a thin first-metal gate bar the via's pad grows upwards, away from the stripes below
     if {$from == 1 && $y2 - $y1 < 76} { set y [expr {$y1 + 38}] }
     set x [expr {int(round($x1 + 40 + $frac * ($x2 - $x1 - 80)))}]
-    for {set step 1} {$step <= 20 && ![clear $net $x [expr {min($y, $ytrack)}] [expr {max($y, $ytrack)}]]} {incr step} {
+    for {set step 1} {$step <= 20 && ![clear $net $x $y $ytrack]} {incr step} {
         foreach sign {1 -1} {
             set f [expr {$frac + $sign * 0.02 * $step}]
             if {$f < 0.0 || $f > 1.0} continue
             set x [expr {int(round($x1 + 40 + $f * ($x2 - $x1 - 80)))}]
-            if {[clear $net $x [expr {min($y, $ytrack)}] [expr {max($y, $ytrack)}]]} break
+            if {[clear $net $x $y $ytrack]} break
         }
     }
     draw::riser $x $y $from $ytrack
-    lappend stubs [list $net $x [expr {min($y, $ytrack)}] [expr {max($y, $ytrack)}]]
+    draw::claim $net $x $y $ytrack
     dict lappend xs $ytrack $x
 }
 # A trunk: a third-metal stub between two tracks of one net, at x.
 proc trunk {net x ya yb} {
-    global stubs xs
+    global xs
     draw::via via3 $x $ya
     draw::via via3 $x $yb
     draw::rect metal3 [expr {$x - 30}] $ya [expr {$x + 30}] $yb
-    lappend stubs [list $net $x [expr {min($ya, $yb)}] [expr {max($ya, $yb)}]]
+    draw::claim $net $x $ya $yb
     dict lappend xs $ya $x
     dict lappend xs $yb $x
 }
@@ -202,18 +194,12 @@ foreach {net ch} {vss A ip A vbc C ictl C vbp C vdd C} {
 }
 
 # The check of the risers: two nets' stubs closer than a via's pad and a stub's spacing.
-set clash 0
-for {set i 0} {$i < [llength $stubs]} {incr i} {
-    lassign [lindex $stubs $i] na xa ya1 ya2
-    for {set j [expr {$i + 1}]} {$j < [llength $stubs]} {incr j} {
-        lassign [lindex $stubs $j] nb xb yb1 yb2
-        if {$na ne $nb && abs($xa - $xb) < 150 && $ya1 < $yb2 + 100 && $yb1 < $ya2 + 100} {
-            puts "plarvo_mirror: risers of $na and $nb meet at x [draw::u2um $xa] and [draw::u2um $xb] um"
-            incr clash
-        }
-    }
+set clashes [draw::clashes 150 100]
+foreach pair $clashes {
+    lassign $pair a b
+    puts "plarvo_mirror: risers of [lindex $a 0] and [lindex $b 0] meet at x [draw::u2um [lindex $a 1]] and [draw::u2um [lindex $b 1]] um"
 }
-if {$clash} { quit -noprompt }
+if {[llength $clashes]} { quit -noprompt }
 
 set errors [draw::finish plarvo_mirror [file join $root build gds plarvo_mirror.gds]]
 puts "plarvo_mirror: $errors DRC errors in Magic's full rules"

@@ -79,36 +79,27 @@ set mir2 [draw::dev mir2 $pfet $x $yup w 0.42 l 18 nf 1 viagb 100]
 set xup [expr {[right $mir2] + $gap}]
 
 # ---- Risers -------------------------------------------------------------------------------------
-# Two third-metal stubs that pass one another (their heights overlap) stand 0.8 um apart at least
-# (at one x they would short, and their vias' pads are 0.44 um wide); used holds each stub as
-# x, bottom, top. xs(net) collects each net's risers for its track.
-set used {}
+# Two third-metal stubs that pass one another (their heights come within 1 um) stand 0.8 um apart at
+# least (at one x they would short, and their vias' pads are 0.44 um wide): draw::meets and
+# draw::claim keep each stub. xs(net) collects each net's risers for its track.
 foreach net $nets { set xs($net) {} }
 proc trackof {net} {
     if {[regexp {^(h|n|f|m)[1-5]$} $net -> base]} { return $base }
     return $net
 }
 # The first free x from x0 along the bar (lo .. hi), stepping 0.9 um away from x0 either way, for a
-# stub of the net from ya to yb (a stub of the same net may touch it); the stub is then taken.
+# stub of the net from ya to yb (a stub of the same net may touch it); the stub is then claimed.
 proc freex {x0 lo hi ya yb net} {
-    global used
-    set ylo [expr {min($ya, $yb) - 100}]
-    set yhi [expr {max($ya, $yb) + 100}]
     for {set s 0} {$s < 40} {incr s} {
         foreach x [list [expr {$x0 + $s * 180}] [expr {$x0 - $s * 180}]] {
             if {$x < $lo || $x > $hi} continue
-            set ok 1
-            foreach u $used {
-                lassign $u ux ua ub un
-                if {$un ne $net && abs($ux - $x) < 160 && $ua < $yhi && $ub > $ylo} { set ok 0; break }
-            }
-            if {$ok} {
-                lappend used [list $x $ylo $yhi $net]
+            if {[draw::meets $net $x $ya $yb 160 200] eq ""} {
+                draw::claim $net $x $ya $yb
                 return $x
             }
         }
     }
-    error "freex: no free riser x near $x0 in $lo .. $hi for $ya .. $yb (taken: [lmap u $used {expr {abs([lindex $u 0] - $x0) < 600 ? $u : [continue]}}])"
+    error "freex: no free riser x near $x0 in $lo .. $hi for $ya .. $yb"
 }
 # A riser from a bar (rectangle, on metal `from`) to its net's track, at a fraction along the bar.
 # On a thin first-metal bar the via's pad sits on the bar's edge and grows away from the device:
