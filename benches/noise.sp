@@ -1,4 +1,4 @@
-* noise: low-range input-referred noise, 1 Hz to 250 Hz; prints noise_low_uvrms, an ESTIMATE
+* noise: low-range input-referred noise, 1 Hz to 250 Hz; with its post, prints noise_low_uvrms, an ESTIMATE
 * The technique is input-referred phase noise (Cardes et al., "SNDR Limits of Oscillator-Based Sensor
 * Readout Circuits", section 3): ngspice has no periodic noise analysis and its devices are silent in
 * transient, so the noise of this clocked circuit is estimated as the root sum of squares of

@@ -2,10 +2,11 @@
 * bias -> transconductor -> low-voltage cascode mirror -> five-stage current-starved ring -> buffer.
 * The transconductor's drain "in" (I_T + i) and the mirror's output (sinking I_T - i) and its centre
 * current I_0 all meet on ictl, so the ring's control diode receives I_c = I_0 + 2i.
-* The cw_* capacitors are estimated wire loads, parasitics that stand where extraction will put its own
-* once the core is drawn (Plarvo specification, "The check": schematics are simulated with estimated wire
-* loads). Estimate: met1/met2 routing at about 0.15 fF/um plus vias, over the distance between the blocks
-* of a core about 300 um wide.
+* The cw_* capacitors are estimated wire loads on the nets between the cells, parasitics that stand where
+* extraction will put its own once the core's top level is drawn (Plarvo specification, "The check":
+* schematics are simulated with estimated wire loads); the cells themselves are drawn and simulated from
+* their extraction. Estimate: met1/met2 routing at about 0.15 fF/um plus vias, over the distance between
+* the blocks of a core about 300 um wide (the drawn cells make it wider: 107,000 to 179,000 um2 each).
 * vddr supplies the ring and its buffer alone: a pin of its own, so that a bench can read the ring's
 * power (the noise bench's ring-jitter term; the drawn ring's devices have numbers for names, so their
 * currents can't be read one by one) and a chip can route the switching ring's supply apart from the
