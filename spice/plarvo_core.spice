@@ -6,7 +6,10 @@
 * extraction will put its own once the core's top level is drawn (Plarvo specification, "The check":
 * schematics are simulated with estimated wire loads); the cells themselves are drawn and simulated from
 * their extraction. Estimate: met1/met2 routing at about 0.15 fF/um plus vias, over the distance between
-* the blocks of a core about 300 um wide (the drawn cells make it wider: 107,000 to 179,000 um2 each).
+* the blocks of a core about 300 um wide. The drawn cells make the core larger (the transconductor,
+* mirror and ring 107,000 to 179,000 um2 each), so these loads may be two or three times low; they stay
+* small beside the nets' own capacitance inside the cells (ip, in and vbp about 0.9 to 1.1 pF of wiring
+* in the transconductor alone, a phase node about 0.46 pF).
 * vddr supplies the ring and its buffer alone: a pin of its own, so that a bench can read the ring's
 * power (the noise bench's ring-jitter term; the drawn ring's devices have numbers for names, so their
 * currents can't be read one by one) and a chip can route the switching ring's supply apart from the
