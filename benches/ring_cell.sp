@@ -3,6 +3,8 @@
 * standing for the transconductor and the mirror; en held low (stage 1's NAND output high, a stated
 * start) and raised at 2 us through the user's drive. Prints f0_khz, the frequency of ph5 over four
 * periods from 6 us on, crossings at 0.7 V (inside the phases' clamp-level swing at every corner).
+* The ring is loaded as in the core: plarvo_buf on ph5 with the core's wire loads (cw_*, as in
+* spice/plarvo_core.spice), and a kit dfxtp_1 on the buffer's output as the converter's sampler.
 *---- Include ------------------------------------------------------------------------------------
 .include fixture.spice
 *---- Force --------------------------------------------------------------------------------------
@@ -14,6 +16,11 @@ ven ens 0 pwl(0 0 2u 0 2.002u {vdd})
 xen ens en vdd 0 drive
 *---- DUT ----------------------------------------------------------------------------------------
 xr vdd vss ictl en ph1 ph2 ph3 ph4 ph5 plarvo_ring
+xb vdd vss ph5 vco plarvo_buf
+cw_ictl ictl vss 30f
+cw_ph5 ph5 vss 5f
+cw_vco vco vss 15f
+xl 0 vco vss vss vdd vdd q sky130_fd_sc_hd__dfxtp_1
 *---- Control ------------------------------------------------------------------------------------
 .save v(ph5)
 .control
