@@ -34,6 +34,16 @@ sign-off figures are in the README's results table.
   circuit fault moved to the mirror (its bottom devices with a dropped zero in L), which keeps the
   channel running and raises noise_low to 13.5 to 13.8 uVrms at tt on the schematic.
 
+### plarvo_buf
+
+- **met1.2 and met2.2 spacing, 12 errors:** on the 0.15 um devices the two stripes stand 0.44 um apart
+  and are too short to set their vias at different heights. Fix: the vias' pads get their extra
+  0.03 um only along the stripe (draw::stripevia, which the transconductor's inverter already used), and
+  each stripe is taken out sideways on second metal to its riser.
+- **LVS: vdd shorted to vss and to a.** The rails' risers stood at the middle of the first devices'
+  guard rings, the x of those devices' gate risers. Fix: the rails rise in the gap after their first
+  device; every riser is now checked against the others (draw::riseto).
+
 ### plarvo_gm
 
 - **Two risers of different nets on one x (s1 against vdd).** Both rows reach the shared tracks in one
