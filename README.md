@@ -79,7 +79,7 @@ plarvo_bias.png and plarvo_buf.png.
 ## Results
 
 Figures of the run `make test` (`.ci/run`, in a fresh clone beside the shared documents, with an empty
-HOME, on this project's 8-core machine) at commit 5d67081 on 2026-12-22 (later commits change only
+HOME, on this project's 8-core machine) at commit 3576d04 on 2026-12-22 (later commits change only
 documents and comments); the sign-off tool's own tables of that run are build/signoff/CONFIG/spec/table.md.
 The run's verdict was SIGNOFF OPEN for signoff/plarvo.toml (every failed item is on signoff/pending:
 the model, the decimator and their rows are not built yet) and SIGNOFF PASS for
@@ -133,7 +133,7 @@ the rows' comments give both supply ends, from `signoff sim`): all SIGNOFF PASS.
 | plarvo_bias | 4,414 | 425 | bias_vbc: the mirror's cascode gate | 0.70 to 1.00 V | 0.815 to 0.855 V |
 | plarvo_gm | 107,036 | 15,205 | gm_cell_ratio: G_m,low / G_m,high | 9.5 to 10.5 | 9.863 to 10.040 |
 | plarvo_mirror | 178,948 | 4,184 | mirror_cell_gain: signal current gain | 0.99 to 1.01 | 0.99998 to 1.00000 |
-| plarvo_ring | 142,142 | 3,227 | ring_cell_f0: f0 at I_c = 4.5 uA | 300 to 800 kHz | 363.9 to 621.0 kHz |
+| plarvo_ring | 142,142 | 3,227 | ring_cell_f0: f0 at I_c = 4.5 uA, ph5 loaded by the buffer | 300 to 800 kHz | 361.5 to 614.9 kHz |
 | plarvo_buf | 356 | 25 | buf_restore: output swing for a 0.42 to 1.03 V input | >= 0.9 of vdd | 0.99998 to 1.0 |
 
 Planted faults (the same run), each a patch under tests/faults applied to a copy by the sign-off:
@@ -141,8 +141,8 @@ core_range_pin (the core's range pin tied to vdd, a part that stays schematic) i
 40.0 to 55.2 uVrms; bias_layout_net_slip (a riser of the bias cell's wiring on the wrong track) is caught
 by plarvo_bias's LVS. The faults in a circuit that moves a model figure and in the logic stand pending.
 
-The crossing sweep outside CI (`make crossings`, twenty crossings, extracted core, at commit 3035a35, the
-circuits of that run) and the mismatch run at tt (`make mismatch`, schematic, at commit 22f95bc) are
+The crossing sweep outside CI (`make crossings`, twenty crossings, extracted core, at commit 3035a35, with
+the circuits of that run) and the mismatch run at tt (`make mismatch`, schematic, at commit 22f95bc) are
 recorded in the project's Crossings record (doc folder): high-range SDR at least 57.8 dB at every
 crossing, range ratio -1.7 % / +1.2 % of typical, noise 4.13 to 5.36 uVrms, start-up at most 30.5 us,
 zero-input f0 407.8 to 573.9 kHz. Open on signoff/pending beside the parts not built: f0 moves 0.3 to
@@ -153,10 +153,11 @@ kit's cells are not yet simulated from their extraction (kit_cells_extracted, re
 ### Run time
 
 Measured in the same run, the benches spread by signoff over 8 cores, one thread a run, each from its run
-folder's first and last file times: counts 4.0 to 4.4 minutes a run (six runs), fit 0.77 to 0.95
-(thirteen), startup 0.34 to 0.49, noise 0.15 to 0.20, gm_ratio 0.05 to 0.11 a sample (63 runs), the drawn
-cells' own benches under 0.05; the circuit fault's reruns of noise_low 81 seconds. The whole `.ci/run`
-took 12 minutes 58 seconds of wall time and 54.5 core-minutes (the user and system time of the run).
+folder's first and last file times: counts 3.7 to 3.9 minutes a run (six runs), fit 0.67 to 0.85
+(thirteen), startup 0.33 to 0.43, noise 0.12 to 0.15, gm_ratio 0.05 to 0.10 a sample (63 runs), the drawn
+cells' own benches under 0.05; the circuit fault's reruns of noise_low 77 seconds. The whole
+`.ci/run` took 12 minutes 10 seconds of wall time and 50.1 core-minutes (the user and system time of the
+run).
 
 ## Design notes
 

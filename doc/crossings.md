@@ -21,7 +21,7 @@ capacitors high). Process corners are the kit's; unnamed passives are typical.
 
 ## The drawn core
 
-`make crossings` at commit 3035a35 (the circuits and benches of the final CI run, 5d67081): the core's
+`make crossings` at commit 3035a35 (the circuits of the final CI run, 3576d04): the core's
 five cells drawn (layout/) and simulated from their extraction with parallel fingers merged, the
 estimated wire loads between the cells kept, the kit's cells on the kit's netlists; the ring's MIM at 14
 x 14 um; the noise bench with 1 Tohm from every node to ground. All 50 runs ran, and no operating point
