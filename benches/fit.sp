@@ -1,5 +1,5 @@
-* fit: the core in the high range at nine DC inputs from -250 mV to +250 mV; prints sdr_high_db,
-* k_d1, k_d2, k_d3 (the post: scripts/fit.tcl, with the frequency from scripts/freq.tcl's interpolated
+* fit: the core at nine DC inputs over its range's full scale (the high range, -250 mV to +250 mV, for sdr_high_db),
+* and k_d1, k_d2, k_d3 (the post: scripts/fit.tcl, with the frequency from scripts/freq.tcl's interpolated
 * crossings of the ring's fifth phase, a slow edge that interpolates well). One core
 * simulated nine times, one input a run. SDR from the third-order fit as in Cardes et al., "SNDR
 * Limits of Oscillator-Based Sensor Readout Circuits", section 5, equation 16.
@@ -8,7 +8,11 @@
 .include fixture.spice
 *---- Parameters ---------------------------------------------------------------------------------
 .param iref=5u
-*---- Force: supply, bias sink, electrodes, en, rng = 1 -------------------------------------------
+* rng: 1 high range (the row's), 0 low; span: the range's full scale, V. The model and gain benches run
+* this deck in both ranges (scripts/model.tcl).
+.param rng=1 span=0.25
+.csparam span={span}
+*---- Force: supply, bias sink, electrodes, en, rng ------------------------------------------------
 * Each run starts from the operating point with the ring held (en = 0, a defined state, review R8) and
 * en rising at 1 us: the bias and the front end start settled, and what the running ring moves (its
 * average current on the bias and control nodes) settles within a few microseconds (Control, below).
@@ -18,7 +22,8 @@ vddl vddl 0 {vdd}
 xs vddl 0 iref iref_sink ival={iref}
 ven ens 0 pwl(0 0 1u 0 1.002u {vdd})
 xen ens en vddl 0 drive
-xrng vddl rngp vddl 0 drive
+vrng rngs 0 {rng*vdd}
+xrng rngs rngp vddl 0 drive
 * differential input vx at 0.5 V common mode, through the electrodes
 vx x 0 dc -0.25
 xin x inp inn diff_input
@@ -35,31 +40,40 @@ xl 0 vco 0 0 vddl vddl q sky130_fd_sc_hd__dfxtp_1
 .control
 set wr_singlescale
 set wr_vecnames
-alter vx dc = -0.25
+let vin = -1 * span
+alter vx dc = $&vin
 tran 5n 24u 0 5n
 wrdata fit0.dat v(xc.ph5)
-alter vx dc = -0.1875
+let vin = -0.75 * span
+alter vx dc = $&vin
 tran 5n 24u 0 5n
 wrdata fit1.dat v(xc.ph5)
-alter vx dc = -0.125
+let vin = -0.5 * span
+alter vx dc = $&vin
 tran 5n 24u 0 5n
 wrdata fit2.dat v(xc.ph5)
-alter vx dc = -0.0625
+let vin = -0.25 * span
+alter vx dc = $&vin
 tran 5n 24u 0 5n
 wrdata fit3.dat v(xc.ph5)
-alter vx dc = 0
+let vin = 0 * span
+alter vx dc = $&vin
 tran 5n 24u 0 5n
 wrdata fit4.dat v(xc.ph5)
-alter vx dc = 0.0625
+let vin = 0.25 * span
+alter vx dc = $&vin
 tran 5n 24u 0 5n
 wrdata fit5.dat v(xc.ph5)
-alter vx dc = 0.125
+let vin = 0.5 * span
+alter vx dc = $&vin
 tran 5n 24u 0 5n
 wrdata fit6.dat v(xc.ph5)
-alter vx dc = 0.1875
+let vin = 0.75 * span
+alter vx dc = $&vin
 tran 5n 24u 0 5n
 wrdata fit7.dat v(xc.ph5)
-alter vx dc = 0.25
+let vin = 1 * span
+alter vx dc = $&vin
 tran 5n 24u 0 5n
 wrdata fit8.dat v(xc.ph5)
 .endc

@@ -12,7 +12,8 @@
 *  - the ring-jitter term: a ring figure of merit of 155 dB at the ring's own power P,
 *    L(df) df^2 = f0^2 10^(-15.5) (1 mW / P), referred by S_r = 2 L(df) df^2 / (k_d1 f0)^2;
 *  - the quantization term: (1/12)(pi^2/3)/OSR^3 in density, over (dd/dv)^2 with dd/dv = 2 f0 k_d1 / f_s.
-* f0 and k_d1 come from two short transients of this core at this corner (0 and +12.5 mV), timing ph5
+* f0 and k_d1 come from two short transients of this core at this corner (0 and half the full scale,
+* +12.5 mV in the low range), timing ph5
 * at 0.7 V, inside its swing between the ring's clamp levels at every corner and crossing.
 * A drawn cell is simulated from its extraction, where each finger is a device of its own with a
 * number for a name: the deck prints every device's share of both .noise runs, and the post,
@@ -24,6 +25,10 @@
 .include fixture.spice
 *---- Parameters ---------------------------------------------------------------------------------
 .param iref=5u iref_noise_ppm=10 fs=2meg fhi=250 flo=1
+* rng: 0 low range (the row's), 1 high; span: the range's full scale, V. The model bench runs this deck
+* in both ranges (scripts/model.tcl).
+.param rng=0 span=0.025
+.csparam span={span}
 * 1 Tohm from every node to ground, for the operating point that .noise and .ac compute again: on the
 * drawn core it failed at tt, 70 C and ff, 0 C, 1.98 V (gmin and source stepping both), and ngspice
 * then analyses the last iterate in silence (inoise 9 to 11 uVrms with the bias diode's share at 7 uV);
@@ -39,7 +44,8 @@ iref iref 0 dc {iref} ac 0
 * en low for the operating point and .noise; it rises at 2 us in the transients.
 ven ens 0 pwl(0 0 2u 0 2.002u {vdd})
 xen ens en vdd 0 drive
-xrng 0 rngp vdd 0 drive
+vrng rngs 0 {rng*vdd}
+xrng rngs rngp vdd 0 drive
 * differential source at 0.5 V common mode, through the electrodes
 vd vdiff 0 dc 0 ac 1
 xin vdiff inp inn diff_input
@@ -79,6 +85,13 @@ setplot noise4
 echo "noise at the ring's header bias: each device's share referred to the input, V rms (inoise_total.*)"
 print all
 echo "end of the device shares"
+* the input-referred density from 1 Hz to 1 MHz, five points a decade, V/rtHz (for the model's noise
+* and the datasheet)
+noise v(xc.ictl) vd dec 5 1 1meg
+setplot noise5
+set wr_singlescale
+set wr_vecnames
+wrdata density.dat inoise_spectrum
 * transfer from iref to the input: two small-signal runs at 10 Hz
 ac lin 1 10 10
 let h_in = mag(v(xc.ictl))
@@ -101,11 +114,13 @@ set f_zero = $&f_zero
 * the buffer)
 let i_ring = -iddr_run
 set i_ring = $&i_ring
-alter vd dc = 0.0125
+let vstep = 0.5 * span
+set vstep = $&vstep
+alter vd dc = $vstep
 tran 2n 40u 0 10n
 meas tran tper_plus trig v(xc.ph5) val=0.7 rise=3 targ v(xc.ph5) val=0.7 rise=11
 let f_plus = 8 / tper_plus
-let k_d1 = (f_plus - $f_zero) / ($f_zero * 0.0125)
+let k_d1 = (f_plus - $f_zero) / ($f_zero * $vstep)
 let f0 = $f_zero
 * The starving-device term is the post's (scripts/noise.tcl, which holds its derivation).
 let p_ring = $vdd_now * $i_ring
