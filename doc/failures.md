@@ -4,6 +4,18 @@ Newest first. Each entry: what was tried, what the run showed (figure and corner
 Block runs named here were made on scratch decks at the typical corner unless a corner is named; the
 sign-off figures are in the README's results table.
 
+## Model and logic: the SNDR of the decimated words
+
+- **Slow drift counted as noise** (scripts/sndr.tcl, first draft: mean removed, Hann window, bins 2 to
+  500). A ramp as large as the tone across the 2 s record measured 27 dB on a record of 73 dB; a
+  0.05 Hz drift as large as the tone spilled at -41 dBc. Cause: Hann's main lobe spans 2 bins either
+  side and the band starts at bin 2, and a ramp leaks as 1/k^3. Fix: a cubic in time, fitted together
+  with the tone's cosine and sine, taken from the record before the window (ramp gone, 0.05 Hz at
+  -92 dBc; a 1 Hz sine at the band's edge then counts at 0.65 to 0.92 of its power).
+- **A drift test 0.15 dB off with the script right.** The drifted record was compared with the plain
+  record's answer, but rounding to integers gave each record its own noise. Fix: each record's answer
+  from its own words less its ideal signal.
+
 ## Layout: the core drawn in Magic and signed off extracted
 
 ### Drawing steps and plarvo_bias
