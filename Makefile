@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BENCHES := counts startup noise fit gm_ratio optable
 
-.PHONY: all netlist layout extracted layout-png channel test tcltest signoff pending optable crossings mismatch clean $(BENCHES:%=bench-%)
+.PHONY: all netlist layout extracted layout-png channel test tcltest signoff pending optable crossings mismatch dec clean $(BENCHES:%=bench-%)
 
 all: netlist layout extracted
 
@@ -94,6 +94,12 @@ mismatch: netlist layout extracted
 	  --at vdd=1.8 --samples 20 -j 4 --out build/mismatch/tt.$$0 > build/mismatch/tt.$$0.log 2>&1; \
 	  echo "done tt $$0 (exit $$?)"; grep mismatch build/mismatch/tt.$$0.log'
 	tclsh scripts/crossings.tcl build/mismatch | tee build/mismatch/table.md
+
+# The decimator's Icarus benches without signoff, while designing (signoff runs them as the command
+# benches dec_bench and dec_reset): every word checked, then the reset test.
+dec:
+	tclsh scripts/dec.tcl bench
+	tclsh scripts/dec.tcl reset
 
 tcltest:
 	tclsh tests/all.tcl

@@ -4,6 +4,21 @@ Newest first. Each entry: what was tried, what the run showed (figure and corner
 Block runs named here were made on scratch decks at the typical corner unless a corner is named; the
 sign-off figures are in the README's results table.
 
+## The decimator's benches (dec_bench, dec_reset)
+
+- **The reset test read unknown outputs at the first clock edge in reset** (dout and valid x at 250 ns,
+  first run of dec_reset). Cause: rst_n set to 0 in its declaration makes no falling edge, so the
+  decimator's asynchronous reset acted only at the first rising clock edge, and the check at that edge
+  read the registers' power-up x. Fix: rst_n unknown at power-up and asserted at 1 ns, as a reset pin
+  driven low after power-up.
+- **Three slips that dec_bench alone could not break.** A 20-bit word passed every word: R^2 =
+  1,000,000 < 2^20, so 20-bit wrap-around holds, and the 21st bit is the spare that the RTL's comment
+  names. The gate releasing after two clocks, and z2 left out of the reset, change only the two words
+  that the bench skips after reset. Fix: the planted logic fault is the first comb's delay taken from
+  the first integrator (768 of 768 words fail); the other two are caught by dec_reset (the gate after two
+  clocks: 218421 unknown output bits; z2 not reset: 21000, the first word after power-up unknown, and
+  the first word after the mid-run reset differs from the first release's).
+
 ## Layout: the core drawn in Magic and signed off extracted
 
 ### Drawing steps and plarvo_bias
