@@ -4,6 +4,15 @@ Newest first. Each entry: what was tried, what the run showed (figure and corner
 Block runs named here were made on scratch decks at the typical corner unless a corner is named; the
 sign-off figures are in the README's results table.
 
+## Model and gain benches
+
+- **A circuit fault for the model bench that stopped the ring.** The range switch of plarvo_gm wired
+  across the pair's sources (schematic and layout script patched together, R_l's two units left
+  hanging): at tt the low range's fit found no VCO crossing after 8 us (the control current went past
+  what the mirror and ring take), so the model bench gave no figure rather than a low SNDR (scratch run,
+  tt, 1.8 V). Not kept as the planted fault; the fault stays open (signoff/pending,
+  fault_circuit_model).
+
 ## The decimator's benches (dec_bench, dec_reset)
 
 - **The reset test read unknown outputs at the first clock edge in reset** (dout and valid x at 250 ns,
