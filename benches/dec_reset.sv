@@ -9,9 +9,9 @@
 // release, and the model's y from the fourth on. The clock runs throughout.
 //
 // Run: reset asserted 1 ns after power-up (every register of the decimator starts unknown in Icarus) and
-// held for four clocks, release between edges, six decimation periods at a DC input with noise; reset asserted again mid-run
-// (between edges, in the middle of a decimation period) for three clocks, with y unknown again, and
-// released at the same point of the clock cycle as the first time; six more periods.
+// held for four clocks, release between edges, six decimation periods at a DC input with noise; reset
+// asserted again mid-run (between edges, in the middle of a decimation period) for three clocks, with y
+// unknown again, and released at the same point of the clock cycle as the first time; six more periods.
 //
 // unknown_outputs: every output bit (dout's 21 and valid) that is x or z at a rising clock edge after
 // reset release, counted over all edges. The reset itself (reset_failures): dout and valid are 0 just

@@ -2,8 +2,9 @@
 * the range's full scale); the gain bench (scripts/model.tcl) measures the conversion gain from the
 * interpolated VCO phase over the counted window and counts y over the same cycles (design review R5).
 * Each run starts from the operating point with the ring held (en = 0, a defined state, review R8), en
-* rises at 1 us and the run ends 150 clock cycles later; the last 128 cycles are counted, from 12 us on
-* (the fit bench found its frequencies settled 7 us after en).
+* rises at 1 us; the last 128 cycles of the 150 after en are counted, from 12 us on (the fit bench found
+* its frequencies settled 7 us after en); the run goes on to 82 us so that the VCO crosses after the
+* window's end at the slowest corner (ss, the low range at -0.4: about 3 us a period).
 *---- Include ------------------------------------------------------------------------------------
 .include ../spice/plarvo_channel.spice
 .include fixture.spice
@@ -47,10 +48,10 @@ xly1 clk1 y1 0 0 vddl vddl ycap1 sky130_fd_sc_hd__dfxtp_1
 set wr_singlescale
 set wr_vecnames
 alter vx dc = -0.4
-tran 5n 76u 0 20n
+tran 5n 82u 0 20n
 wrdata gain0.dat v(clk0) v(y0) v(xc0.vco) v(clk1) v(y1) v(xc1.vco)
 alter vx dc = 0.4
-tran 5n 76u 0 20n
+tran 5n 82u 0 20n
 wrdata gain1.dat v(clk0) v(y0) v(xc0.vco) v(clk1) v(y1) v(xc1.vco)
 .endc
 .end

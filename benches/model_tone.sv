@@ -3,10 +3,10 @@
 //
 // Plarvo architecture, "Model and logic": a tone of amplitude AMP (V peak, differential) at FTONE Hz
 // on the model's input, the input held over each clock period (the model samples it at the rising
-// edge); SKIP + NOUT decimated words written to the file OUT (a macro), one decimal word a line and nothing else
-// (scripts/sndr.tcl reads them). The model's parameters come from the block runs at this corner, given
-// as macros by the model bench: F0, KD1, KD2, KD3 (the nine-point fit of the range), SW and KF (the
-// noise estimate's density), SEED.
+// edge); SKIP + NOUT decimated words written to the file OUT (a macro), one decimal word a line and
+// nothing else (scripts/sndr.tcl reads them). The model's parameters come from the block runs at this
+// corner, given as macros by the model bench: F0, KD1, KD2, KD3 (the nine-point fit of the range), SW
+// and KF (the noise estimate's density), SEED.
 //
 // Prints "words = N" and "model_tone: end" as its last line.
 `timescale 1ns / 1ps

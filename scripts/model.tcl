@@ -68,6 +68,8 @@ namespace eval model {
     variable gainfrac {-0.4 0.4}
     variable ncount 128
     variable nend 150
+    # the counted window ends at the last clock edge before this time (s): 150 cycles after en at 1 us
+    variable tend 76e-6
     # start-up lines of each ngspice run (those of signoff's own runs)
     variable spiceinit {
         set num_threads=1
@@ -311,13 +313,15 @@ proc model::phase {rises t} {
 # One copy's record in one run: dict count phase f (Hz) window (s).
 proc model::measure {file copy vdd} {
     variable ncount
+    variable tend
     set level [expr {$vdd / 2.0}]
     set d [wave::read $file [list v(clk$copy) v(y$copy) v(xc$copy.vco)]]
     set t [dict get $d time]
     set clk [dict get $d columns v(clk$copy)]
     set y [dict get $d columns v(y$copy)]
     set vco [dict get $d columns v(xc$copy.vco)]
-    set edges [wave::crossings $t $clk $level rise]
+    set edges {}
+    foreach e [wave::crossings $t $clk $level rise] { if {$e < $tend} { lappend edges $e } }
     set n [llength $edges]
     if {$n < $ncount + 3} { wave::fail "$file: $n clock edges, need [expr {$ncount + 3}]" }
     set j0 [expr {$n - $ncount}]
