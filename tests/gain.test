@@ -1,0 +1,92 @@
+# gain.test -- known answers for the gain bench's phase measurement (scripts/model.tcl, model::phase
+# and model::measure; design review R5): the VCO's phase from interpolated rising crossings, and one
+# copy's record of benches/gain.sp (clock, y and the VCO's output) read into a count, a phase, a
+# frequency and a window.
+#
+# The synthetic records are piecewise linear with short ramps, so that each crossing of vdd/2 lies at
+# a ramp's centre, exactly, whatever the irregular time grid; the VCO then has a known phase at every
+# time, and the measured frequency must equal its own to rounding.
+
+package require tcltest 2
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] support.tcl]
+source [file join $support::scripts model.tcl]
+
+# --- model::phase ---------------------------------------------------------------------------------
+
+test phase-1.1 {evenly spaced rises: the phase counts periods and interpolates inside one} {
+    set r {1e-6 2e-6 3e-6 4e-6}
+    support::allnear [list [model::phase $r 1e-6] [model::phase $r 2.5e-6] [model::phase $r 3.75e-6]] \
+        {0.0 1.5 2.75} 1e-12 1e-12
+} 1
+test phase-1.2 {unequal periods: linear inside each period} {
+    set r {0.0 1.0 3.0 6.0}
+    list [model::phase $r 0.5] [model::phase $r 2.0] [model::phase $r 4.5]
+} {0.5 1.5 2.5}
+test phase-1.3 {a time before the first rise is an error} -body {
+    model::phase {1.0 2.0 3.0} 0.5
+} -returnCodes error -match glob -result {*outside the VCO's crossings*}
+test phase-1.4 {a time at or after the last rise is an error, not an extrapolation} -body {
+    model::phase {1.0 2.0 3.0} 3.0
+} -returnCodes error -match glob -result {*outside the VCO's crossings*}
+test phase-1.5 {fewer than two rises is an error} -body {
+    model::phase {1.0} 1.0
+} -returnCodes error -match glob -result {*outside the VCO's crossings*}
+
+# --- model::measure -------------------------------------------------------------------------------
+
+# One copy's record as benches/gain.sp writes it: a 2 MHz clock with rises centred at 1 ns + k 500 ns,
+# the VCO at fvco with rises centred at tv0 + k / fvco up to tvco, y high from ty on; 1.8 V logic, 2 ns
+# ramps, the record to tend.
+proc record {name fvco tv0 tvco ty tend} {
+    set vdd 1.8
+    set tr 2e-9
+    set crise {}
+    set cfall {}
+    for {set k 0} {1e-9 + $k * 500e-9 < $tend} {incr k} {
+        lappend crise [expr {1e-9 + $k * 500e-9}]
+        lappend cfall [expr {1e-9 + $k * 500e-9 + 250e-9}]
+    }
+    set vrise {}
+    set vfall {}
+    for {set k 0} {$tv0 + $k / $fvco < $tvco} {incr k} {
+        lappend vrise [expr {$tv0 + $k / $fvco}]
+        lappend vfall [expr {$tv0 + ($k + 0.5) / $fvco}]
+    }
+    set clk [support::trapezoid $crise $cfall $tr 0.0 $vdd]
+    set vco [support::trapezoid $vrise $vfall $tr 0.0 $vdd]
+    set y [list 0.0 0.0 [expr {$ty - $tr / 2}] 0.0 [expr {$ty + $tr / 2}] $vdd $tend $vdd]
+    set ts [support::grid $tend [concat [support::times $clk] [support::times $vco] \
+            [support::times $y]] 2]
+    support::wrdata $name {time v(clk0) v(y0) v(xc0.vco)} \
+        [list $ts [support::pwl $clk $ts] [support::pwl $y $ts] [support::pwl $vco $ts]]
+}
+
+# Clock rises k = 0 to 151 lie before 76 us: the window's 128 edges are k = 24 to 151, y read there;
+# the phase runs from E[j0-3] (k = 21, 10.501 us) to E[j0+125] (k = 149, 74.501 us), 64 us.
+set gainrec [record gain0.dat 437.5e3 0.3e-6 82e-6 40e-6 82e-6]
+
+test measure-1.1 {the frequency and phase of a known VCO over the counted window} {
+    set m [model::measure $gainrec 0 1.8]
+    list [support::near [dict get $m f] 437.5e3 1e-9] [support::near [dict get $m phase] 28.0 1e-9] \
+        [support::near [dict get $m window] 64e-6 1e-9]
+} {1 1 1}
+test measure-1.2 {y counted at the last 128 clock rises before 76 us: high from 40 us, k = 80 to 151} {
+    dict get [model::measure $gainrec 0 1.8] count
+} 72
+test measure-1.3 {the clock edges after 76 us (the run's tail) stay out of the window} {
+    set a [model::measure [record gain_short.dat 437.5e3 0.3e-6 82e-6 40e-6 77e-6] 0 1.8]
+    set b [model::measure $gainrec 0 1.8]
+    list [dict get $a count] [support::allnear [dict values $a] [dict values $b] 1e-9]
+} {72 1}
+test measure-1.4 {a VCO that stops crossing before the window's end is an error} -body {
+    model::measure [record gain_stop.dat 437.5e3 0.3e-6 70e-6 40e-6 82e-6] 0 1.8
+} -returnCodes error -match glob -result {*outside the VCO's crossings*}
+test measure-1.5 {a record with too few clock edges for the window is an error} -body {
+    model::measure [record gain_few.dat 437.5e3 0.3e-6 60e-6 40e-6 60e-6] 0 1.8
+} -returnCodes error -match glob -result {*clock edges, need*}
+test measure-1.6 {a copy that the record does not hold is an error} -body {
+    model::measure $gainrec 1 1.8
+} -returnCodes error -match glob -result {*v(clk1)*}
+
+cleanupTests
