@@ -9,7 +9,8 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BENCHES := counts startup noise fit gm_ratio optable
 
-.PHONY: all netlist layout extracted layout-png channel test tcltest signoff pending optable crossings mismatch dec clean $(BENCHES:%=bench-%)
+.PHONY: all netlist layout extracted layout-png channel test tcltest signoff pending optable crossings mismatch dec \
+  char char-gain char-iref char-model char-startup plots clean $(BENCHES:%=bench-%)
 
 all: netlist layout extracted
 
@@ -100,6 +101,65 @@ mismatch: netlist layout extracted
 dec:
 	tclsh scripts/dec.tcl bench
 	tclsh scripts/dec.tcl reset
+
+# ---- Range characterization, outside CI (doc/characterization.md) -------------------------------
+# Each part leaves a stamp in build/char and runs again only when it is missing (rm -rf build/char to
+# run everything afresh, about 50 single-core minutes); at most three single-thread runs at once.
+#   char-gain     the fit deck in each range at tt over 1.62, 1.8, 1.98 V and 0, 27, 70 C (18 runs,
+#                 char/char.toml's char_fit): f0, k_d1 to k_d3, gain, SDR at full scale
+#   char-iref     the same at tt, 1.8 V, 27 C with I_ref at 4.5, 5.0 and 5.5 uA (6 runs)
+#   char-model    the model bench at the three locked corners (the fits and noise estimates of both
+#                 ranges, the model's SNDR at 1 dB under full scale), then scripts/char.tcl model at
+#                 each: the noise terms, the model at full scale noise-free and with noise (Icarus)
+#   char-startup  the words to discard after en: analysis and the model with the decimator (Icarus)
+# `make char` prints the tables (build/char/report.md) that doc/characterization.md records.
+CHARCORNERS := tt ss_1v62_0c ff_1v98_70c
+CHARDEPS := $(NETLISTS) $(DRAWN:%=build/merged/%.spice)
+char: build/char/gain.done build/char/iref.done build/char/model.done build/char/startup.log
+	tclsh scripts/char.tcl report build/char | tee build/char/report.md
+char-gain: build/char/gain.done
+char-iref: build/char/iref.done
+char-model: build/char/model.done
+char-startup: build/char/startup.log
+
+build/char/gain.done: $(CHARDEPS)
+	@rm -rf build/char/gain $@; mkdir -p build/char
+	signoff sim char/char.toml char_fit --corner tt --at rng=0,1 --at vdd=1.62,1.8,1.98 --at temp=0,27,70 \
+	  -j 3 --out build/char/gain > build/char/gain.log 2>&1 || { tail -20 build/char/gain.log; exit 1; }
+	@touch $@
+
+build/char/iref.done: $(CHARDEPS)
+	@rm -rf build/char/iref $@; mkdir -p build/char
+	signoff sim char/char.toml char_fit --corner tt --at rng=0,1 --at iref=4.5e-6,5.0e-6,5.5e-6 --at vdd=1.8 \
+	  --at temp=27 -j 3 --out build/char/iref > build/char/iref.log 2>&1 || { tail -20 build/char/iref.log; exit 1; }
+	@touch $@
+
+build/char/model.done: $(CHARDEPS)
+	@rm -rf build/char/model build/char/fs $@; mkdir -p build/char/fs
+	signoff sim $(CONFIG) model --corner tt,ss_1v62_0c,ff_1v98_70c -j 3 --out build/char/model \
+	  > build/char/model.log 2>&1 || { tail -20 build/char/model.log; exit 1; }
+	@for c in $(CHARCORNERS); do echo $$c; done | xargs -P 3 -I{} sh -c 'tclsh scripts/char.tcl model \
+	  build/char/model/spec/model/{} build/char/fs > build/char/fs/{}.log 2>&1; echo "done {} (exit $$?)"' | tee build/char/fs/done.log
+	@! grep -v 'exit 0' build/char/fs/done.log || { cat build/char/fs/*.log; exit 1; }
+	@touch $@
+
+build/char/startup.log: build/char/model.done benches/model_startup.sv
+	tclsh scripts/char.tcl startup build/char/model/spec/model/tt build/char/startup > $@.tmp || { cat $@.tmp; exit 1; }
+	@mv $@.tmp $@; cat $@
+
+# The datasheet's curves (doc/plots, committed; generator scripts/plots.gp, gnuplot from the apt package
+# gnuplot-nox): (a) VCO frequency against input in both ranges at the three locked corners, (b) the
+# input-referred noise density with the estimate's terms (tt, low range), (c) the model's output
+# spectrum in the low range (the model bench's tone record at tt), (d) the five drawn cells (from
+# doc/layout, `make layout-png`). The data go to build/plots from the model bench's runs (char-model).
+plots: build/char/model.done
+	@rm -rf build/plots; mkdir -p build/plots doc/plots
+	for c in $(CHARCORNERS); do tclsh scripts/char.tcl plotdata build/char/model/spec/model/$$c build/plots || exit 1; done
+	tclsh scripts/char.tcl spectrum build/char/model/spec/model/tt low build/plots/spectrum_tt_low.dat \
+	  > build/plots/spectrum.log || { cat build/plots/spectrum.log; exit 1; }
+	gnuplot -e "data='build/plots'; out='doc/plots'; layout='doc/layout'; \
+	  sndr='$$(awk '/^sndr_db = /{printf "%.1f", $$3}' build/plots/spectrum.log)'" scripts/plots.gp
+	@ls -l doc/plots/*.png
 
 tcltest:
 	tclsh tests/all.tcl

@@ -58,7 +58,8 @@
 # dB) is below the resolution of the arithmetic and not a measurement
 # (21-bit words rounded from a sine reach about 134 dB at full scale).
 #
-# As a library: sndr::readwords, sndr::measure, sndr::fft.
+# As a library: sndr::readwords, sndr::measure, sndr::fft, sndr::power,
+# sndr::spectrum (the record's spectrum relative to the tone, for a plot).
 
 source [file join [file dirname [info script]] wave.tcl]
 
@@ -260,6 +261,48 @@ proc sndr::onbin {f n fs} {
     return ""
 }
 
+# One-sided power P[k], k = 0 .. n/2 (words^2), of the detrended record x
+# under the periodic Hann window: P[k] = 2 |X[k]|^2 / (n sum_i w[i]^2).
+proc sndr::power {x} {
+    set n [llength $x]
+    set twopi [expr {8.0 * atan(1.0)}]
+    set xw {}
+    set s2 0.0
+    set i 0
+    foreach v $x {
+        set w [expr {0.5 - 0.5 * cos($twopi * $i / $n)}]
+        lappend xw [expr {$v * $w}]
+        set s2 [expr {$s2 + $w * $w}]
+        incr i
+    }
+    lassign [fft $xw [lrepeat $n 0.0]] re im
+    set scale [expr {2.0 / ($n * $s2)}]
+    set out {}
+    for {set k 0} {$k <= $n / 2} {incr k} {
+        lappend out [expr {$scale * ([lindex $re $k] ** 2 + [lindex $im $k] ** 2)}]
+    }
+    return $out
+}
+
+# The spectrum of the record that sndr::measure takes (the same checks, drift
+# fit and window), for a plot: a list f0 d0 f1 d1 ... over the bins k = 1 ..
+# n/2 - 1, f = k fs / n in Hz and d = 10 log10(P[k] / P_tone) in dB relative
+# to the tone's power (its three bins); a bin of no power shows floor_db.
+proc sndr::spectrum {words fs tone n {skip 0} {drift 3} {floor_db -300.0}} {
+    set m [measure $words $fs $tone [expr {double($fs) / $n}] \
+            [expr {$fs / 2.0 - double($fs) / $n}] $n $skip $drift]
+    set k0 [dict get $m tone_bin]
+    set pw [power [detrend [lrange $words $skip [expr {$skip + $n - 1}]] $k0 $drift]]
+    set ptone [expr {[lindex $pw $k0-1] + [lindex $pw $k0] + [lindex $pw $k0+1]}]
+    set out {}
+    for {set k 1} {$k < $n / 2} {incr k} {
+        set p [lindex $pw $k]
+        set d [expr {$p > 0 ? max(10.0 * log10($p / $ptone), $floor_db) : $floor_db}]
+        lappend out [expr {double($k) * $fs / $n}] $d
+    }
+    return $out
+}
+
 # The measurement on a list of words. Returns a dict: sndr_db, amp (tone
 # peak, words), noise (words rms), tone_bin, band (first and last bin),
 # noise_bins.
@@ -306,23 +349,11 @@ proc sndr::measure {words fs tone flo fhi n {skip 0} {drift 3}} {
         wave::fail "$have words, need skip + n = [expr {$skip + $n}]"
     }
     set x [lrange $words $skip [expr {$skip + $n - 1}]]
-    set x [detrend $x $k0 $drift]
-    set twopi [expr {8.0 * atan(1.0)}]
-    set xw {}
-    set s2 0.0
-    set i 0
-    foreach v $x {
-        set w [expr {0.5 - 0.5 * cos($twopi * $i / $n)}]
-        lappend xw [expr {$v * $w}]
-        set s2 [expr {$s2 + $w * $w}]
-        incr i
-    }
-    lassign [fft $xw [lrepeat $n 0.0]] re im
-    set scale [expr {2.0 / ($n * $s2)}]
+    set pw [power [detrend $x $k0 $drift]]
     set ptone 0.0
     set pnd 0.0
     for {set k $kl} {$k <= $kh} {incr k} {
-        set p [expr {$scale * ([lindex $re $k] ** 2 + [lindex $im $k] ** 2)}]
+        set p [lindex $pw $k]
         if {abs($k - $k0) <= 1} {
             set ptone [expr {$ptone + $p}]
         } else {

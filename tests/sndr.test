@@ -325,5 +325,25 @@ test fail-1.9 {the error line goes to stdout and stderr, and no figure} {
          [string match "error: *" [dict get $r err]] [support::values $r]
 } {1 1 1 {}}
 
+# --- spectrum: the record relative to the tone, for the datasheet's plot -------
+# A coherent tone under Hann puts 1, 1/4 and 1/4 of its power in bins k0,
+# k0 +- 1: the centre bin at 10 log10(1 / 1.5) = -1.761 dB of the tone's three
+# bins, the two beside it at -7.782 dB; a second tone at bin 100 with a hundredth
+# of the amplitude shows 40 dB lower, at 50 Hz.
+test spectrum-1.1 {spectrum: bins, frequencies and levels relative to the tone} {
+    lassign [record [list 100000.0 20 0.3 1000.0 100 1.1] 0] w
+    set s [sndr::spectrum $w $fs 10 $N]
+    set at {{s k} {lindex $s [expr {2 * ($k - 1) + 1}]}}
+    list [expr {[llength $s] / 2}] [lindex $s 0] [lindex $s [expr {2 * 99}]] \
+        [near [apply $at $s 20] -1.76091 0 0.001] [near [apply $at $s 19] -7.78151 0 0.001] \
+        [near [apply $at $s 21] -7.78151 0 0.001] [near [apply $at $s 100] -41.76091 0 0.01] \
+        [expr {[apply $at $s 60] < -90}]
+} {1999 0.5 50.0 1 1 1 1 1}
+test spectrum-1.2 {spectrum: the measurement's errors hold (too few words, no tone)} {
+    lassign [record [list 100000.0 20 0.3] 0] w
+    list [catch {sndr::spectrum [lrange $w 0 3000] $fs 10 $N}] \
+        [catch {sndr::spectrum [lrepeat 4000 524288] $fs 10 $N}]
+} {1 1}
+
 support::cleanup
 cleanupTests
