@@ -9,11 +9,11 @@
 #       Prints rng, span_v, iref_ua, vdd, temp_c, input_I and freq_I (I = 0 to 8), f0, k_d1, k_d2,
 #       k_d3, bow, sdr_db (at full scale), gain_hz_per_v = f0 k_d1 and gain_counts_per_fs, the counts
 #       of the 128-cycle window per full scale, 2 (128 / f_s) f0 k_d1 span.
-#       Why a command and not `signoff sim signoff/plarvo.toml fit --at rng=0,span=0.025`: signoff puts
-#       its parameter lines ahead of the deck's own ".param rng=1 span=0.25" and ".param iref=5u", and
-#       ngspice takes the last definition, so the run would be the high range at 5 uA whatever --at
-#       says (a two-line deck shows it). The command puts the values into those lines, as
-#       scripts/model.tcl does.
+#       A command rather than the fit bench with --at rng=0: the fit bench's post takes the high range's
+#       nine inputs, so in the low range its k_d1 to k_d3 would be 10, 100 and 1000 times too small (its
+#       SDR right). The range and I_ref also go into the deck's own lines ".param rng=1 span=0.25" and
+#       ".param iref=5u", as scripts/model.tcl puts them, so the run does not depend on which of
+#       signoff's parameter lines and the deck's ngspice takes.
 #
 #   tclsh scripts/char.tcl model RUNDIR OUTDIR
 #       One corner's run folder of the model bench (signoff sim signoff/plarvo.toml model --corner C;
@@ -360,7 +360,7 @@ proc char::startup {rundir outdir} {
             k_d2 [dict get $bench k_d2_low] k_d3 [dict get $bench k_d3_low]]
     set vin [expr {0.4 * [dict get $model::span 0]}]
     set bad [expr {$startup_clocks + $latency}]
-    puts "startup: model of [file tail [file normalize $rundir]], low range, $vin V; y forced to ones for\
+    puts "startup: model of [file tail [file normalize $rundir]], low range, [format %.4g [expr {$vin * 1e3}]] mV; y forced to ones for\
             the first $bad clocks after en (start-up $startup_clocks + latency $latency)"
     set worst 0
     foreach first $enphases {
@@ -452,20 +452,22 @@ proc char::report {dir} {
     set nom0 [pick $runs rng 0 vdd 1.8 temp_c 27]
     set nom1 [pick $runs rng 1 vdd 1.8 temp_c 27]
     lappend out "### Gain over supply and temperature (tt)" ""
-    lappend out "| vdd (V) | temp (C) | low: f0 (kHz) | low: gain (MHz/V) | low: counts/FS | low: vs 1.8 V, 27 C | low: SDR at FS (dB) | high: f0 (kHz) | high: gain (MHz/V) | high: counts/FS | high: vs 1.8 V, 27 C | high: SDR at FS (dB) |"
-    lappend out "|---|---|---|---|---|---|---|---|---|---|---|---|"
+    lappend out "| vdd (V) | temp (C) | low: f0 (kHz) | low: gain (MHz/V) | low: counts/FS | low: vs 1.8 V, 27 C | low: SDR at FS (dB) | high: f0 (kHz) | high: gain (MHz/V) | high: counts/FS | high: vs 1.8 V, 27 C | high: SDR at FS (dB) | gain ratio low/high |"
+    lappend out "|---|---|---|---|---|---|---|---|---|---|---|---|---|"
     set dev {0 {} 1 {}}
     foreach t {0 27 70} {
         foreach v {1.62 1.8 1.98} {
             set row "| $v | $t"
+            set gains {}
             foreach rng {0 1} nom [list $nom0 $nom1] {
                 set r [pick $runs rng $rng vdd $v temp_c $t]
                 set rel [expr {100.0 * ([dict get $r gain_hz_per_v] / [dict get $nom gain_hz_per_v] - 1.0)}]
                 dict lappend dev $rng $rel
                 append row [format " | %.1f | %.4f | %.2f | %+.2f %% | %.1f" [expr {[dict get $r f0] / 1e3}] \
                         [expr {[dict get $r gain_hz_per_v] / 1e6}] [dict get $r gain_counts_per_fs] $rel [dict get $r sdr_db]]
+                lappend gains [dict get $r gain_hz_per_v]
             }
-            lappend out "$row |"
+            lappend out [format "%s | %.3f |" $row [expr {[lindex $gains 0] / [lindex $gains 1]}]]
         }
     }
     lappend out ""
