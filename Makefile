@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BENCHES := counts startup noise fit gm_ratio optable
 
-.PHONY: all netlist layout extracted layout-png channel test tcltest signoff pending optable crossings mismatch dec clean $(BENCHES:%=bench-%)
+.PHONY: all netlist layout extracted layout-png channel test tcltest signoff pending optable crossings mismatch dec dec-flow clean $(BENCHES:%=bench-%)
 
 all: netlist layout extracted
 
@@ -100,6 +100,12 @@ mismatch: netlist layout extracted
 dec:
 	tclsh scripts/dec.tcl bench
 	tclsh scripts/dec.tcl reset
+
+# The decimator through the kit's stock OpenROAD flow without signoff, while designing (signoff runs it
+# as the command bench dec_flow): the converter's delays at ss and ff on the kit's netlists, the flow and
+# each corner's timing, in build/dec_flow; prints route_violations, setup_slack_ns and hold_slack_ns.
+dec-flow:
+	tclsh scripts/dec_flow.tcl
 
 tcltest:
 	tclsh tests/all.tcl

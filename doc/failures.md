@@ -4,6 +4,22 @@ Newest first. Each entry: what was tried, what the run showed (figure and corner
 Block runs named here were made on scratch decks at the typical corner unless a corner is named; the
 sign-off figures are in the README's results table.
 
+## The decimator's flow (dec_flow)
+
+- **The converter's delays 90 ps off, and then no delay at all** (benches/dec_flow_y.sp, first cut, ss,
+  1.62 V, 0 C). With ngspice's default tolerances and a 0.2 ns step limit, y's delay came out 0.59 ns
+  (rise) and 0.49 ns (fall) against 0.506 and 0.399 ns with a 20 ps limit; with 1 ns and 5 ns limits the
+  script found y changing "500 ns after clk's falling edge" and refused the run. Cause: ngspice took two
+  points on each edge of clk (about 0.2 ns long behind the kit clkbuf_1), so the interpolated 50 %
+  crossings were off by tens of picoseconds, and by a whole step at the coarser limits. Fix: reltol =
+  1e-4 and trtol = 1 with a 1 ns limit: within 2 ps of the 20 ps run (0.505 and 0.397 ns) in 24 s a run
+  against 245 s. The script's checks (y after a falling edge, within half a period, once an edge) are
+  what caught the coarse runs.
+- **A timing read that would have passed wires unseen.** The first per-corner timing of the routed block
+  reported 64 drivers without parasitics in the SPEF; all were outputs that drive nothing (the adders'
+  unused SUM and COUT, the clock tree's dummy loads), so the figures stood. flow/sta.tcl now counts the
+  unannotated drivers that drive a pin or a port, and the script fails on any.
+
 ## Model and gain benches
 
 - **A circuit fault for the model bench that stopped the ring.** The range switch of plarvo_gm wired
