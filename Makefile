@@ -10,7 +10,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BENCHES := counts startup noise fit gm_ratio optable
 
 .PHONY: all netlist layout extracted layout-png channel test tcltest signoff pending optable crossings mismatch dec \
-  char char-gain char-iref char-model char-startup plots clean $(BENCHES:%=bench-%)
+  dec-flow char char-gain char-iref char-model char-startup plots clean $(BENCHES:%=bench-%)
 
 all: netlist layout extracted
 
@@ -101,6 +101,12 @@ mismatch: netlist layout extracted
 dec:
 	tclsh scripts/dec.tcl bench
 	tclsh scripts/dec.tcl reset
+
+# The decimator through the kit's stock OpenROAD flow without signoff, while designing (signoff runs it
+# as the command bench dec_flow): the converter's delays at ss and ff on the kit's netlists, the flow and
+# each corner's timing, in build/dec_flow; prints route_violations, setup_slack_ns and hold_slack_ns.
+dec-flow:
+	tclsh scripts/dec_flow.tcl
 
 # ---- Range characterization, outside CI (doc/characterization.md) -------------------------------
 # Each part leaves a stamp in build/char and runs again only when it is missing (rm -rf build/char to
