@@ -2,8 +2,9 @@
 
 Plarvo is product IP for a SKY130 wearable patch chip: a VCO-based biopotential digitizer. One
 differential ECG channel goes in; a 2 MS/s first-order sigma-delta bitstream comes out, which a sinc2
-decimator (to come) turns into 2 kS/s. It reaches for 10 uVrms input-referred noise from 1 Hz to 250 Hz in
-its 25 mV range, and takes ten times larger signals in its 250 mV range.
+decimator (rtl/plarvo_sinc2.sv) turns into 21-bit words at 2 kS/s. It reaches for 10 uVrms input-referred
+noise from 1 Hz to 250 Hz in its 25 mV range, and takes ten times larger signals in its 250 mV range.
+Its datasheet is doc/datasheet.md; the range characterization behind it is doc/characterization.md.
 
 An ECG channel of the usual kind spends most of its power and area on an amplifier, filter and SAR chain
 that fights the 1.8 V supply. Plarvo turns the input into a current, the current into a frequency and the
@@ -23,6 +24,7 @@ frequency-to-digital converter of kit cells. Its noise is estimated as input-ref
  iref (user) -> bias -> vbp, vbc          v
                  ring (5 starved stages, stage 1 a NAND with en) -> ph5 -> buf -> vco
                                                          clk -> F2D -> y (2 MS/s, launched on clk falling)
+                                                                       y -> sinc2 (R = 1000) -> 21-bit words, 2 kS/s
 ```
 
 | file | block |
@@ -35,6 +37,9 @@ frequency-to-digital converter of kit cells. Its noise is estimated as input-ref
 | `spice/plarvo_f2d.spice` | XOR frequency-to-digital converter of sky130_fd_sc_hd cells |
 | `spice/plarvo_core.spice` | bias, transconductor, mirror, ring, buffer, with estimated wire loads between them; the ring and buffer on a supply pin of their own (vddr) |
 | `spice/plarvo_channel.spice` | core and converter: the whole circuit (vddr tied to vdd) |
+| `rtl/plarvo_sinc2.sv` | sinc2 decimator, R = 1000, 21-bit wrap-around, valid strobe, every register reset (SystemVerilog) |
+| `model/plarvo_channel_model.sv` | the channel's real-number model: per clock v = vin + n, f = f0 (1 + k_d1 v + k_d2 v^2 + k_d3 v^3), the converter's sampled phase and XOR |
+| `flow/` | the decimator's stock OpenROAD flow on sky130hd (config.mk, its constraints, the timing script) |
 | `layout/plarvo_*.tcl` | each leaf cell drawn in Magic with the kit's device generators (`make layout`) |
 | `layout/place.tcl`, `layout/draw.tcl` | the placement orders (common centroid, interdigitation) and drawing steps that the cell scripts share |
 | `signoff/plarvo_*.toml` | each drawn cell's own sign-off: DRC, LVS, extraction and one row on the cell alone |
@@ -242,13 +247,18 @@ Two commands, from the project's root:
 Other targets: `make netlist`, `make layout`, `make extracted`, `make layout-png` (the cells' pictures in
 doc/layout), `make bench-NAME CORNER=...` (one bench at one corner: counts, startup,
 noise, fit, gm_ratio, optable), `make optable` (operating points at tt, on the schematic: it reads
-devices by name), `make signoff`, `make tcltest`,
+devices by name), `make dec` (the decimator's Icarus benches), `make dec-flow` (the decimator's flow
+and timing, as the dec_flow bench runs them), `make signoff`, `make tcltest`,
 and outside CI `make crossings` (the short benches at the twenty crossings of char/crossings.toml, with
-their table) and `make mismatch` (20 fixed-seed samples at tt of the noise and fit benches). The block
-benches ring_fit, gm_alone, frontend_ic and startup_samples run from char/crossings.toml with `signoff sim`.
+their table), `make mismatch` (20 fixed-seed samples at tt of the noise and fit benches), `make char`
+(the range characterization of doc/characterization.md, about 42 single-core minutes; parts `char-gain`,
+`char-iref`, `char-model`, `char-startup`) and `make plots` (the datasheet's curves in doc/plots, from
+scripts/plots.gp). The block benches ring_fit, gm_alone, frontend_ic and startup_samples run from
+char/crossings.toml with `signoff sim`.
 
 The project needs `signoff`, the project's sign-off tool (`signoff help`), with xschem, Magic, ngspice,
-tclsh with tcllib, KLayout's Python module (`$PYTHON_EXE`, for the pictures only) and the SKY130 kit
-under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` is signed off;
-`SIGNOFF OPEN` means that what failed is on the pending list, `signoff/pending`, which holds every row not
-met and every part not built yet.
+Icarus Verilog (iverilog, vvp), Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, KLayout (the
+flow's GDS merge), tclsh with tcllib, KLayout's Python module (`$PYTHON_EXE`, for the cells' pictures
+only), gnuplot (the apt package gnuplot-nox, for `make plots` only) and the SKY130 kit under
+`$PDK_ROOT`. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that what failed is
+on the pending list, `signoff/pending`, which holds every row not met and every part not built yet.
