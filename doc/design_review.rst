@@ -55,14 +55,18 @@ yet, or that its figure is not met; each such item stands in signoff/pending.
      - serious
      - Gains from the interpolated VCO phase (transistors) and the model's own phase; the count within
        +-1 of the phase as a check.
-     - Open: the model bench is not built (signoff/pending). scripts/freq.tcl already measures from
-       interpolated crossings, with known-answer tests.
+     - Closed. gain bench (row model_gain at every corner): both gains from the phase over the counted
+       window, the bench fails when a count lies more than 1 from twice the phase; known-answer tests of
+       the phase measurement (tests/gain.test). Run `make test` at ef79ca0: gain_err_pct -0.02 to +0.33 %,
+       every count within 0.8 of twice its phase.
    * - R6
      - CPU: the model bench at 21 or more minutes a corner would take the run past its budget.
      - serious
      - Model bench of 10 minutes (one copy a range, 150 cycles); measured minutes recorded.
-     - Open: the model bench is not built. Measured minutes of the transistor benches at tt are in
-       the README (section "Run time").
+     - Closed. The model's figures split over two command benches with `minutes` set (model 10,
+       gain 10; finding W1 of the plan's review after the first cut). Run `make test` at ef79ca0: model
+       3.8 to 4.2 and gain 4.4 to 5.0 single-core minutes a corner; the whole run 95.4 core-minutes
+       (README, section "Run time").
    * - R7
      - The budgeted 0.4 % bow gives 54 dB against the chord but 48 to 49 dB against the nine-point
        least-squares fit that the row uses.
@@ -90,7 +94,10 @@ yet, or that its figure is not met; each such item stands in signoff/pending.
      - One unknown sample on y stays in a wrap-around integrator for good.
      - minor
      - Every model register reset; integrators take 0 for the first three clocks after reset.
-     - Open: decimator and its reset test not built (signoff/pending).
+     - Closed. rtl/plarvo_sinc2.sv holds its integrators' input at 0 for three clocks after reset;
+       dec_reset (y unknown during reset and at the first three edges after it, reset twice) and
+       dec_bench. Run `make test` at ef79ca0: unknown_outputs 0, failures 0; the planted logic fault
+       (sinc2_comb_tap) caught with 768 failed words.
    * - R12
      - Ring-jitter term at an assumed power; quantization at 500 kHz rather than the worst f0.
      - minor
@@ -121,8 +128,11 @@ yet, or that its figure is not met; each such item stands in signoff/pending.
      - serious
      - The converter launches y on the falling clock edge (output flip-flop clocked through a kit
        inverter): about 250 ns of setup and hold for a decimator on the rising edge.
-     - The converter as built (counts bench samples y on the rising edge). Open: the decimator's flow
-       constraint with the converter's real minimum and maximum delays (signoff/pending).
+     - Closed. dec_flow bench: the converter on transistors at ss, 1.62 V and ff, 1.98 V (0 C and
+       70 C) gives y's delay from clk's falling edge, 0.135 to 0.505 ns, which constrains y in the
+       decimator's stock OpenROAD flow (flow/plarvo_sinc2.sdc, -clock_fall). Run `make test` at ef79ca0:
+       route_violations 0, setup slack 240.6 ns, hold slack 0.159 ns (5 % derate, slow and fast Liberty
+       each timed alone).
    * - D1
      - The high-range SDR fell with temperature and supply: 46.6 dB at tt, 70 C, 1.8 V; 41.5 dB at 70 C,
        1.62 V at tt, ss and ff; 38.6 and 40.7 dB at fs, 70 C. Cause, from the ring alone (ring_fit): its
