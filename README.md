@@ -85,7 +85,7 @@ plarvo_bias.png and plarvo_buf.png.
 
 Figures of the run `make test` (`.ci/run`, in a fresh clone beside the shared documents, with an empty
 HOME, on this project's 8-core machine) at commit ef79ca0 on 2026-12-22 (later commits change only
-documents and comments); the sign-off tool's own tables of that run are build/signoff/CONFIG/spec/table.md.
+documents, comments and the pending list's text); the sign-off tool's own tables of that run are build/signoff/CONFIG/spec/table.md.
 The run's verdict was SIGNOFF PASS for every configuration: signoff/plarvo.toml (the locked rows, goals
 and planted faults), signoff/plarvo_crossings.toml and each drawn cell's configuration. The stretch row
 sndr_high_stretch is missed at two corners (a stretch row does not fail the sign-off) and stands on
