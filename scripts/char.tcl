@@ -84,11 +84,7 @@ proc char::logfigures {text what} {
 }
 
 proc char::readtext {file} {
-    if {![file isfile $file] || ![file readable $file]} { wave::fail "cannot read $file" }
-    set fh [open $file]
-    set text [read $fh]
-    close $fh
-    return $text
+    wave::readtext $file
 }
 
 proc char::need {figs names what} {

@@ -72,11 +72,7 @@ namespace eval datasheet {
 }
 
 proc datasheet::readtext {file} {
-    if {![file isfile $file] || ![file readable $file]} { wave::fail "cannot read $file" }
-    set fh [open $file]
-    set text [read $fh]
-    close $fh
-    return $text
+    wave::readtext $file
 }
 
 # A report and its values: dict verdict, items (name -> {status text}), notes (list), inputs (list of

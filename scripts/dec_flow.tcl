@@ -55,21 +55,10 @@ namespace eval dec_flow {
     variable period 500e-9      ;# clk, 2 MHz
     variable from 4.5e-6        ;# clocks start at 2 us; five cycles fill the converter's pipeline
     variable least_edges 3      ;# y must rise and fall at least this often after `from`
-    # start-up lines of each ngspice run (those of signoff's own runs)
-    variable spiceinit {
-        set num_threads=1
-        set ng_nomodcheck
-        set norefvalue
-        set numdgt=10
-        set ngbehavior=hsa
-    }
 }
 
 proc dec_flow::env {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        wave::fail "$name is not set"
-    }
-    return $::env($name)
+    wave::env $name
 }
 
 proc dec_flow::readfile {path what} {
@@ -304,7 +293,6 @@ proc dec_flow::run {dir log what args} {
 # One corner's ngspice run of benches/dec_flow_y.sp; returns its record (dec_flow::ydelay).
 proc dec_flow::spice {work name process vdd temp cells} {
     variable root
-    variable spiceinit
     set dir [file join $work y_$name]
     file delete -force $dir
     file mkdir $dir
@@ -321,9 +309,7 @@ proc dec_flow::spice {work name process vdd temp cells} {
         lappend out $line
     }
     writefile [file join $dir dec_flow_y.sp] [join $out \n]\n
-    set init {}
-    foreach line [split [string trim $spiceinit] \n] { append init [string trim $line] \n }
-    writefile [file join $dir .spiceinit] $init
+    wave::spiceinit $dir
     run $dir run.log "ngspice at $name" ngspice -b dec_flow_y.sp
     set text [readfile [file join $dir run.log] "ngspice log"]
     foreach pat {{^\s*Error} {timestep too small} {simulation\(s\) aborted}} {

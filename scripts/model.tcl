@@ -70,21 +70,10 @@ namespace eval model {
     variable nend 150
     # the counted window ends at the last clock edge before this time (s): 150 cycles after en at 1 us
     variable tend 76e-6
-    # start-up lines of each ngspice run (those of signoff's own runs)
-    variable spiceinit {
-        set num_threads=1
-        set ng_nomodcheck
-        set norefvalue
-        set numdgt=10
-        set ngbehavior=hsa
-    }
 }
 
 proc model::env {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        wave::fail "$name is not set: the bench runs under signoff (signoff sim CONFIG BENCH)"
-    }
-    return $::env($name)
+    wave::env $name "the bench runs under signoff (signoff sim CONFIG BENCH)"
 }
 
 # The figures "name = value" of a text, for the names asked; each must be there once with one finite
@@ -105,7 +94,6 @@ proc model::figures {text names what} {
 # match once. Returns the run's folder.
 proc model::spice {name deck subs} {
     variable root
-    variable spiceinit
     set dir [file join [env SIGNOFF_DIR] $name]
     file delete -force $dir
     file mkdir $dir
@@ -132,9 +120,7 @@ proc model::spice {name deck subs} {
     set fh [open [file join $dir $deck] w]
     puts $fh [join $out \n]
     close $fh
-    set fh [open [file join $dir .spiceinit] w]
-    foreach line [split [string trim $spiceinit] \n] { puts $fh [string trim $line] }
-    close $fh
+    wave::spiceinit $dir
     set here [pwd]
     cd $dir
     try {

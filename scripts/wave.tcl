@@ -14,6 +14,38 @@ namespace eval wave {
     namespace export crossings sample
 }
 
+# The start-up lines of each ngspice run that a script makes itself (scripts/model.tcl,
+# scripts/dec_flow.tcl), those of signoff's own runs: one thread, no model check, no reference value.
+namespace eval wave {
+    variable spiceinit {set num_threads=1 set ng_nomodcheck set norefvalue set numdgt=10 set ngbehavior=hsa}
+}
+
+# Write those lines as DIR/.spiceinit, one a line.
+proc wave::spiceinit {dir} {
+    variable spiceinit
+    set fh [open [file join $dir .spiceinit] w]
+    foreach {verb setting} $spiceinit { puts $fh "$verb $setting" }
+    close $fh
+}
+
+# The value of the environment variable NAME, which must be set and not empty; WHY is added to the
+# error.
+proc wave::env {name {why ""}} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        fail "$name is not set[expr {$why eq "" ? "" : ": $why"}]"
+    }
+    return $::env($name)
+}
+
+# The whole text of a file that must be there and readable.
+proc wave::readtext {file} {
+    if {![file isfile $file] || ![file readable $file]} { fail "cannot read $file" }
+    set fh [open $file]
+    set text [::read $fh]
+    close $fh
+    return $text
+}
+
 # Throw a measurement error; the command line turns it into "error: ...".
 proc wave::fail {msg} {
     return -code error -errorcode {PLARVO MEASURE} $msg

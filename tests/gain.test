@@ -1,7 +1,7 @@
 # gain.test -- known answers for the gain bench's phase measurement (scripts/model.tcl, model::phase
 # and model::measure; design review R5): the VCO's phase from interpolated rising crossings, and one
 # copy's record of benches/gain.sp (clock, y and the VCO's output) read into a count, a phase, a
-# frequency and a window.
+# frequency and a window; and the start-up file and environment of the benches' own block runs.
 #
 # The synthetic records are piecewise linear with short ramps, so that each crossing of vdd/2 lies at
 # a ramp's centre, exactly, whatever the irregular time grid; the VCO then has a known phase at every
@@ -88,5 +88,25 @@ test measure-1.5 {a record with too few clock edges for the window is an error} 
 test measure-1.6 {a copy that the record does not hold is an error} -body {
     model::measure $gainrec 1 1.8
 } -returnCodes error -match glob -result {*v(clk1)*}
+
+# --- the block runs' start-up file and environment (scripts/wave.tcl) ------------------------------
+
+test spiceinit-1.1 {each ngspice run of the benches' own gets signoff's start-up lines, one thread} {
+    set dir [support::tmpfile init]
+    file mkdir $dir
+    wave::spiceinit $dir
+    set fh [open [file join $dir .spiceinit]]
+    set text [read $fh]
+    close $fh
+    set text
+} "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+test env-1.1 {a required variable that is not set is an error, with the reason given} -body {
+    unset -nocomplain ::env(PLARVO_TEST_UNSET)
+    model::env PLARVO_TEST_UNSET
+} -returnCodes error -result {PLARVO_TEST_UNSET is not set: the bench runs under signoff (signoff sim CONFIG BENCH)}
+test env-1.2 {a set variable is returned as it is} -body {
+    set ::env(PLARVO_TEST_SET) /some/dir
+    wave::env PLARVO_TEST_SET
+} -cleanup { unset -nocomplain ::env(PLARVO_TEST_SET) } -result /some/dir
 
 cleanupTests
