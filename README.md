@@ -84,8 +84,8 @@ plarvo_bias.png and plarvo_buf.png.
 ## Results
 
 Figures of the run `make test` (`.ci/run`, in a fresh clone beside the shared documents, with an empty
-HOME, on this project's 8-core machine) at commit ef79ca0 on 2026-12-22 (later commits change only
-documents, comments and the pending list's text); the sign-off tool's own tables of that run are build/signoff/CONFIG/spec/table.md.
+HOME, on this project's 8-core machine) at commit 537f230 on 2026-12-22 (later commits change only
+documents and the pending list's wording); the sign-off tool's own tables of that run are build/signoff/CONFIG/spec/table.md.
 The run's verdict was SIGNOFF PASS for every configuration: signoff/plarvo.toml (the locked rows, goals
 and planted faults), signoff/plarvo_crossings.toml and each drawn cell's configuration. The stretch row
 sndr_high_stretch is missed at two corners (a stretch row does not fail the sign-off) and stands on
@@ -180,13 +180,15 @@ their extraction (kit_cells_extracted, review L6).
 ### Run time
 
 Measured in the same run, the benches spread by signoff over 8 cores, one thread a run, each from its run
-folder's first and last file times: counts 3.8 to 4.0 minutes a run (six runs), gain 4.4 to 5.0 (three),
-model 3.8 to 4.2 (three), dec_flow 4.9 (one), fit 0.74 to 0.85 (six), startup 0.36 to 0.43, noise 0.13
-to 0.15, gm_ratio 0.05 to 0.14 a sample (61 runs), dec_bench 0.24, dec_reset 0.01, the drawn cells' own
+folder's first and last file times: counts 3.8 to 4.4 minutes a run (six runs), gain 4.0 to 4.5 (three),
+model 3.5 to 3.7 (three), dec_flow 4.5 (one), fit 0.75 to 0.95 (six), startup 0.36 to 0.39, noise 0.14
+to 0.19, gm_ratio 0.05 to 0.16 a sample (61 runs), dec_bench 0.22, dec_reset 0.01, the drawn cells' own
 benches under 0.05; the planted faults' reruns (the model bench at three corners after the
-transconductor's rebuild, noise_low at six, dec_bench) 510 seconds of wall time. The whole `.ci/run`
-took 24 minutes 34 seconds of wall time and 95.4 core-minutes (the user and system time of the run),
-within the 180 core-minutes of the budget.
+transconductor's rebuild, noise_low at six, dec_bench) 490 seconds of wall time. The whole `.ci/run`
+took 24 minutes 14 seconds of wall time and 96.0 core-minutes (the user and system time of the run),
+within the 180 core-minutes of the budget. The run before it, at ef79ca0 (the same circuits, benches and
+figures; the scripts' shared helpers moved into scripts/wave.tcl after it), took 24 minutes 34 seconds
+and 95.4 core-minutes.
 
 ## Design notes
 
