@@ -10,7 +10,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BENCHES := counts startup noise fit gm_ratio optable
 
 .PHONY: all netlist layout extracted layout-png channel test tcltest signoff pending optable crossings mismatch dec \
-  dec-flow char char-gain char-iref char-model char-startup plots clean $(BENCHES:%=bench-%)
+  dec-flow char char-gain char-iref char-model char-startup char-mismatch plots clean $(BENCHES:%=bench-%)
 
 all: netlist layout extracted
 
@@ -150,6 +150,15 @@ build/char/model.done: $(CHARDEPS)
 	  build/char/model/spec/model/{} build/char/fs > build/char/fs/{}.log 2>&1; echo "done {} (exit $$?)"' | tee build/char/fs/done.log
 	@! grep -v 'exit 0' build/char/fs/done.log || { cat build/char/fs/*.log; exit 1; }
 	@touch $@
+
+# Offset and k_d2 under mismatch on the drawn core, outside `make char`: char_fit at tt, 1.8 V, 27 C in
+# both ranges with 20 fixed-seed mismatch samples (40 runs, about 34 single-core minutes, 5 minutes on 8
+# cores); the table goes to build/char/mismatch.md.
+char-mismatch: $(CHARDEPS)
+	@rm -rf build/char/mismatch; mkdir -p build/char
+	signoff sim char/char.toml char_fit --corner tt --at rng=0,1 --at vdd=1.8 --at temp=27 --samples 20 -j 8 \
+	  --out build/char/mismatch > build/char/mismatch.log 2>&1 || { tail -20 build/char/mismatch.log; exit 1; }
+	tclsh scripts/char.tcl mismatch build/char/mismatch | tee build/char/mismatch.md
 
 build/char/startup.log: build/char/model.done benches/model_startup.sv
 	tclsh scripts/char.tcl startup build/char/model/spec/model/tt build/char/startup > $@.tmp || { cat $@.tmp; exit 1; }

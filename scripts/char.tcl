@@ -44,6 +44,12 @@
 #       The model bench's tone record of the range (RUNDIR/tone_RANGE/words.txt) as a spectrum,
 #       through scripts/sndr.tcl's measurement (sndr::spectrum): OUTFILE gets "f_hz dbc" lines.
 #
+#   tclsh scripts/char.tcl mismatch DIR
+#       The mismatch run of char_fit at tt in both ranges (signoff sim char/char.toml char_fit --corner
+#       tt --at rng=0,1 --samples 20, output folder DIR): each range's f0 spread and input-referred
+#       offset, k_d2 and the second harmonic it gives, the SDR; and the spread of f0(high) - f0(low)
+#       over the samples. A Markdown table.
+#
 #   tclsh scripts/char.tcl report DIR
 #       The tables of doc/characterization.md (Markdown, on stdout) from DIR: DIR/gain and DIR/iref
 #       (signoff sim outputs of char_fit), DIR/fs/CORNER.log (the model subcommand's output for each
@@ -441,6 +447,69 @@ proc char::sensitivity {xlo ylo xnom ynom xhi yhi} {
     return [expr {100.0 * ($yhi - $ylo) / (($xhi - $xlo) * $ynom)}]
 }
 
+# ---- mismatch: char_fit with fixed-seed mismatch samples in both ranges ---------------------------
+
+# Mean and sample standard deviation of a list of at least two numbers.
+proc char::meansd {xs} {
+    set n [llength $xs]
+    if {$n < 2} { wave::fail "$n values, need at least 2 for a standard deviation" }
+    set m [expr {[tcl::mathop::+ {*}$xs] / double($n)}]
+    set q 0.0
+    foreach x $xs { set q [expr {$q + ($x - $m) * ($x - $m)}] }
+    return [list $m [expr {sqrt($q / ($n - 1))}]]
+}
+
+# The mismatch run of char_fit (signoff sim char/char.toml char_fit --at rng=0,1 --samples N: run
+# folders ..._sample_S under DIR/spec/char_fit): for each range, f0 (least, greatest, mean, sigma), the
+# input-referred offset's sigma, sigma(f0) / mean(f0 k_d1), the least and greatest k_d2 with its sigma,
+# the largest second harmonic at full scale A |k_d2| / (2 k_d1), the least and greatest SDR at full
+# scale; and the sigma over the samples of f0(high) - f0(low), the part of the offset that the two
+# ranges do not share (each sample's seed draws the same devices in both ranges). Every sample must
+# have run in both ranges. Returns Markdown lines.
+proc char::mismatch {dir} {
+    set byrange [dict create 0 {} 1 {}]
+    foreach log [lsort [glob -nocomplain -directory [file join $dir spec char_fit] *_sample_*/command.log]] {
+        if {![regexp {_sample_(\d+)$} [file tail [file dirname $log]] -> sample]} { continue }
+        set f [logfigures [readtext $log] $log]
+        need $f {rng span_v f0 k_d1 k_d2 sdr_db gain_hz_per_v} $log
+        set rng [expr {int(round([dict get $f rng]))}]
+        if {![dict exists $byrange $rng]} { wave::fail "$log: range [dict get $f rng]" }
+        if {[dict exists $byrange $rng $sample]} { wave::fail "sample $sample of range $rng twice" }
+        dict set byrange $rng $sample $f
+    }
+    set s0 [lsort -integer [dict keys [dict get $byrange 0]]]
+    set s1 [lsort -integer [dict keys [dict get $byrange 1]]]
+    if {[llength $s0] < 2 || $s0 ne $s1} {
+        wave::fail "the samples of the two ranges differ or are too few: {$s0} and {$s1}"
+    }
+    set out {}
+    lappend out "| range | samples | f0 least to greatest (kHz) | f0 sigma (kHz) | offset sigma (mV) | offset sigma (% of full scale) | k_d2 least to greatest (1/V^2) | k_d2 sigma | largest second harmonic at full scale (dBc) | SDR at full scale (dB) |"
+    lappend out "|---|---|---|---|---|---|---|---|---|---|"
+    foreach rng {0 1} tag {low high} {
+        set runs [dict values [dict get $byrange $rng]]
+        set f0s [lmap r $runs { dict get $r f0 }]
+        set k2s [lmap r $runs { dict get $r k_d2 }]
+        set sdrs [lmap r $runs { dict get $r sdr_db }]
+        lassign [meansd $f0s] f0m f0sd
+        lassign [meansd [lmap r $runs { dict get $r gain_hz_per_v }]] gm
+        lassign [meansd $k2s] -> k2sd
+        set span [dict get [lindex $runs 0] span_v]
+        set hd2 [tcl::mathfunc::max {*}[lmap r $runs {
+            expr {$span * abs([dict get $r k_d2]) / (2.0 * abs([dict get $r k_d1]))} }]]
+        set off [expr {$f0sd / $gm}]
+        lappend out [format "| %s | %d | %.1f to %.1f | %.2f | %.3g | %.2f | %.3g to %.3g | %.3g | %.1f | %.1f to %.1f |" \
+                $tag [llength $runs] [expr {[tcl::mathfunc::min {*}$f0s] / 1e3}] \
+                [expr {[tcl::mathfunc::max {*}$f0s] / 1e3}] [expr {$f0sd / 1e3}] [expr {$off * 1e3}] \
+                [expr {100.0 * $off / $span}] [tcl::mathfunc::min {*}$k2s] [tcl::mathfunc::max {*}$k2s] $k2sd \
+                [expr {20.0 * log10($hd2)}] [tcl::mathfunc::min {*}$sdrs] [tcl::mathfunc::max {*}$sdrs]]
+    }
+    set d [lmap s $s0 { expr {[dict get $byrange 1 $s f0] - [dict get $byrange 0 $s f0]} }]
+    lassign [meansd $d] -> dsd
+    lappend out "" [format "f0(high) - f0(low), the same sample: sigma %.3f kHz over %d samples." \
+            [expr {$dsd / 1e3}] [llength $s0]]
+    return $out
+}
+
 proc char::report {dir} {
     set out {}
     # 1. gain over supply and temperature at tt
@@ -548,7 +617,8 @@ proc char::cli {argv} {
         plotdata { if {[llength $args] != 2} { wave::fail "usage: char.tcl plotdata RUNDIR OUTDIR" }; plotdata {*}$args }
         spectrum { if {[llength $args] != 3} { wave::fail "usage: char.tcl spectrum RUNDIR RANGE OUTFILE" }; spectrum {*}$args }
         report { if {[llength $args] != 1} { wave::fail "usage: char.tcl report DIR" }; puts [report {*}$args] }
-        default { wave::fail "usage: char.tcl fit|model|plotdata|startup|spectrum|report ..." }
+        mismatch { if {[llength $args] != 1} { wave::fail "usage: char.tcl mismatch DIR" }; puts [join [mismatch {*}$args] \n] }
+        default { wave::fail "usage: char.tcl fit|model|plotdata|startup|spectrum|report|mismatch ..." }
     }
 }
 

@@ -1,6 +1,7 @@
 # char.test -- known answers for scripts/char.tcl, the range characterization's measurements: the
 # words to discard after en (analysis, and benches/model_startup.sv in Icarus), the settled-word check,
-# the sensitivity to I_ref, the noise terms' densities, and the figures read from a log.
+# the sensitivity to I_ref, the noise terms' densities, the figures read from a log and the mismatch
+# run's table.
 # Missing iverilog or vvp is an error, so the Icarus tests fail rather than skip.
 
 package require tcltest 2
@@ -144,4 +145,47 @@ test char-6.4 {model_startup: no start-up, first word at edge 500: two words off
 } {500 2 2 1}
 
 support::cleanup
+# ---- mismatch: the char_fit mismatch run's table ----------------------------------------------------
+# Three samples in each range. Low range: f0 470, 472, 468 kHz (sigma 2 kHz), gain f0 k_d1 with k_d1 7.5,
+# 3.525 MHz/V on average (offset sigma 0.567 mV, 2.27 % of 25 mV), k_d2 0.1, -0.1, 0 (sigma 0.1), k_d1 7.5: second harmonic
+# 0.025 x 0.1 / 15 = 1.67e-4, -75.6 dBc. High range f0 100, 100, 300 Hz above the low range's: the
+# difference's sigma 0.115 kHz.
+proc mmrun {root rng sample f0 k2 sdr} {
+    set dir [file join $root spec char_fit tt_rng_${rng}.0_temp_27.0_vdd_1.8_sample_$sample]
+    file mkdir $dir
+    set span [expr {$rng ? 0.25 : 0.025}]
+    set kd1 [expr {$rng ? 0.75 : 7.5}]
+    set fh [open [file join $dir command.log] w]
+    puts $fh "char_fit: corner tt, range $rng"
+    foreach {k v} [list rng $rng span_v $span f0 $f0 k_d1 $kd1 k_d2 $k2 k_d3 0 sdr_db $sdr \
+            gain_hz_per_v [expr {$f0 * $kd1}]] {
+        puts $fh "$k = $v"
+    }
+    close $fh
+}
+proc mmcase {{drop {}}} {
+    set root [support::tmpfile mismatch]
+    foreach s {1 2 3} f0 {470000 472000 468000} d {100 100 300} k2 {0.1 -0.1 0} sdr {80 81 82} {
+        mmrun $root 0 $s $f0 $k2 $sdr
+        if {$s ne $drop} { mmrun $root 1 $s [expr {$f0 + $d}] [expr {$k2 / 100}] $sdr }
+    }
+    return $root
+}
+test char-7.1 {mismatch: the low range's spread, offset, k_d2 and second harmonic} {
+    set lines [char::mismatch [mmcase]]
+    set low [lsearch -inline $lines "| low |*"]
+    regexp {^\| low \| 3 \| 468.0 to 472.0 \| 2.00 \| (\S+) \| (\S+) \| -0.1 to 0.1 \| 0.1 \| (\S+) \| 80.0 to 82.0 \|$} \
+        $low -> off pct hd2
+    list [near $off 0.567 1e-3] [near $pct 2.27 1e-3] $hd2
+} {1 1 -75.6}
+test char-7.2 {mismatch: the spread of f0(high) - f0(low) over the same samples} {
+    lindex [char::mismatch [mmcase]] end
+} {f0(high) - f0(low), the same sample: sigma 0.115 kHz over 3 samples.}
+test char-7.3 {mismatch: a sample missing from one range is an error} -body {
+    char::mismatch [mmcase 2]
+} -returnCodes error -match glob -result {*samples of the two ranges differ*}
+test char-7.4 {mismatch: a folder with no runs is an error} -body {
+    char::mismatch [support::tmpfile empty]
+} -returnCodes error -match glob -result {*samples of the two ranges differ or are too few*}
+
 cleanupTests

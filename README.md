@@ -278,7 +278,8 @@ and timing, as the dec_flow bench runs them), `make signoff`, `make tcltest`,
 and outside CI `make crossings` (the short benches at the twenty crossings of char/crossings.toml, with
 their table), `make mismatch` (20 fixed-seed samples at tt of the noise and fit benches), `make char`
 (the range characterization of doc/characterization.md, about 42 single-core minutes; parts `char-gain`,
-`char-iref`, `char-model`, `char-startup`) and `make plots` (the datasheet's curves in doc/plots, from
+`char-iref`, `char-model`, `char-startup`), `make char-mismatch` (offset and k_d2 under 20 mismatch
+samples in both ranges, about 34 single-core minutes) and `make plots` (the datasheet's curves in doc/plots, from
 scripts/plots.gp). The block benches ring_fit, gm_alone, frontend_ic and startup_samples run from
 char/crossings.toml with `signoff sim`.
 

@@ -108,23 +108,32 @@ ss_1v62_0c --at vdd=1.62`, 1.9 core-minutes).
 
 ## 4. Offset and k_d2 under mismatch
 
-From the corners work's run, not rerun here: `make mismatch` at commit 22f95bc (schematic netlists with
-estimated wire loads; 20 fixed-seed samples at tt, 1.8 V, 27 C; the project's Crossings record, section
-"Mismatch at tt"):
+On the drawn core, in both ranges: `make char-mismatch` (`signoff sim char/char.toml char_fit --corner tt
+--at rng=0,1 --at vdd=1.8 --at temp=27 --samples 20 -j 8`, then `tclsh scripts/char.tcl mismatch
+build/char/mismatch`), run on 2026-12-22 at commit f8dac4c with the circuits and benches of 537f230
+(the sign-off run's); 20 fixed-seed mismatch samples at tt, 1.8 V, 27 C, each sample's seed the same in
+both ranges; 40 fit decks, 33.9 core-minutes (5.2 minutes on 8 cores). Extracted core as above.
 
-- zero-input f0, low range (noise bench): 465.5 to 482.0 kHz, sigma 3.99 kHz (0.84 %) about 475.3 kHz.
-  Input-referred at the low range's gain at tt (3.492 MHz/V, table 1) that is an offset of 1.14 mV
-  sigma, 4.6 % of the 25 mV full scale;
-- f0 of the high range's fit: 464.2 to 500.1 kHz, sigma 9.05 kHz, which at the high range's 0.3503 MHz/V
-  is 25.8 mV sigma (10 % of full scale);
-- k_d2 (high range): -0.00068 to 0.00144 /V^2, sigma 0.00055 /V^2, a second harmonic at 250 mV of at most
-  A k_d2 / (2 k_d1) = 2.4e-4 (-72 dBc); k_d3 -0.0020 to 0.0065 /V^3; sdr_high 72.2 to 93.4 dB.
+| range | samples | f0 least to greatest (kHz) | f0 sigma (kHz) | offset sigma (mV) | offset sigma (% of full scale) | k_d2 least to greatest (1/V^2) | k_d2 sigma | largest second harmonic at full scale (dBc) | SDR at full scale (dB) |
+|---|---|---|---|---|---|---|---|---|---|
+| low | 20 | 459.2 to 482.4 | 7.22 | 2.07 | 8.26 | -0.105 to 0.103 | 0.0503 | -75.0 | 73.6 to 84.0 |
+| high | 20 | 459.3 to 482.2 | 7.13 | 20.4 | 8.14 | -0.00142 to 0.000279 | 0.000478 | -72.5 | 72.1 to 94.1 |
 
-Open: the high range's f0 spreads 2.3 times the low range's in that run, while the offsets that do not
-depend on the range (tails, mirror, ring) would move both alike; the two come from different benches
-(the fit's constant term and the noise bench's transient). A rerun of `make mismatch` on the drawn core,
-with the fit deck in both ranges (char_fit with --samples 20), would settle it (about 45 core-minutes);
-it was not run here.
+f0(high) - f0(low), the same sample: sigma 0.324 kHz over 20 samples.
+
+- The zero-input f0 spreads alike in both ranges (7.2 kHz sigma, 1.5 % of f0), and a sample's f0 moves
+  together in the two (its difference has a sigma of 0.32 kHz): the offset is set by the current
+  mismatches that no range changes (the transconductor's two tails and the mirror, which subtract
+  I_T - i from I_T + i, the centre current I_0, the ring), not by the pair's threshold mismatch, which
+  the degeneration divides. Referred to the input through each range's gain it is 2.07 mV in the low
+  range and 20.4 mV in the high range, about 8 % of full scale in both (untrimmed).
+- k_d2 under mismatch gives a second harmonic of at most -75.0 dBc (low) and -72.5 dBc (high) at full
+  scale, and the SDR at full scale stays at 72.1 dB or more: at tt the mismatch is not what limits the
+  linearity (the process and temperature corners' bow is; section 3).
+- An earlier run on the schematic (`make mismatch` at 22f95bc, the project's Crossings record, section
+  "Mismatch at tt") found a f0 sigma of 3.99 kHz from the noise bench's transient (low range) and
+  9.05 kHz from the fit bench (high range), different benches of different netlists; the run above, the
+  same deck in both ranges on the drawn core, replaces it here.
 
 ## 5. Output to discard after en
 

@@ -84,9 +84,10 @@ From the project's Range characterization (doc folder), all on 2026-12-22: "mode
 char-model` (`signoff sim signoff/plarvo.toml model` at the three locked corners, each at its own supply
 and temperature, at commit 7f5c6ae, then scripts/char.tcl model at 8490d7c); "gain sweep" and "I_ref
 sweep" are `make char-gain` and `make char-iref` (char/char.toml's char_fit at tt, commit 8490d7c, the
-circuits and benches of 7f5c6ae); "mismatch" is `make mismatch` at 22f95bc (schematic). Extracted: the
-core's five cells from their extraction, the kit's cells from their netlists. Model: the real-number model
-parameterised by the same corner's block runs.
+circuits and benches of 7f5c6ae); "mismatch" is `make char-mismatch` at f8dac4c (the circuits of
+537f230, 20 fixed-seed samples in each range). Extracted: the core's five cells from their extraction,
+the kit's cells from their netlists. Model: the real-number model parameterised by the same corner's
+block runs.
 
 | parameter | conditions | ss_1v62_0c | tt | ff_1v98_70c | unit | source (run) |
 |---|---|---|---|---|---|---|
@@ -102,7 +103,8 @@ parameterised by the same corner's block runs.
 | SNDR, low range, 1 Hz to 250 Hz | 10 Hz, 25 mV peak - 1 dB (row sndr_low's figure, not a sign-off run) / at 25 mV peak | 58.4 / 57.5 | 70.2 / 71.0 | 55.4 / 54.4 | dB | model (model bench; scripts/char.tcl model) |
 | SNDR, high range, 1 Hz to 250 Hz | 10 Hz, 250 mV peak - 1 dB / at 250 mV peak | 57.8 / 56.9 | 70.3 / 71.2 | 54.7 / 53.7 | dB | model (model bench; scripts/char.tcl model) |
 | Input-referred noise, high range, 1 Hz to 250 Hz (ESTIMATE) | as the low range's | 55.2 | 47.6 | 40.0 | uVrms | extracted (model bench) |
-| Input-referred offset, 1 sigma, low / high range | f0 spread under 20 mismatch samples over the gain at tt | | 1.14 / 25.8 | | mV | schematic (mismatch), open (Range characterization, section 4) |
+| Input-referred offset, 1 sigma, low / high range | f0 spread under 20 mismatch samples over the gain at tt, 1.8 V, 27 C; untrimmed | | 2.07 / 20.4 | | mV | extracted (mismatch: `make char-mismatch` at f8dac4c) |
+| Second harmonic under mismatch, low / high range | the worst of the 20 samples, at full scale, tt | | -75.0 / -72.5 | | dBc | extracted (mismatch) |
 | Range gain ratio from the VCO's gains | gain sweep, nine supply and temperature points at tt | | 9.935 to 9.995 | | - | extracted (gain sweep) |
 
 ## Interface requirements
@@ -180,5 +182,4 @@ between the supply ends at the locked corners and up to 2.4 % at the crossings a
 (f0_supply); the counts are not yet checked against the VCO's phase (counts_phase; the gain bench checks
 its own counts against the phase); the start-up benches do not yet check that inner nodes stay within the
 rails (startup_nodes); the kit's cells are simulated from their netlists, not their extraction
-(kit_cells_extracted). The high range's offset under mismatch (above) is open in the Range
-characterization, section 4.
+(kit_cells_extracted).
