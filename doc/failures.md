@@ -22,6 +22,13 @@ sign-off figures are in the README's results table.
 
 ## Model and gain benches
 
+- **The gain bench gave no value at ss_1v62_0c** (the CI run at 7f5c6ae: "time 7.45e-5 outside the
+  VCO's crossings"). Cause: the run ended at 76 us, 150 cycles after en, and the window's last phase point
+  lies at the third-last clock edge (74.5 us); at ss the VCO's period at -0.4 of full scale is about
+  3 us, so its last rising crossing could fall before that point, and the phase there can't be
+  interpolated. Fix: the run goes on to 82 us and the window is the last 128 clock edges before 76 us,
+  as before (benches/gain.sp, scripts/model.tcl); gain_err_pct at ss_1v62_0c then -0.02 and +0.12 %
+  (signoff sim), with known-answer tests of the window (tests/gain.test).
 - **A circuit fault for the model bench that stopped the ring.** The range switch of plarvo_gm wired
   across the pair's sources (schematic and layout script patched together, R_l's two units left
   hanging): at tt the low range's fit found no VCO crossing after 8 us (the control current went past
