@@ -84,7 +84,7 @@ plarvo_bias.png and plarvo_buf.png.
 ## Results
 
 Figures of the run `make test` (`.ci/run`, in a fresh clone beside the shared documents, with an empty
-HOME, on this project's 8-core machine) at commit 537f230 on 2026-12-22 (later commits change only
+HOME, on this project's 8-core machine) at commit 4ce7850 on 2026-12-22 (later commits change only
 documents and the pending list's wording); the sign-off tool's own tables of that run are build/signoff/CONFIG/spec/table.md.
 The run's verdict was SIGNOFF PASS for every configuration: signoff/plarvo.toml (the locked rows, goals
 and planted faults), signoff/plarvo_crossings.toml and each drawn cell's configuration. The stretch row
@@ -180,15 +180,15 @@ their extraction (kit_cells_extracted, review L6).
 ### Run time
 
 Measured in the same run, the benches spread by signoff over 8 cores, one thread a run, each from its run
-folder's first and last file times: counts 3.8 to 4.4 minutes a run (six runs), gain 4.0 to 4.5 (three),
-model 3.5 to 3.7 (three), dec_flow 4.5 (one), fit 0.75 to 0.95 (six), startup 0.36 to 0.39, noise 0.14
-to 0.19, gm_ratio 0.05 to 0.16 a sample (61 runs), dec_bench 0.22, dec_reset 0.01, the drawn cells' own
+folder's first and last file times: counts 4.1 to 4.5 minutes a run (six runs), gain 4.4 to 5.3 (three),
+model 4.0 to 4.2 (three), dec_flow 5.2 (one), fit 0.76 to 0.94 (six), startup 0.40 to 0.46, noise 0.13
+to 0.23, gm_ratio 0.05 to 0.12 a sample (61 runs), dec_bench 0.27, dec_reset 0.01, the drawn cells' own
 benches under 0.05; the planted faults' reruns (the model bench at three corners after the
-transconductor's rebuild, noise_low at six, dec_bench) 490 seconds of wall time. The whole `.ci/run`
-took 24 minutes 14 seconds of wall time and 96.0 core-minutes (the user and system time of the run),
-within the 180 core-minutes of the budget. The run before it, at ef79ca0 (the same circuits, benches and
-figures; the scripts' shared helpers moved into scripts/wave.tcl after it), took 24 minutes 34 seconds
-and 95.4 core-minutes.
+transconductor's rebuild, noise_low at six, dec_bench) 536 seconds of wall time. The whole `.ci/run`
+took 26 minutes 22 seconds of wall time and 103.4 core-minutes (the user and system time of the run),
+within the 180 core-minutes of the budget. Two earlier runs of the same circuits and benches gave the
+same figures: at ef79ca0 (before the scripts' shared helpers moved into scripts/wave.tcl) in 95.4
+core-minutes, and at 537f230 (before the mismatch characterization's script) in 96.0.
 
 ## Design notes
 
@@ -232,6 +232,23 @@ and 95.4 core-minutes.
 - The drawn cells keep each schematic device's W and L; their finger counts follow the drawing (the
   kit's latch-up rules want every diffusion within 15 um of a tap, so the long devices have one finger
   or a few a guard ring), and the schematics' nf were set to match.
+- The model (model/plarvo_channel_model.sv) takes at each corner what that corner's block runs give: f0
+  and k_d1 to k_d3 from the nine-point fit of each range, and its noise as white plus 1/f densities
+  fitted to the noise estimate's input-referred density (twelve first-order sections from 0.1 Hz to
+  31.6 kHz, drawn every 16 clocks from a seeded Gaussian source), so the model bench's SNDR is the
+  transistors' distortion and the estimate's noise through the converter's and decimator's own
+  arithmetic. Its conversion gain agrees with the whole channel's on transistors within 0.33 % at every
+  corner (gain bench, from the VCO's phase; design review R5).
+- The decimator (rtl/plarvo_sinc2.sv) is a two-stage cascaded integrator-comb, R = 1000, in 21-bit
+  wrap-around arithmetic (R^2 = 10^6 needs 20 bits; one spare): a word is the triangular-weighted sum of
+  the last 1999 bits, which the self-checking bench computes directly as its reference. Every register
+  is reset, and the integrators take 0 for three clocks after reset, since the converter's kit
+  flip-flops have none (review R11).
+- y leaves the converter on the falling clock edge, so the decimator has half a period of setup and of
+  hold on it; the flow constrains y with the converter's delays measured on transistors at ss, 1.62 V
+  and ff, 1.98 V (0.135 to 0.505 ns after the falling edge; review S3). The kit has no Liberty at the
+  specification's corners: the flow times ss, 100 C, 1.60 V and ff, -40 C, 1.95 V, the nearest beyond
+  each end (flow/config.mk).
 
 ## Key parameters
 
