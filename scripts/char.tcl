@@ -89,10 +89,6 @@ proc char::logfigures {text what} {
     return $out
 }
 
-proc char::readtext {file} {
-    wave::readtext $file
-}
-
 proc char::need {figs names what} {
     foreach n $names {
         if {![dict exists $figs $n]} { wave::fail "$what printed no $n" }
@@ -160,13 +156,6 @@ proc char::noisedensity {f core n_st n_ir n_jt f0 kd1 {fs 2.0e6}} {
             jitter [expr {sqrt($s_jt)}] quant [expr {sqrt($s_q)}] total [expr {sqrt($tot)}]]
 }
 
-proc char::writefile {file text} {
-    file mkdir [file dirname $file]
-    set fh [open $file w]
-    puts -nonewline $fh $text
-    close $fh
-}
-
 # The model bench's tone at amplitude amp (V) with parameters p (f0 k_d1 k_d2 k_d3 s_w k_f): SNDR dB.
 proc char::tone {dir rng amp p} {
     variable root
@@ -204,7 +193,7 @@ proc char::blocks {rundir rng bench cells} {
     if {abs([dict get $k f0] / [dict get $bench f0_$tag] - 1.0) > 1e-6} {
         wave::fail "$corner $tag: the refit's f0 [dict get $k f0] differs from the bench's [dict get $bench f0_$tag]"
     }
-    set nlog [readtext [file join $rundir noise_$tag run.log]]
+    set nlog [wave::readtext [file join $rundir noise_$tag run.log]]
     set terms [model::figures $nlog {core_uvrms iref_term_uvrms jitter_uvrms quant_uvrms f0 k_d1 p_ring_uw} \
             "noise deck at $corner, $tag range"]
     set est [noise::estimate $nlog $cells]
@@ -219,8 +208,8 @@ proc char::blocks {rundir rng bench cells} {
 
 proc char::model {rundir outdir} {
     set corner [file tail [file normalize $rundir]]
-    set bench [logfigures [readtext [file join $rundir command.log]] "model bench at $corner"]
-    set cells [readtext [file join $rundir cells.spice]]
+    set bench [logfigures [wave::readtext [file join $rundir command.log]] "model bench at $corner"]
+    set cells [wave::readtext [file join $rundir cells.spice]]
     puts "model: corner $corner"
     foreach rng {0 1} tag {low high} {
         set span [dict get $model::span $rng]
@@ -257,8 +246,8 @@ proc char::model {rundir outdir} {
 # noise_C_RANGE.dat (each term's input-referred density, nV/rtHz, at the noise deck's frequencies).
 proc char::plotdata {rundir outdir} {
     set corner [file tail [file normalize $rundir]]
-    set bench [logfigures [readtext [file join $rundir command.log]] "model bench at $corner"]
-    set cells [readtext [file join $rundir cells.spice]]
+    set bench [logfigures [wave::readtext [file join $rundir command.log]] "model bench at $corner"]
+    set cells [wave::readtext [file join $rundir cells.spice]]
     foreach rng {0 1} tag {low high} {
         set span [dict get $model::span $rng]
         set b [blocks $rundir $rng $bench $cells]
@@ -267,7 +256,7 @@ proc char::plotdata {rundir outdir} {
         foreach v [dict get $b inputs] f [dict get $b freqs] {
             append pts [format "%.6g %.6g\n" [expr {$v * 1e3}] [expr {$f / 1e3}]]
         }
-        writefile [file join $outdir vco_${corner}_$tag.dat] $pts
+        wave::writetext [file join $outdir vco_${corner}_$tag.dat] $pts
         set crv "# input_mv f_khz: the cubic fit, $corner, $tag range\n"
         for {set j -50} {$j <= 50} {incr j} {
             set v [expr {$span * $j / 50.0}]
@@ -275,7 +264,7 @@ proc char::plotdata {rundir outdir} {
                     + [dict get $k k_d3] * $v * $v * $v)}]
             append crv [format "%.6g %.6g\n" [expr {$v * 1e3}] [expr {$f / 1e3}]]
         }
-        writefile [file join $outdir vcofit_${corner}_$tag.dat] $crv
+        wave::writetext [file join $outdir vcofit_${corner}_$tag.dat] $crv
         set terms [dict get $b terms]
         set est [dict get $b est]
         set dens "# f_hz core starving iref jitter quant total, nV/rtHz, input-referred: $corner, $tag range\n"
@@ -288,7 +277,7 @@ proc char::plotdata {rundir outdir} {
             foreach n {core starving iref jitter quant total} { append dens [format " %.6g" [expr {1e9 * [dict get $nd $n]}]] }
             append dens \n
         }
-        writefile [file join $outdir noise_${corner}_$tag.dat] $dens
+        wave::writetext [file join $outdir noise_${corner}_$tag.dat] $dens
     }
     puts "plotdata: corner $corner, in $outdir"
 }
@@ -356,7 +345,7 @@ proc char::startup {rundir outdir} {
     variable latency
     variable startup_clocks
     variable enphases
-    set bench [logfigures [readtext [file join $rundir command.log]] "model bench"]
+    set bench [logfigures [wave::readtext [file join $rundir command.log]] "model bench"]
     need $bench {f0_low k_d1_low k_d2_low k_d3_low} "the model bench"
     set p [dict create f0 [dict get $bench f0_low] k_d1 [dict get $bench k_d1_low] \
             k_d2 [dict get $bench k_d2_low] k_d3 [dict get $bench k_d3_low]]
@@ -400,7 +389,7 @@ proc char::spectrum {rundir tag outfile} {
     set text "# f_hz dbc: the model bench's decimated tone record, [file tail [file normalize $rundir]], $tag\
             range, Hann window, relative to the tone's power\n"
     foreach {f p} $s { append text [format "%.6g %.4f\n" $f $p] }
-    writefile $outfile $text
+    wave::writetext $outfile $text
     set m [sndr::measure $words [expr {$model::fs / 1000.0}] $model::tone 1.0 250.0 $model::nout $model::skip]
     wave::report sndr_db [dict get $m sndr_db]
 }
@@ -411,7 +400,7 @@ proc char::spectrum {rundir tag outfile} {
 proc char::fitruns {dir} {
     set runs {}
     foreach log [lsort [glob -nocomplain -directory [file join $dir spec char_fit] */command.log]] {
-        set text [readtext $log]
+        set text [wave::readtext $log]
         if {![regexp -line {^char_fit: corner (\S+), range} $text -> corner]} {
             wave::fail "$log: no char_fit line (the run did not finish)"
         }
@@ -470,7 +459,7 @@ proc char::mismatch {dir} {
     set byrange [dict create 0 {} 1 {}]
     foreach log [lsort [glob -nocomplain -directory [file join $dir spec char_fit] *_sample_*/command.log]] {
         if {![regexp {_sample_(\d+)$} [file tail [file dirname $log]] -> sample]} { continue }
-        set f [logfigures [readtext $log] $log]
+        set f [logfigures [wave::readtext $log] $log]
         need $f {rng span_v f0 k_d1 k_d2 sdr_db gain_hz_per_v} $log
         set rng [expr {int(round([dict get $f rng]))}]
         if {![dict exists $byrange $rng]} { wave::fail "$log: range [dict get $f rng]" }
@@ -508,6 +497,17 @@ proc char::mismatch {dir} {
     lappend out "" [format "f0(high) - f0(low), the same sample: sigma %.3f kHz over %d samples." \
             [expr {$dsd / 1e3}] [llength $s0]]
     return $out
+}
+
+# One table row of corner c and range tag from the figures f: the names in order, each with the range's
+# suffix (_tag at the end, or in place of @), the one at index khz (a frequency) in kHz; fmt the
+# columns' formats after the corner's and the range's.
+proc char::row {f c tag names khz fmt} {
+    set names [lmap n $names { expr {[string match *@* $n] ? [string map [list @ $tag] $n] : "${n}_$tag"} }]
+    need $f $names $c
+    set v [lmap n $names {dict get $f $n}]
+    lset v $khz [expr {[lindex $v $khz] / 1e3}]
+    return [format "| %s | %s | $fmt |" $c $tag {*}$v]
 }
 
 proc char::report {dir} {
@@ -564,7 +564,7 @@ proc char::report {dir} {
     # 3 and 7. linearity and noise at the locked corners
     set fs {}
     foreach c {tt ss_1v62_0c ff_1v98_70c} {
-        set text [readtext [file join $dir fs $c.log]]
+        set text [wave::readtext [file join $dir fs $c.log]]
         if {![regexp -line "^model: corner $c\$" $text]} { wave::fail "$dir/fs/$c.log is not corner $c's" }
         dict set fs $c [logfigures $text "$dir/fs/$c.log"]
     }
@@ -573,13 +573,8 @@ proc char::report {dir} {
     lappend out "|---|---|---|---|---|---|---|---|---|---|"
     foreach c {tt ss_1v62_0c ff_1v98_70c} {
         foreach tag {low high} {
-            set f [dict get $fs $c]
-            need $f [list f0_$tag k_d1_$tag k_d2_$tag k_d3_$tag sdr_fit_${tag}_db sdr_model_fs_${tag}_db \
-                    sndr_model_fs_${tag}_db sndr_model_fs1db_${tag}_db] "$c"
-            lappend out [format "| %s | %s | %.1f | %.4f | %.4g | %.4g | %.1f | %.1f | %.1f | %.1f |" $c $tag \
-                    [expr {[dict get $f f0_$tag] / 1e3}] [dict get $f k_d1_$tag] [dict get $f k_d2_$tag] \
-                    [dict get $f k_d3_$tag] [dict get $f sdr_fit_${tag}_db] [dict get $f sdr_model_fs_${tag}_db] \
-                    [dict get $f sndr_model_fs_${tag}_db] [dict get $f sndr_model_fs1db_${tag}_db]]
+            lappend out [row [dict get $fs $c] $c $tag {f0 k_d1 k_d2 k_d3 sdr_fit_@_db sdr_model_fs_@_db
+                    sndr_model_fs_@_db sndr_model_fs1db_@_db} 0 "%.1f | %.4f | %.4g | %.4g | %.1f | %.1f | %.1f | %.1f"]
         }
     }
     lappend out ""
@@ -588,18 +583,14 @@ proc char::report {dir} {
     lappend out "|---|---|---|---|---|---|---|---|---|---|---|"
     foreach c {tt ss_1v62_0c ff_1v98_70c} {
         foreach tag {low high} {
-            set f [dict get $fs $c]
-            set names [lmap n {noise_core_uvrms noise_starving_uvrms noise_iref_term_uvrms noise_jitter_uvrms
-                    noise_quant_uvrms noise_est_uvrms noise_f0 noise_k_d1 noise_p_ring_uw} {string cat ${n}_$tag}]
-            need $f $names $c
-            set v [lmap n $names {dict get $f $n}]
-            lset v 6 [expr {[lindex $v 6] / 1e3}]
-            lappend out [format "| %s | %s | %.2f | %.2f | %.2f | %.3f | %.3f | %.2f | %.1f | %.3f | %.2f |" $c $tag {*}$v]
+            lappend out [row [dict get $fs $c] $c $tag {noise_core_uvrms noise_starving_uvrms noise_iref_term_uvrms
+                    noise_jitter_uvrms noise_quant_uvrms noise_est_uvrms noise_f0 noise_k_d1 noise_p_ring_uw} 6 \
+                    "%.2f | %.2f | %.2f | %.3f | %.3f | %.2f | %.1f | %.3f | %.2f"]
         }
     }
     lappend out ""
     # 5. start-up
-    set text [readtext [file join $dir startup.log]]
+    set text [wave::readtext [file join $dir startup.log]]
     set f [logfigures $text "$dir/startup.log"]
     need $f {discard_words_max discard_words_reset discard_clocks} "$dir/startup.log"
     lappend out "### Words to discard after en" "" "```"

@@ -71,14 +71,10 @@ namespace eval datasheet {
     }
 }
 
-proc datasheet::readtext {file} {
-    wave::readtext $file
-}
-
 # A report and its values: dict verdict, items (name -> {status text}), notes (list), inputs (list of
 # paths), values (row -> list of {where value unit netlist}), path.
 proc datasheet::load {path} {
-    if {[catch {json::json2dict [readtext $path]} r]} { wave::fail "$path: not a JSON report: $r" }
+    if {[catch {json::json2dict [wave::readtext $path]} r]} { wave::fail "$path: not a JSON report: $r" }
     foreach key {verdict checks inputs} {
         if {![dict exists $r $key]} { wave::fail "$path: no \"$key\"" }
     }
@@ -91,7 +87,7 @@ proc datasheet::load {path} {
     }
     set values [dict create]
     set csv [file join [file dirname $path] spec values.csv]
-    set lines [split [string trim [readtext $csv]] \n]
+    set lines [split [string trim [wave::readtext $csv]] \n]
     if {[lindex $lines 0] ne "row,where,value,unit,netlist"} { wave::fail "$csv: not signoff's values.csv header" }
     set n 1
     foreach line [lrange $lines 1 end] {
@@ -145,7 +141,7 @@ proc datasheet::extracted {rep} {
     return 1
 }
 
-proc datasheet::source {rep kind vals} {
+proc datasheet::origin {rep kind vals} {
     switch -- $kind {
         model { return "model" }
         gain { return "model against transistors" }
@@ -204,7 +200,7 @@ proc datasheet::table {run main cross} {
             set typ [lindex [spread $typv $f] 1]
             set unit [lindex $typv 0 2]
             if {$unit eq ""} { set unit "-" }
-            set src [source $rep $kind [concat $typv $lo $hi]]
+            set src [origin $rep $kind [concat $typv $lo $hi]]
             set sts [lsort -unique [list $st $stlo $sthi]]
             if {[llength $sts] == 1} { set sts [lindex $sts 0] } else { set sts [join $sts " / "] }
             lappend out "| $param | $cond | $mn | $typ | $mx | $unit | typ $limit; min $limlo, max $limhi | $sts | $src |"
@@ -215,7 +211,7 @@ proc datasheet::table {run main cross} {
         lassign [judged $rep $row] limit st
         set unit [lindex $vals 0 2]
         if {$unit eq ""} { set unit "-" }
-        lappend out "| $param | $cond | $mn | $typ | $mx | $unit | $limit | $st | [source $rep $kind $vals] |"
+        lappend out "| $param | $cond | $mn | $typ | $mx | $unit | $limit | $st | [origin $rep $kind $vals] |"
     }
     return [join $out \n]
 }
@@ -246,11 +242,9 @@ proc datasheet::cli {argv} {
     set file [lindex $files 0]
     set main [load [dict get $o -report]]
     set cross [load [dict get $o -crossings]]
-    set text [splice [readtext $file] [table $run $main $cross] \
+    set text [splice [wave::readtext $file] [table $run $main $cross] \
             "[dict get $o -report] and [dict get $o -crossings]"]
-    set fh [open $file w]
-    puts -nonewline $fh $text
-    close $fh
+    wave::writetext $file $text
     puts "datasheet: the table of $file from [dict get $o -report] and [dict get $o -crossings]"
 }
 

@@ -61,19 +61,6 @@ proc dec_flow::env {name} {
     wave::env $name
 }
 
-proc dec_flow::readfile {path what} {
-    if {![file isfile $path] || ![file readable $path]} {
-        wave::fail "no $what: $path"
-    }
-    set fh [open $path]
-    try { return [read $fh] } finally { close $fh }
-}
-
-proc dec_flow::writefile {path text} {
-    set fh [open $path w]
-    try { puts -nonewline $fh $text } finally { close $fh }
-}
-
 # The crossing of `dir` through `level` nearest before (side before) or after (side after) time t,
 # from a sorted list of crossings; "" when there is none.
 proc dec_flow::nearest {list t side} {
@@ -298,7 +285,7 @@ proc dec_flow::spice {work name process vdd temp cells} {
     file mkdir $dir
     set lib [file join [env PDK_ROOT] sky130A libs.tech ngspice sky130.lib.spice]
     if {![file isfile $lib]} { wave::fail "no kit model library $lib" }
-    set deck [readfile [file join $root benches dec_flow_y.sp] "bench deck"]
+    set deck [wave::readtext [file join $root benches dec_flow_y.sp]]
     set out [list "* dec_flow_y at $name: benches/dec_flow_y.sp (scripts/dec_flow.tcl)" \
             "* header of this run: the kit's ngspice models, section $process (signoff's header holds tt only)" \
             ".lib $lib $process" ".temp $temp" ".param vdd=$vdd" ".include $cells"]
@@ -308,10 +295,10 @@ proc dec_flow::spice {work name process vdd temp cells} {
         }
         lappend out $line
     }
-    writefile [file join $dir dec_flow_y.sp] [join $out \n]\n
+    wave::writetext [file join $dir dec_flow_y.sp] [join $out \n]\n
     wave::spiceinit $dir
     run $dir run.log "ngspice at $name" ngspice -b dec_flow_y.sp
-    set text [readfile [file join $dir run.log] "ngspice log"]
+    set text [wave::readtext [file join $dir run.log]]
     foreach pat {{^\s*Error} {timestep too small} {simulation\(s\) aborted}} {
         if {[regexp -line -nocase -- $pat $text line]} {
             wave::fail "ngspice at $name: $line ([file join $dir run.log])"
@@ -367,7 +354,7 @@ proc dec_flow::main {} {
             DESIGN_CONFIG=[file join $root flow config.mk] WORK_HOME=$fdir NUM_CORES=1]
     run $fdir vars.log "the flow's variables" {*}$make print-RESULTS_DIR print-REPORTS_DIR \
             print-LOG_DIR print-SLOW_LIB_FILES print-FAST_LIB_FILES
-    set vars [makevars [readfile [file join $fdir vars.log] "flow variables"] \
+    set vars [makevars [wave::readtext [file join $fdir vars.log]] \
             {RESULTS_DIR REPORTS_DIR LOG_DIR SLOW_LIB_FILES FAST_LIB_FILES}]
     run $fdir make.log "the flow (make)" {*}$make
     set results [dict get $vars RESULTS_DIR]
@@ -375,8 +362,8 @@ proc dec_flow::main {} {
     set logs [dict get $vars LOG_DIR]
 
     # 3. the routed block: DRC count, then each corner timed alone
-    set drc [drc_count [readfile [file join $logs 5_2_route.json] "route metrics"] \
-            [readfile [file join $reports 5_route_drc.rpt] "route DRC report"]]
+    set drc [drc_count [wave::readtext [file join $logs 5_2_route.json]] \
+            [wave::readtext [file join $reports 5_route_drc.rpt]]]
     set odb [file join $results 6_final.odb]
     set spef [file join $results 6_final.spef]
     foreach f [list $odb $spef] {
@@ -391,7 +378,7 @@ proc dec_flow::main {} {
         set ::env(PLARVO_STA_SDC) [file join $root flow plarvo_sinc2.sdc]
         run $fdir sta_$corner.log "timing at the $corner corner" \
                 openroad -exit -no_init -no_splash [file join $root flow sta.tcl]
-        dict set slack $corner [sta_figures [readfile [file join $fdir sta_$corner.log] "timing log"] \
+        dict set slack $corner [sta_figures [wave::readtext [file join $fdir sta_$corner.log]] \
                 "timing at the $corner corner"]
     }
     lassign [dict get $slack slow] setup_slow hold_slow

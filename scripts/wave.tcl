@@ -12,11 +12,8 @@ package require Tcl 8.6
 
 namespace eval wave {
     namespace export crossings sample
-}
-
-# The start-up lines of each ngspice run that a script makes itself (scripts/model.tcl,
-# scripts/dec_flow.tcl), those of signoff's own runs: one thread, no model check, no reference value.
-namespace eval wave {
+    # The start-up lines of each ngspice run that a script makes itself (scripts/model.tcl,
+    # scripts/dec_flow.tcl), those of signoff's own runs: one thread, no model check, no reference value.
     variable spiceinit {set num_threads=1 set ng_nomodcheck set norefvalue set numdgt=10 set ngbehavior=hsa}
 }
 
@@ -44,6 +41,14 @@ proc wave::readtext {file} {
     set text [::read $fh]
     close $fh
     return $text
+}
+
+# Write text to a file as it is, making its folder.
+proc wave::writetext {file text} {
+    file mkdir [file dirname $file]
+    set fh [open $file w]
+    puts -nonewline $fh $text
+    close $fh
 }
 
 # Throw a measurement error; the command line turns it into "error: ...".

@@ -188,4 +188,12 @@ test char-7.4 {mismatch: a folder with no runs is an error} -body {
     char::mismatch [support::tmpfile empty]
 } -returnCodes error -match glob -result {*samples of the two ranges differ or are too few*}
 
+# ---- row: one table row of the report ------------------------------------------------------------
+test char-8.1 {row: names with the range's suffix or in place of @, a frequency in kHz} {
+    char::row {f0_low 469400.0 k_d1_low 7.44 sdr_fit_low_db 80.66} tt low {f0 k_d1 sdr_fit_@_db} 0 "%.1f | %.2f | %.1f"
+} {| tt | low | 469.4 | 7.44 | 80.7 |}
+test char-8.2 {row: a missing figure is an error} -body {
+    char::row {f0_low 469400.0} tt low {f0 k_d1} 0 "%.1f | %.2f"
+} -returnCodes error -match glob -result {*printed no k_d1_low*}
+
 cleanupTests
