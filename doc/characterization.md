@@ -161,7 +161,6 @@ en, en placed so that the first word after en is read at the edge given; a word 
 outside the settled words (words 6 to 12) widened by R = 1000 (a settled word's own quantization):
 
 ```
-```
 startup: model of tt, low range, 10 mV; y forced to ones for the first 67 clocks after en (start-up 64 + latency 3)
 en, first word at edge    1: analysis 3, model 3 words off (settled 504320 to 504334)
 en, first word at edge    2: analysis 3, model 3 words off (settled 504321 to 504334)
@@ -176,7 +175,6 @@ decimator reset at en: analysis 2, model 2 words off
 discard_words_max = 3
 discard_words_reset = 2
 discard_clocks = 67
-```
 ```
 
 The model's count never exceeds the analysis; where they differ (first word at edge 34 and 68) the third

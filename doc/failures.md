@@ -38,9 +38,9 @@ sign-off figures are in the README's results table.
   bench (signoff sim, at 7f5c6ae with each slip patched into a copy): in the core's netlist, the
   mirror's cascode gate on vbp gave sndr_low_db 69.8 dB at tt (70.2 clean); the mirror's I_0 gate on
   vbc 49.8 dB at tt and 57.3 at ss_1v62_0c; the transconductor's tails gated from vbc 52.4 and 58.3;
-  the mirror's cascode gate on vss (the mirror off) 50.0 at tt. Each raised the noise estimate seven to
-  ten times, which a 25 mV tone at 70 dB absorbs down to about 50 dB; none reaches 48 dB at every
-  corner. The transconductor's tails ten times too narrow (schematic and layout script) left
+  the mirror's cascode gate on vss (the mirror off) 50.0 at tt. The last three raised the noise
+  estimate six to ten times at tt, which a 25 mV tone at 70 dB absorbs down to about 50 dB, and less at
+  ss_1v62_0c; none fell under 48 dB at any corner run. The transconductor's tails ten times too narrow (schematic and layout script) left
   60 to 66 dB: the pair stays degenerated. Kept: the tails a hundred times too narrow
   (tests/faults/gm_tail_width.patch), where the pair limits at its tail current (46.2 to 47.8 dB at
   the three locked corners).
