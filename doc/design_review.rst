@@ -57,15 +57,15 @@ yet, or that its figure is not met; each such item stands in signoff/pending.
        +-1 of the phase as a check.
      - Closed. gain bench (row model_gain at every corner): both gains from the phase over the counted
        window, the bench fails when a count lies more than 1 from twice the phase; known-answer tests of
-       the phase measurement (tests/gain.test). Run `make test` at 4ce7850: gain_err_pct -0.02 to +0.33 %,
+       the phase measurement (tests/gain.test). Run `make test` at 4989720: gain_err_pct -0.02 to +0.33 %,
        every count within 0.8 of twice its phase.
    * - R6
      - CPU: the model bench at 21 or more minutes a corner would take the run past its budget.
      - serious
      - Model bench of 10 minutes (one copy a range, 150 cycles); measured minutes recorded.
      - Closed. The model's figures split over two command benches with `minutes` set (model 10,
-       gain 10; finding W1 of the plan's review after the first cut). Run `make test` at 4ce7850: model
-       4.0 to 4.2 and gain 4.4 to 5.3 single-core minutes a corner; the whole run 103.4 core-minutes
+       gain 10; finding W1 of the plan's review after the first cut). Run `make test` at 4989720: model
+       3.3 to 3.7 and gain 3.9 to 4.3 single-core minutes a corner; the whole run 95.8 core-minutes
        (README, section "Run time").
    * - R7
      - The budgeted 0.4 % bow gives 54 dB against the chord but 48 to 49 dB against the nine-point
@@ -96,7 +96,7 @@ yet, or that its figure is not met; each such item stands in signoff/pending.
      - Every model register reset; integrators take 0 for the first three clocks after reset.
      - Closed. rtl/plarvo_sinc2.sv holds its integrators' input at 0 for three clocks after reset;
        dec_reset (y unknown during reset and at the first three edges after it, reset twice) and
-       dec_bench. Run `make test` at 4ce7850: unknown_outputs 0, failures 0; the planted logic fault
+       dec_bench. Run `make test` at 4989720: unknown_outputs 0, failures 0; the planted logic fault
        (sinc2_comb_tap) caught with 768 failed words.
    * - R12
      - Ring-jitter term at an assumed power; quantization at 500 kHz rather than the worst f0.
@@ -130,7 +130,7 @@ yet, or that its figure is not met; each such item stands in signoff/pending.
        inverter): about 250 ns of setup and hold for a decimator on the rising edge.
      - Closed. dec_flow bench: the converter on transistors at ss, 1.62 V and ff, 1.98 V (0 C and
        70 C) gives y's delay from clk's falling edge, 0.135 to 0.505 ns, which constrains y in the
-       decimator's stock OpenROAD flow (flow/plarvo_sinc2.sdc, -clock_fall). Run `make test` at 4ce7850:
+       decimator's stock OpenROAD flow (flow/plarvo_sinc2.sdc, -clock_fall). Run `make test` at 4989720:
        route_violations 0, setup slack 240.6 ns, hold slack 0.159 ns (5 % derate, slow and fast Liberty
        each timed alone).
    * - D1

@@ -84,7 +84,7 @@ plarvo_bias.png and plarvo_buf.png.
 ## Results
 
 Figures of the run `make test` (`.ci/run`, in a fresh clone beside the shared documents, with an empty
-HOME, on this project's 8-core machine) at commit 4ce7850 on 2026-12-22 (later commits change only
+HOME, on this project's 8-core machine) at commit 4989720 on 2026-12-22 (later commits change only
 documents and the pending list's wording); the sign-off tool's own tables of that run are build/signoff/CONFIG/spec/table.md.
 The run's verdict was SIGNOFF PASS for every configuration: signoff/plarvo.toml (the locked rows, goals
 and planted faults), signoff/plarvo_crossings.toml and each drawn cell's configuration. The stretch row
@@ -180,15 +180,15 @@ their extraction (kit_cells_extracted, review L6).
 ### Run time
 
 Measured in the same run, the benches spread by signoff over 8 cores, one thread a run, each from its run
-folder's first and last file times: counts 4.1 to 4.5 minutes a run (six runs), gain 4.4 to 5.3 (three),
-model 4.0 to 4.2 (three), dec_flow 5.2 (one), fit 0.76 to 0.94 (six), startup 0.40 to 0.46, noise 0.13
-to 0.23, gm_ratio 0.05 to 0.12 a sample (61 runs), dec_bench 0.27, dec_reset 0.01, the drawn cells' own
+folder's first and last file times: counts 3.9 to 4.2 minutes a run (six runs), gain 3.9 to 4.3 (three),
+model 3.3 to 3.7 (three), dec_flow 4.5 (one), fit 0.72 to 0.96 (six), startup 0.36 to 0.45, noise 0.13
+to 0.22, gm_ratio 0.05 to 0.10 a sample (61 runs), dec_bench 0.24, dec_reset 0.01, the drawn cells' own
 benches under 0.05; the planted faults' reruns (the model bench at three corners after the
-transconductor's rebuild, noise_low at six, dec_bench) 536 seconds of wall time. The whole `.ci/run`
-took 26 minutes 22 seconds of wall time and 103.4 core-minutes (the user and system time of the run),
-within the 180 core-minutes of the budget. Two earlier runs of the same circuits and benches gave the
-same figures: at ef79ca0 (before the scripts' shared helpers moved into scripts/wave.tcl) in 95.4
-core-minutes, and at 537f230 (before the mismatch characterization's script) in 96.0.
+transconductor's rebuild, noise_low at six, dec_bench) 524 seconds of wall time. The whole `.ci/run`
+took 25 minutes 10 seconds of wall time and 95.8 core-minutes (the user and system time of the run),
+within the 180 core-minutes of the budget. Three earlier runs of the same circuits and benches gave the
+same figures, in 95.4 (ef79ca0), 96.0 (537f230) and 103.4 (4ce7850) core-minutes; the commits between
+them moved the scripts' shared helpers into scripts/wave.tcl and added the mismatch characterization.
 
 ## Design notes
 

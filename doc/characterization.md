@@ -74,7 +74,7 @@ core): range_ratio_typ 9.968 at tt; with 20 fixed-seed mismatch samples a corner
 and range_ratio_low) 9.914 to 10.014 at tt, 9.968 to 10.067 at ss_1v62_0c and 9.794 to 9.893 at
 ff_1v98_70c: +0.99 % and -1.75 % of typical against the goals' 5 %. Over the twenty crossings of the
 drawn core, no mismatch (`make crossings` at 3035a35; the project's Crossings record): 9.801 to 10.085,
--1.7 % / +1.2 %. The sign-off run `make test` (`.ci/run`) at commit 4ce7850 on 2026-12-22 gave the same
+-1.7 % / +1.2 %. The sign-off run `make test` (`.ci/run`) at commit 4989720 on 2026-12-22 gave the same
 figures: 9.968 at tt; 9.914 to 10.014, 9.968 to 10.067 and 9.794 to 9.893 at the three corners; +0.99 %
 and -1.75 % (README, section "Results").
 
