@@ -36,7 +36,7 @@ xin x inp inn diff_input gain={fsv}
 vguide guide 0 pulse(0 1 2.2n 0.4n 0.4n 0.8n 250n)
 rguide guide 0 1meg
 *---- DUT ----------------------------------------------------------------------------------------
-xc vdd 0 inp inn rngp en iref clk y plarvo_channel
+xc vdd vdd 0 inp inn rngp en iref clk y plarvo_channel
 * y's next stage: the decimator's first flip-flop, capturing y on the rising clock edge
 xly clk y 0 0 vddl vddl ycap sky130_fd_sc_hd__dfxtp_1
 *---- Save (only the nodes a measure needs) --------------------------------------------------------

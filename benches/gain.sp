@@ -36,8 +36,8 @@ xin1 x inp1 inn1 diff_input gain=0.25
 vguide guide 0 pulse(0 1 2.2n 0.4n 0.4n 0.8n 250n)
 rguide guide 0 1meg
 *---- DUT ----------------------------------------------------------------------------------------
-xc0 vdd 0 inp0 inn0 rng0 en0 iref0 clk0 y0 plarvo_channel
-xc1 vdd 0 inp1 inn1 rng1 en1 iref1 clk1 y1 plarvo_channel
+xc0 vdd vdd 0 inp0 inn0 rng0 en0 iref0 clk0 y0 plarvo_channel
+xc1 vdd vdd 0 inp1 inn1 rng1 en1 iref1 clk1 y1 plarvo_channel
 * y's next stage: the decimator's first flip-flop, capturing y on the rising clock edge
 xly0 clk0 y0 0 0 vddl vddl ycap0 sky130_fd_sc_hd__dfxtp_1
 xly1 clk1 y1 0 0 vddl vddl ycap1 sky130_fd_sc_hd__dfxtp_1

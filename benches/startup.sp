@@ -36,7 +36,7 @@ rguide guide 0 1meg
 * the step limit as a value the control section can read (a resistor of tstep x 1e12 ohm, on its own)
 rtstep tstep_node 0 {tstep*1e12}
 *---- DUT ----------------------------------------------------------------------------------------
-xc vdd 0 inp inn rngp en iref clk y plarvo_channel
+xc vdd vdd 0 inp inn rngp en iref clk y plarvo_channel
 * y's next stage: the decimator's first flip-flop, capturing y on the rising clock edge
 xly clk y 0 0 vddl vddl ycap sky130_fd_sc_hd__dfxtp_1
 *---- Save ---------------------------------------------------------------------------------------
