@@ -29,7 +29,11 @@ build/xschem/%.spice: xschem/%.sch
 # be 0 (the sign-off's DRC and LVS of each cell run in signoff/CELL.toml).
 DRAWN := plarvo_bias plarvo_gm plarvo_mirror plarvo_ring plarvo_buf
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-layout: $(DRAWN:%=build/gds/%.gds)
+# The levels above, drawn whole: plarvo_core places the five drawn cells (read from build/gds as they
+# are) and wires them; its schematic is spice/plarvo_core.spice.
+TOPS := plarvo_core
+layout: $(DRAWN:%=build/gds/%.gds) $(TOPS:%=build/gds/%.gds)
+build/gds/plarvo_core.gds: $(DRAWN:%=build/gds/%.gds)
 
 build/gds/%.gds: layout/%.tcl layout/draw.tcl layout/place.tcl
 	@mkdir -p build/layout build/gds
@@ -43,9 +47,16 @@ build/gds/%.gds: layout/%.tcl layout/draw.tcl layout/place.tcl
 # signoff (capacitance only, the schematic's net names; the match against the schematic is its LVS),
 # with each group of parallel fingers merged into one device by scripts/merge.tcl (signoff's
 # extraction writes one device a finger, which would triple the transient benches' time).
-extracted: $(DRAWN:%=build/merged/%.spice)
+extracted: $(DRAWN:%=build/merged/%.spice) $(TOPS:%=build/merged/%.spice)
 
 build/merged/%.spice: build/gds/%.gds build/xschem/%.spice signoff/%.toml scripts/merge.tcl
+	@mkdir -p build/merged
+	signoff extract signoff/$*.toml $* > build/merged/$*.log 2>&1 || { cat build/merged/$*.log; exit 1; }
+	tclsh scripts/merge.tcl build/extracted/$*.spice $@
+
+# A level above: the whole flat extraction of the cell (its drawn cells' devices and the wires between
+# them), matched against its hand-written schematic in spice/.
+$(TOPS:%=build/merged/%.spice): build/merged/%.spice: build/gds/%.gds spice/%.spice signoff/%.toml scripts/merge.tcl $(NETLISTS)
 	@mkdir -p build/merged
 	signoff extract signoff/$*.toml $* > build/merged/$*.log 2>&1 || { cat build/merged/$*.log; exit 1; }
 	tclsh scripts/merge.tcl build/extracted/$*.spice $@

@@ -40,7 +40,7 @@ proc draw::via {kind x y} {
         via1 { set h 26; set pads {metal1 metal2} }
         via2 { set h 32; set pads {metal2 metal3} }
         via3 { set h 32; set pads {metal3 metal4} }
-        via4 { set h 59; set pads {metal4 metal5} }
+        via4 { set h 118; set pads {metal4 metal5} }
         default { error "draw::via: unknown via $kind" }
     }
     draw::rect $kind [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
@@ -48,7 +48,9 @@ proc draw::via {kind x y} {
     # every side (0.06 um at via2), for the rules that want more in one direction
     set e [expr {$kind eq "via2" ? 12 : 6}]
     foreach layer $pads {
-        draw::rect $layer [expr {$x - $h - $e}] [expr {$y - $h - $e}] [expr {$x + $h + $e}] [expr {$y + $h + $e}]
+        # fifth metal is never narrower than 1.6 um (met5.1)
+        set p [expr {$layer eq "metal5" ? 160 : $h + $e}]
+        draw::rect $layer [expr {$x - $p}] [expr {$y - $p}] [expr {$x + $p}] [expr {$y + $p}]
     }
 }
 
@@ -268,6 +270,35 @@ proc draw::clashes {{dx 150} {dy 150}} {
         }
     }
     return $out
+}
+
+# ---- Levels above the leaves: drawn cells placed whole, wires between them ----
+
+# Read drawn cells from their GDS, read-only: Magic writes each back as it was read (the cells are
+# placed, never changed). Called before draw::start.
+proc draw::leaves {files} {
+    gds readonly true
+    gds rescale false
+    foreach f $files { gds read [file normalize $f] }
+}
+
+# An instance `name` of a cell already read, its own origin at x y (internal units).
+proc draw::inst {cell name x y} {
+    box values $x $y $x $y
+    getcell $cell child 0 0
+    identify $name
+    select clear
+}
+
+# A wire on one metal of width w: horizontal at y from x1 to x2, or vertical at x from y1 to y2 (its
+# ends reach w/2 past the points given, so that wires meeting at a point overlap).
+proc draw::hwire {layer y x1 x2 w} {
+    set h [expr {$w / 2}]
+    draw::rect $layer [expr {min($x1, $x2) - $h}] [expr {$y - $h}] [expr {max($x1, $x2) + $h}] [expr {$y + $w - $h}]
+}
+proc draw::vwire {layer x y1 y2 w} {
+    set h [expr {$w / 2}]
+    draw::rect $layer [expr {$x - $h}] [expr {min($y1, $y2) - $h}] [expr {$x + $w - $h}] [expr {max($y1, $y2) + $h}]
 }
 
 # A fourth-metal track of 0.3 um from x1 to x2 at y.
