@@ -61,11 +61,11 @@ $(TOPS:%=build/merged/%.spice): build/merged/%.spice: build/gds/%.gds spice/%.sp
 	signoff extract signoff/$*.toml $* > build/merged/$*.log 2>&1 || { cat build/merged/$*.log; exit 1; }
 	tclsh scripts/merge.tcl build/extracted/$*.spice $@
 
-# Small PNGs of the drawn cells for the datasheet and README (committed; generator layout/render.py,
-# KLayout's Python module with the kit's layer colours).
+# Small PNGs of the drawn cells and the levels above for the datasheet and README (committed; generator
+# layout/render.py, KLayout's Python module with the kit's layer colours).
 layout-png: layout
 	@mkdir -p doc/layout
-	for c in $(DRAWN); do $(PYTHON_EXE) layout/render.py build/gds/$$c.gds doc/layout/$$c.png 800 || exit 1; done
+	for c in $(DRAWN) $(TOPS); do $(PYTHON_EXE) layout/render.py build/gds/$$c.gds doc/layout/$$c.png 800 || exit 1; done
 
 # The main job: the whole channel at the typical corner, five DC inputs in each range, its counts.
 channel: netlist layout extracted

@@ -4,6 +4,21 @@ Newest first. Each entry: what was tried, what the run showed (figure and corner
 Block runs named here were made on scratch decks at the typical corner unless a corner is named; the
 sign-off figures are in the README's results table.
 
+## The core drawn whole (plarvo_core)
+
+- **Via4 at half its size** (84 errors in Magic's full rules, via4.1, on the first cut of
+  plarvo_core). Cause: draw::via's via4 case, never used by the leaves (they stop at fourth metal), gave
+  0.59 um where Magic's via4 type is drawn 1.18 um wide (the cut and its fourth-metal enclosure), and a
+  fifth-metal pad under the 1.6 um minimum width (met5.1). Fix: via4 1.18 um, its fifth-metal pad 1.6 um.
+- **The noise bench's post on the core's flat extraction.** With plarvo_core listed in a scratch copy
+  of the channel's configuration (scratch fragment: the leaves and plarvo_core, its extraction
+  build/merged/plarvo_core.spice), the deck that instantiates plarvo_core gets the flat core (cells.spice
+  holds plarvo_core and the kit's cells, no leaf) and runs (tt: f0 461.8 / 452.4 kHz, core_uvrms 4.48 /
+  4.40 at 1.62 / 1.98 V), but scripts/noise.tcl stops: "no transistors found in .subckt plarvo_ring", so
+  noise_low gives no value. Cause: the post reads the ring's devices from the ring's own subcircuit and
+  its shares under xc.xring. Not fixed here: the post must find the devices by their nets in the flat
+  core (xring_dmid, xring_dsrc, xring_vbp, xring_rmid, ictl, vss, vddr) under xc.
+
 ## The decimator's flow (dec_flow)
 
 - **The converter's delays 90 ps off, and then no delay at all** (benches/dec_flow_y.sp, first cut, ss,
