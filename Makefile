@@ -27,7 +27,7 @@ build/xschem/%.spice: xschem/%.sch
 # Drawn cells: each layout/CELL.tcl draws its cell in Magic with the kit's device generators and
 # writes build/gds/CELL.gds (never committed); its log ends with Magic's own DRC count, which must
 # be 0 (the sign-off's DRC and LVS of each cell run in signoff/CELL.toml).
-DRAWN := plarvo_bias plarvo_gm plarvo_mirror plarvo_ring plarvo_buf
+DRAWN := plarvo_bias plarvo_gm plarvo_mirror plarvo_ring plarvo_buf plarvo_f2d
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout: $(DRAWN:%=build/gds/%.gds)
 
@@ -49,6 +49,13 @@ build/merged/%.spice: build/gds/%.gds build/xschem/%.spice signoff/%.toml script
 	@mkdir -p build/merged
 	signoff extract signoff/$*.toml $* > build/merged/$*.log 2>&1 || { cat build/merged/$*.log; exit 1; }
 	tclsh scripts/merge.tcl build/extracted/$*.spice $@
+
+# The converter is a hand-written subcircuit of kit cells (spice/plarvo_f2d.spice), not an xschem
+# schematic; the kit's cells are placed as the kit ships them (layout/plarvo_f2d.tcl).
+build/merged/plarvo_f2d.spice: build/gds/plarvo_f2d.gds spice/plarvo_f2d.spice signoff/plarvo_f2d.toml scripts/merge.tcl
+	@mkdir -p build/merged
+	signoff extract signoff/plarvo_f2d.toml plarvo_f2d > build/merged/plarvo_f2d.log 2>&1 || { cat build/merged/plarvo_f2d.log; exit 1; }
+	tclsh scripts/merge.tcl build/extracted/plarvo_f2d.spice $@
 
 # Small PNGs of the drawn cells for the datasheet and README (committed; generator layout/render.py,
 # KLayout's Python module with the kit's layer colours).
