@@ -37,8 +37,9 @@ set pins {
     dfxtp_1  {CLK {46 300} D {306 170} Q {1410 360}}
     xor2_1   {A {257 232} B {102 306} X {584 290}}
     clkinv_1 {A {41 150} Y {225 205}}
-    clkbuf_1 {A {230 238} X {46 102}}
-    buf_1    {A {46 238} X {321 160}}
+    clkbuf_1 {A {230 238} X {34 230}}
+    clkbuf_2 {A {138 170} X {311 270}}
+    buf_1    {A {46 238} X {241 230}}
 }
 
 # ---- The row: tap, cell, tap, cell ... tap, abutted on the kit's 2.72 um site ----
@@ -101,7 +102,11 @@ draw::rect metal1 $rowx -48 [expr {$rx2 + 40}] 48
 
 # ---- Wiring ----
 # Tracks of fourth metal above the ring, 0.8 um apart, one a net; stubs of second metal 0.2 um wide.
-set nets {vss vdd clk clkb vco q0 qn qp dn y}
+# (the supplies first, then the nets in the order the row meets them)
+set nets {vss vdd}
+foreach {inst kind conns} $row {
+    foreach {pin net} $conns { if {$net ni $nets} { lappend nets $net } }
+}
 set pitch 160
 set y0 [expr {$gy2 + $gw + 200}]
 set k 0
@@ -181,6 +186,13 @@ stub vss [expr {$gx2 + $gw / 2}] [expr {$gy2 + $gw / 2}]
 set left [expr {$gx1 - $gw - 200}]
 set right [expr {$gx2 + $gw + 200}]
 foreach net $nets {
+    # two stacks of one net closer than the third metal's spacing: their pads joined into one shape
+    set sorted [lsort -integer $xs($net)]
+    foreach xa [lrange $sorted 0 end-1] xb [lrange $sorted 1 end] {
+        if {$xb - $xa < 180} {
+            draw::rect metal3 [expr {$xa - 60}] [expr {$ty($net) - 44}] [expr {$xb + 60}] [expr {$ty($net) + 44}]
+        }
+    }
     set x1 [tcl::mathfunc::min {*}$xs($net)]
     set x2 [tcl::mathfunc::max {*}$xs($net)]
     if {$net in {vdd vss vco clk}} { set x1 [expr {$left + 38}] }

@@ -166,9 +166,9 @@ the rows' comments give both supply ends, from `signoff sim`): all SIGNOFF PASS.
 | plarvo_buf | 356 | 25 | buf_restore: output swing for a 0.42 to 1.03 V input | >= 0.9 of vdd | 0.99998 to 1.0 |
 
 plarvo_f2d, drawn after that run, in its own run (`signoff run signoff/plarvo_f2d.toml`: DRC and LVS
-pass, SIGNOFF OPEN): 592.55 um2 (42.0 x 14.1 um), 76.1 fF of wiring; its row f2d_count (the converter
+pass, SIGNOFF OPEN): 592.55 um2 (42.0 x 14.1 um), 76.3 fF of wiring; its row f2d_count (the converter
 alone, extracted, a 470 kHz square on vco: ones of y in 128 clocks within one of 2 f T = 60.2) counts
-33, 61 and 30 at tt, ss_1v62_0c and ff_1v98_70c with the benches' breakpoint source, and stays pending
+31, 61 and 15 at tt, ss_1v62_0c and ff_1v98_70c with the benches' breakpoint source, and stays pending
 (signoff/pending; Design failures, section "plarvo_f2d drawn").
 
 ![plarvo_f2d](doc/layout/plarvo_f2d.png)

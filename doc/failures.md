@@ -14,19 +14,23 @@ sign-off figures are in the README's results table.
   tap's vdd stub moves along the rail, up to 0.5 um, to the first place clear of the pins' stubs.
 - **The extracted converter miscounts in its own row, f2d_count (open).** A 470 kHz square on vco
   through a kit buf_1, 128 cycles of the 2 MHz clock through clkbuf_1, 2 f T = 60.2: every kit cell
-  extracted, 33 at tt, 61 at ss_1v62_0c, 30 at ff_1v98_70c (signoff run); the fixture's three kit cells
-  on the kit's netlists and the converter extracted, 61, 61 and 64 (56 at ff with a 1 ns step limit);
-  the schematic 61, 62 and 61. At ff (converter extracted) the retiming flip-flop took the new sample
-  at 33 of 155 clock edges: in the record q0 had already fallen while clk stood at 0.82 V, between two
-  time points 0.4 ns apart. The benches' breakpoint source puts its points 2.2 to 3.8 ns after each
-  clock source edge, after the source's 2 ns ramp, while the buffered clock switches during the ramp
-  (clk crosses half the supply about 1.3 ns after the source starts, tt). Run by hand, the same decks
-  with a second source of breakpoints every 0.1 ns from 0.5 to 1.9 ns after each source edge (driving
-  only its own resistor): 61 at tt, ss_1v62_0c and ff_1v98_70c with every kit cell extracted, 61 at ff
-  with the fixture on the kit's netlists, 61 on the schematic at ss_1v62_0c. Cause, as far as these
-  runs go: ngspice's step across the clock edge, not the layout (LVS matches; the count with fine
-  breakpoints is right). Not yet changed: the row keeps the benches' breakpoint source (pending row
-  plarvo_f2d:spec:f2d_count); the source of the channel's benches is the open item kit_cells_extracted's.
+  extracted, 31 at tt, 61 at ss_1v62_0c, 15 at ff_1v98_70c (signoff run, the layout as committed); the
+  fixture's three kit cells on the kit's netlists and the converter extracted, 54, 61 and 55; the
+  schematic 61, 62 and 61. The figures move with the wiring: with the first order of the tracks (76.1
+  against 76.3 fF of wiring) they were 33, 61, 30 and 61, 61, 64. There, at ff with the converter
+  extracted, the retiming flip-flop took the new sample at 33 of 155 clock edges, and q0 had already
+  fallen while clk stood at 0.82 V, between two time points 0.4 ns apart (56 at a 1 ns step limit). The
+  benches' breakpoint source puts its points 2.2 to 3.8 ns after each clock source edge, after the
+  source's 2 ns ramp, while the buffered clock switches during the ramp (clk crosses half the supply
+  about 1.3 ns after the source starts, tt). Run by hand, the same decks with a second source of
+  breakpoints every 0.1 ns from 0.5 to 1.9 ns after each source edge (driving only its own resistor):
+  61 at tt, ss_1v62_0c and ff_1v98_70c with every kit cell extracted (both track orders), 61 on the
+  schematic at ss_1v62_0c. Cause, as far as these runs go: ngspice's step across the clock edge, not
+  the layout (LVS matches; the count with those breakpoints is right). Not yet changed: the row keeps
+  the benches' breakpoint source (pending row plarvo_f2d:spec:f2d_count); the source of the channel's
+  benches belongs to the open item kit_cells_extracted.
+- **Same-net stacks 0.66 um apart on one track broke met3.2** (a trial row with three more kit cells,
+  not committed: 2 errors). Fix: such stacks' third-metal pads joined into one shape.
 
 ## The decimator's flow (dec_flow)
 
