@@ -30,9 +30,11 @@ set row {
 set tap sky130_fd_sc_hd__tapvpwrvgnd_1
 
 # Where each kit cell's pins are reached: a first contact (mcon) centred at x y of the cell's own
-# coordinates (5 nm units, from the kit's .mag), wholly on the pin's local interconnect, away from
-# the cell's contacts to poly and diffusion, and far enough from the cell's own first metal for the
-# stack's 0.32 um first-metal pad.
+# coordinates (5 nm units, from the kit's .mag), wholly on the pin's local interconnect and away from
+# the cell's contacts to poly and diffusion (clkbuf_1's and buf_1's inputs have no room beside their
+# poly contact: there the mcon stands over it), and far enough from the cell's own first metal for the
+# stack's 0.32 um first-metal pad. clkbuf_1, clkbuf_2 and buf_1 are not in the converter yet: a trial
+# row with them drew clean in Magic's rules (no LVS or KLayout run).
 set pins {
     dfxtp_1  {CLK {46 300} D {306 170} Q {1410 360}}
     xor2_1   {A {257 232} B {102 306} X {584 290}}
