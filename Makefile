@@ -30,11 +30,13 @@ build/xschem/%.spice: xschem/%.sch
 DRAWN := plarvo_bias plarvo_gm plarvo_mirror plarvo_ring plarvo_buf plarvo_f2d
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # The levels above, drawn whole: plarvo_core places the five drawn cells (read from build/gds as they
-# are) and wires them; its schematic is spice/plarvo_core.spice.
+# are) and wires them; its schematic is spice/plarvo_core.spice. plarvo_channel, the macro, places the
+# core and the converter and wires them; its script also writes the macro's LEF, build/lef/plarvo_channel.lef.
 CORECELLS := plarvo_bias plarvo_gm plarvo_mirror plarvo_ring plarvo_buf
-TOPS := plarvo_core
+TOPS := plarvo_core plarvo_channel
 layout: $(DRAWN:%=build/gds/%.gds) $(TOPS:%=build/gds/%.gds)
 build/gds/plarvo_core.gds: $(CORECELLS:%=build/gds/%.gds)
+build/gds/plarvo_channel.gds: build/gds/plarvo_core.gds build/gds/plarvo_f2d.gds
 
 build/gds/%.gds: layout/%.tcl layout/draw.tcl layout/place.tcl
 	@mkdir -p build/layout build/gds
@@ -48,7 +50,7 @@ build/gds/%.gds: layout/%.tcl layout/draw.tcl layout/place.tcl
 # signoff (capacitance only, the schematic's net names; the match against the schematic is its LVS),
 # with each group of parallel fingers merged into one device by scripts/merge.tcl (signoff's
 # extraction writes one device a finger, which would triple the transient benches' time).
-extracted: $(DRAWN:%=build/merged/%.spice) $(TOPS:%=build/merged/%.spice)
+extracted: $(DRAWN:%=build/merged/%.spice) build/merged/plarvo_core.spice
 
 build/merged/%.spice: build/gds/%.gds build/xschem/%.spice signoff/%.toml scripts/merge.tcl
 	@mkdir -p build/merged
@@ -64,7 +66,7 @@ build/merged/plarvo_f2d.spice: build/gds/plarvo_f2d.gds spice/plarvo_f2d.spice s
 
 # A level above: the whole flat extraction of the cell (its drawn cells' devices and the wires between
 # them), matched against its hand-written schematic in spice/.
-$(TOPS:%=build/merged/%.spice): build/merged/%.spice: build/gds/%.gds spice/%.spice signoff/%.toml scripts/merge.tcl $(NETLISTS)
+build/merged/plarvo_core.spice: build/merged/%.spice: build/gds/%.gds spice/%.spice signoff/%.toml scripts/merge.tcl $(NETLISTS)
 	@mkdir -p build/merged
 	signoff extract signoff/$*.toml $* > build/merged/$*.log 2>&1 || { cat build/merged/$*.log; exit 1; }
 	tclsh scripts/merge.tcl build/extracted/$*.spice $@
