@@ -15,10 +15,10 @@
 * f0 and k_d1 come from two short transients of this core at this corner (0 and half the full scale,
 * +12.5 mV in the low range), timing ph5
 * at 0.7 V, inside its swing between the ring's clamp levels at every corner and crossing.
-* A drawn cell is simulated from its extraction, where each finger is a device of its own with a
+* The core is simulated from its flat extraction (the core drawn whole), where every device has a
 * number for a name: the deck prints every device's share of both .noise runs, and the post,
 * scripts/noise.tcl, finds the ring's control diode, replica and pfet diode by the nets they join in
-* the ring's netlist of this run (cells.spice), forms the starving-device term and prints
+* the core's netlist of this run (cells.spice), forms the starving-device term and prints
 * noise_low_uvrms, the root sum of squares of the five terms.
 *---- Include ------------------------------------------------------------------------------------
 .include ../spice/plarvo_core.spice

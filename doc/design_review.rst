@@ -345,3 +345,74 @@ on their extraction brought these findings of the project's own; each is covered
        cause is found; the core's five cells alone are extracted.
      - open item kit_cells_extracted in signoff/pending.
 
+
+Review after the brief
+======================
+
+The brief was built at ed36de7. Its review (the design review of the Plarvo plan, section "Review after
+the brief") ran the converter alone at several step limits (V1), and an outside reviewer read the plan
+for what came next (X1 to X7). Each finding, its fix and the run that covers it in this tree:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by (state)
+   * - V1
+     - kit_cells_extracted said that the converter miscounts on the kit's extracted layouts; alone, with
+       an ideal 470 kHz vco, it counts 60 of 60.2 on both netlists behind the benches' breakpoints, 49,
+       55 or 83 without them: the layouts alone do not miscount.
+     - serious
+     - @V1_FIX@
+     - @V1_RUN@
+   * - X1
+     - A rule "trust a count where a 0.2 ns run agrees" fails: finer steps do not settle (64, 67, 66 at
+       20, 5, 1 ns against 65.7 from the VCO's phase), an ideal square never puts a sample on a VCO edge,
+       and 0.2 ns would cost about 500 core-minutes.
+     - serious
+     - Each count of the counts bench checked against twice the VCO's interpolated phase over its
+       window, within one count, in the bench's post (counts_phase); step sweeps outside CI.
+     - @X1_RUN@
+   * - X2
+     - With only plarvo_channel drawn and listed, the benches that instantiate plarvo_core (noise, fit,
+       the model's block runs) lose the extraction, or find no ring devices in a flat netlist.
+     - serious
+     - plarvo_core drawn as a cell of its own inside the macro; the core's benches on the core's
+       extraction, the channel's on the macro's; posts find devices by net; gm_ratio on the leaves.
+     - @X2_RUN@
+   * - X3
+     - One row of the drawn cells is 1766 x 388 um, 0.69 mm2 before wiring, over the 0.65 mm2 budget.
+     - serious
+     - Two rows.
+     - @X3_RUN@
+   * - X4
+     - Supply rejection of 60 dB in both ranges: the high range's gain is ten times smaller, so 60 dB
+       there would need f0 within 0.03 % over the supply.
+     - serious
+     - 60 dB in the low range, 40 dB in the high range (the same ripple against ten times the full
+       scale).
+     - the ECG front-end issue (supply rejection bench); f0_supply stays on signoff/pending until then.
+   * - X5
+     - Halving the modulation depth by doubling I_0 doubles the replica and the five stages: 81 uA
+       against the 80 uA row, f0 past 1 MHz at ff unless the stage loads double; halving i doubles the
+       noise (about 10.9 uVrms at ss_1v62_0c).
+     - serious
+     - Costs stated in the plan; current found elsewhere, or a pseudo-differential pair of rings under
+       the same supply row, after an outside review.
+     - the ECG front-end issue (stretch row sndr_high_stretch, on signoff/pending).
+   * - X6
+     - "vdd and vddr apart to their pins" against plarvo_channel's ports, where vddr was tied inside:
+       the macro's LVS would fail on the port.
+     - minor
+     - vddr a port of plarvo_channel (spice/plarvo_channel.spice); the benches tie it to vdd.
+     - @X6_RUN@
+   * - X7
+     - The pair's input capacitance was put at 50 pF; with the kit's toxe and g_mb/g_m = 0.19 it is
+       about 29 pF: 106 Mohm and 68 dB at 50 Hz, 1 dB worse at 60 Hz.
+     - minor
+     - Goals quoted at 60 Hz: at most 6.4 pF per input.
+     - the ECG front-end issue (input impedance and CMRR benches).

@@ -7,13 +7,16 @@
 # noise in V rms over the band, "inoise_total.m.PATH.msky130_fd_pr__MODEL = V": the first after the
 # line starting "noise at ictl:", the second after "noise at the ring's header bias:", up to "end of
 # the device shares"; and the terms core_uvrms, iref_term_uvrms, jitter_uvrms and quant_uvrms.
-# CELLS is the run's cells.spice, which holds .subckt plarvo_ring as simulated: its schematic, or the
-# extraction of its layout, where each finger is a device of its own with a number for a name.
+# CELLS is the run's cells.spice, which holds the ring as simulated: the core's flat extraction (the
+# core drawn whole: .subckt plarvo_core holds every device, with numbers for names, the ring's inner
+# nets named xring_NET and its supply vddr), or else .subckt plarvo_ring, its schematic or the
+# extraction of the ring cell alone.
 #
 # The devices are found by the nets they join, with drain and source in either order (the extraction
 # does not keep which is which): the control diode, nfets with gate ictl between ictl and dmid and
 # between dmid and dsrc; the replica, nfets with gate ictl between vbp and rmid and between rmid and
-# vss; the pfet diode, pfets with gate vbp between vbp and vdd. A group's share is the root sum of
+# vss; the pfet diode, pfets with gate vbp between vbp and vdd (the ring's own nets; in the flat core
+# xring_dmid, xring_dsrc, xring_vbp, xring_rmid, ictl, vss and vddr). A group's share is the root sum of
 # squares of its devices' shares (devices that are independent noise sources), the control diode's from
 # the first list, the replica's and the pfet diode's from the second.
 #
@@ -72,8 +75,9 @@ proc noise::parselog {text} {
     return [list $shares $terms]
 }
 
-# The devices of a subcircuit: a list of {name model d g s b}, names in lower case.
-proc noise::devices {text subckt} {
+# The transistors of a subcircuit: a list of {name model d g s b}, names in lower case; an empty
+# list where the subcircuit has none (or is not there).
+proc noise::transistors {text subckt} {
     # join continuation lines
     regsub -all {\n\+} $text { } text
     set inside 0
@@ -89,8 +93,34 @@ proc noise::devices {text subckt} {
         lassign $words name d g s b model
         lappend out [list $name [string range $model 14 end] $d $g $s $b]
     }
+    return $out
+}
+
+# The devices of a subcircuit, as noise::transistors; an error where it has none.
+proc noise::devices {text subckt} {
+    set out [noise::transistors $text $subckt]
     if {[llength $out] == 0} { error "noise: no transistors found in .subckt $subckt" }
     return $out
+}
+
+# The ring's devices as simulated: a dict of devs (as noise::devices, their nets renamed to the ring's
+# own: ictl dmid dsrc vbp rmid vss vdd), prefix (the instance path of their shares) and where (the
+# subcircuit they were read from). The core's flat extraction first, else the ring's subcircuit.
+proc noise::ring {cellstext} {
+    set flat [noise::transistors $cellstext plarvo_core]
+    if {[llength $flat] > 0} {
+        set map {xring_dmid dmid xring_dsrc dsrc xring_vbp vbp xring_rmid rmid vddr vdd vdd vdd_frontend}
+        set devs {}
+        foreach dev $flat {
+            lassign $dev name model d g s b
+            set nets [lmap n [list $d $g $s $b] {
+                if {[dict exists $map $n]} { dict get $map $n } elseif {$n in {ictl vss}} { set n } else { string cat core: $n }
+            }]
+            lappend devs [list $name $model {*}$nets]
+        }
+        return [dict create devs $devs prefix xc where plarvo_core]
+    }
+    return [dict create devs [noise::devices $cellstext plarvo_ring] prefix xc.xring where plarvo_ring]
 }
 
 # The devices of the instance path given whose model matches `kind` (nfet or pfet), gate `g` and
@@ -119,8 +149,9 @@ proc noise::group {devs prefix kind g pairs shares what} {
 
 proc noise::estimate {logtext cellstext} {
     lassign [noise::parselog $logtext] shares terms
-    set devs [noise::devices $cellstext plarvo_ring]
-    set prefix xc.xring
+    set ring [noise::ring $cellstext]
+    set devs [dict get $ring devs]
+    set prefix [dict get $ring prefix]
     lassign [noise::group $devs $prefix nfet ictl {{ictl dmid} {dmid dsrc}} [dict get $shares ictl] "control diode"] v_diode n_diode
     lassign [noise::group $devs $prefix nfet ictl {{vbp rmid} {rmid vss}} [dict get $shares vbp] "replica"] v_rep n_rep
     lassign [noise::group $devs $prefix pfet vbp {{vbp vdd}} [dict get $shares vbp] "pfet diode"] v_pdiode n_pdiode

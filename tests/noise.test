@@ -30,6 +30,21 @@ test extracted-known {fingers found by their nets, in either order} -body {
         [dict get $r diode_devices] [dict get $r replica_devices] [dict get $r pdiode_devices]
 } -result {1 1 1 1 3 2 2}
 
+# The core's flat extraction: the same devices as the case above, the ring's inner nets xring_*, its
+# supply vddr; the bias's pfet diode (gate vbp between vbp and vdd) and I_0 are not the ring's and stay
+# out, so the figures are those of the case above.
+test core-flat-known {the ring's devices found by their nets in the core's flat extraction} -body {
+    set r [noise::estimate [case noise_run_core_flat.log] [case noise_cells_core_flat.spice]]
+    list [near [dict get $r diode_uvrms] [expr {sqrt(0.24)}]] [near [dict get $r pdiode_uvrms] 2.0] \
+        [near [dict get $r starving_uvrms] [expr {sqrt(2.31)}]] \
+        [near [dict get $r noise_low_uvrms] [expr {sqrt(19.81)}]] \
+        [dict get $r diode_devices] [dict get $r replica_devices] [dict get $r pdiode_devices]
+} -result {1 1 1 1 3 2 2}
+
+test core-flat-path {shares under the ring's path do not serve the core's flat devices} -body {
+    noise::estimate [case noise_run_extracted.log] [case noise_cells_core_flat.spice]
+} -returnCodes error -match glob -result {noise: control diode device xc.x* has no share in the run log}
+
 test missing-share {a group's device with no share in the log fails} -body {
     noise::estimate [case noise_run.log] [case noise_cells_extracted.spice]
 } -returnCodes error -match glob -result {noise: control diode device xc.xring.x* has no share in the run log}
