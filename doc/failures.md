@@ -4,7 +4,7 @@ Newest first. Each entry: what was tried, what the run showed (figure and corner
 Block runs named here were made on scratch decks at the typical corner unless a corner is named; the
 sign-off figures are in the README's results table.
 
-## The core drawn whole (plarvo_core)
+## The core and the channel drawn whole (plarvo_core, plarvo_channel)
 
 - **Via4 at half its size** (84 errors in Magic's full rules, via4.1, on the first cut of
   plarvo_core). Cause: draw::via's via4 case, never used by the leaves (they stop at fourth metal), gave
