@@ -194,6 +194,8 @@ the rows' comments give both supply ends, from `signoff sim`): all SIGNOFF PASS.
 | plarvo_mirror | 178,948 | 4,184 | mirror_cell_gain: signal current gain | 0.99 to 1.01 | 0.99998 to 1.00000 |
 | plarvo_ring | 142,142 | 3,227 | ring_cell_f0: f0 at I_c = 4.5 uA, ph5 loaded by the buffer | 300 to 800 kHz | 361.5 to 614.9 kHz |
 | plarvo_buf | 356 | 25 | buf_restore: output swing for a 0.42 to 1.03 V input | >= 0.9 of vdd | 0.99998 to 1.0 |
+| plarvo_core (h-core, signoff run at 61c8983) | 545,825 | 23,540 | core_cell_f0: zero-input f0 of vco, extracted whole | 300 to 800 kHz | 359.7 to 626.3 kHz |
+| plarvo_channel (h-core, signoff run at a7ba973) | 545,825 | 23,644 | channel_cell_count: ones of y in 64 clocks at zero input | 19 to 52 | 23 to 40 |
 
 plarvo_f2d, drawn after that run, in its own run (`signoff run signoff/plarvo_f2d.toml`: DRC and LVS
 pass, SIGNOFF OPEN): 592.55 um2 (42.0 x 14.1 um), 76.3 fF of wiring; its row f2d_count (the converter
