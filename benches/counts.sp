@@ -1,9 +1,12 @@
-* counts: the whole channel at five DC inputs of one range; prints count, min_step, idd_ua
+* counts: the whole channel at five DC inputs of one range; prints count, phase_counts, min_step, idd_ua
 * One channel simulated five times, one DC input a run (-0.8, -0.4, 0, +0.4, +0.8 of the range's full
 * scale): five runs of one copy take a third of the time of one run of five copies, whose every clock
 * edge would be solved for all five. Each run: a 5 us supply ramp, en at 8 us, 256 clock cycles; the
-* last 128 are counted by scripts/count.tcl (the bench's post), and the supply current of the core and
-* converter is averaged over them.
+* last 128 before 128 us are counted by scripts/count.tcl (the bench's post), and the supply current of
+* the core and converter is averaged over them. The post checks each count against the VCO's phase
+* over the counted window (phase_counts, design review R5, V1) and fails the run where one is further
+* than one count from it; the run goes on to 131 us so that the VCO crosses after the window's end at
+* the slowest corner (ss, -0.8 of full scale: about 1.6 us a half period).
 *---- Include ------------------------------------------------------------------------------------
 .include ../spice/plarvo_channel.spice
 .include fixture.spice
@@ -40,41 +43,41 @@ xc vdd vdd 0 inp inn rngp en iref clk y plarvo_channel
 * y's next stage: the decimator's first flip-flop, capturing y on the rising clock edge
 xly clk y 0 0 vddl vddl ycap sky130_fd_sc_hd__dfxtp_1
 *---- Save (only the nodes a measure needs) --------------------------------------------------------
-.save v(clk) v(y) i(vdd)
+.save v(clk) v(y) v(xc.vco) i(vdd)
 *---- Control: run, measure, print "name = value" ------------------------------------------------
 * idd_ua: supply current of the core and converter in uA, one line a run
 .control
 set wr_singlescale
 set wr_vecnames
 alter vx dc = -0.8
-tran 5n 128u 0 20n
+tran 5n 131u 0 20n
 meas tran idd0 avg i(vdd) from=64u to=128u
 let idd_ua = -1e6 * idd0
 print idd_ua
-wrdata counts0.dat v(clk) v(y)
+wrdata counts0.dat v(clk) v(y) v(xc.vco)
 alter vx dc = -0.4
-tran 5n 128u 0 20n
+tran 5n 131u 0 20n
 meas tran idd1 avg i(vdd) from=64u to=128u
 let idd_ua = -1e6 * idd1
 print idd_ua
-wrdata counts1.dat v(clk) v(y)
+wrdata counts1.dat v(clk) v(y) v(xc.vco)
 alter vx dc = 0
-tran 5n 128u 0 20n
+tran 5n 131u 0 20n
 meas tran idd2 avg i(vdd) from=64u to=128u
 let idd_ua = -1e6 * idd2
 print idd_ua
-wrdata counts2.dat v(clk) v(y)
+wrdata counts2.dat v(clk) v(y) v(xc.vco)
 alter vx dc = 0.4
-tran 5n 128u 0 20n
+tran 5n 131u 0 20n
 meas tran idd3 avg i(vdd) from=64u to=128u
 let idd_ua = -1e6 * idd3
 print idd_ua
-wrdata counts3.dat v(clk) v(y)
+wrdata counts3.dat v(clk) v(y) v(xc.vco)
 alter vx dc = 0.8
-tran 5n 128u 0 20n
+tran 5n 131u 0 20n
 meas tran idd4 avg i(vdd) from=64u to=128u
 let idd_ua = -1e6 * idd4
 print idd_ua
-wrdata counts4.dat v(clk) v(y)
+wrdata counts4.dat v(clk) v(y) v(xc.vco)
 .endc
 .end

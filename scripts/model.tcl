@@ -37,7 +37,9 @@
 #     clock edges, E[j0] to E[j0+127], as a decimator takes it. y read at edge m is q[m-2] xor q[m-3]
 #     (the converter's sampler, retiming and previous-sample flip-flops, the output register on the
 #     falling edge), so the count is the number of VCO edges between E[j0-3] and E[j0+125], and must lie
-#     within +-1 of 2 (phi(E[j0+125]) - phi(E[j0-3])): a count further off is an error (R5);
+#     within +-1 of twice the VCO's phase over that span, taken in half cycles from the interpolated
+#     crossings of both directions (count::measure; with rising crossings alone a correct count could
+#     stray by up to |2 duty - 1| more): a count further off is an error (R5);
 #     f = (phi(E[j0+125]) - phi(E[j0-3])) / (E[j0+125] - E[j0-3]);
 #   - the model at the same two inputs, zero noise (benches/model_phase.sv): its own phase over the
 #     same 128 clocks, f = phase / (128 / f_s).
@@ -279,44 +281,22 @@ proc model::run_model {} {
     foreach {k v} $out { puts "$k = $v" }
 }
 
-# The VCO phase at time t from its rising crossings (a sorted list).
-proc model::phase {rises t} {
-    set n [llength $rises]
-    if {$n < 2 || $t < [lindex $rises 0] || $t >= [lindex $rises end]} {
-        wave::fail "time $t outside the VCO's crossings"
-    }
-    set lo 0
-    set hi [expr {$n - 1}]
-    while {$hi - $lo > 1} {
-        set mid [expr {($lo + $hi) / 2}]
-        if {[lindex $rises $mid] <= $t} { set lo $mid } else { set hi $mid }
-    }
-    set t0 [lindex $rises $lo]
-    set t1 [lindex $rises $hi]
-    return [expr {$lo + ($t - $t0) / ($t1 - $t0)}]
-}
-
-# One copy's record in one run: dict count phase f (Hz) window (s).
+# One copy's record in one run: dict count, span, halves (count::measure, the counts bench's check too),
+# and phase (cycles, from the VCO's rising crossings over the span), f (Hz) and window (s), over the last
+# 128 clock edges before tend.
 proc model::measure {file copy vdd} {
     variable ncount
     variable tend
     set level [expr {$vdd / 2.0}]
     set d [wave::read $file [list v(clk$copy) v(y$copy) v(xc$copy.vco)]]
     set t [dict get $d time]
-    set clk [dict get $d columns v(clk$copy)]
-    set y [dict get $d columns v(y$copy)]
-    set vco [dict get $d columns v(xc$copy.vco)]
-    set edges {}
-    foreach e [wave::crossings $t $clk $level rise] { if {$e < $tend} { lappend edges $e } }
-    set n [llength $edges]
-    if {$n < $ncount + 3} { wave::fail "$file: $n clock edges, need [expr {$ncount + 3}]" }
-    set j0 [expr {$n - $ncount}]
-    set count [count::ones $t $y [lrange $edges $j0 end] $level]
-    set ta [lindex $edges [expr {$j0 - 3}]]
-    set tb [lindex $edges end-2]
+    set c [dict get $d columns]
+    set vco [dict get $c v(xc$copy.vco)]
+    set m [count::measure $t [dict get $c v(clk$copy)] [dict get $c v(y$copy)] $vco $level $ncount $tend]
+    lassign [dict get $m span] ta tb
     set rises [wave::crossings $t $vco $level rise]
-    set dphi [expr {[phase $rises $tb] - [phase $rises $ta]}]
-    return [dict create count $count phase $dphi f [expr {$dphi / ($tb - $ta)}] window [expr {$tb - $ta}]]
+    set dphi [expr {[count::phase $rises $tb] - [count::phase $rises $ta]}]
+    return [dict merge $m [dict create phase $dphi f [expr {$dphi / ($tb - $ta)}] window [expr {$tb - $ta}]]]
 }
 
 proc model::run_gain {} {
@@ -339,13 +319,13 @@ proc model::run_gain {} {
         foreach u $gainfrac i {0 1} {
             set m [measure [file join $dir gain$i.dat] $rng $vdd]
             set c [dict get $m count]
-            set ph [dict get $m phase]
-            set off [expr {$c - 2.0 * $ph}]
-            lappend lines "count_${tag}_$i" $c "twice_phase_${tag}_$i" [expr {2.0 * $ph}]
+            set ph [dict get $m halves]
+            set off [expr {$c - $ph}]
+            lappend lines "count_${tag}_$i" $c "twice_phase_${tag}_$i" $ph
             if {abs($off) > 1.0} {
                 foreach {k v} $lines { puts "$k = $v" }
                 wave::fail "range $tag, input $u of full scale: count $c is [format %.3f $off] from twice\
-                        the VCO's phase over its window ([format %.4f [expr {2.0 * $ph}]]), not within 1"
+                        the VCO's phase over its window ([format %.4f $ph]), not within 1"
             }
             lappend ft [dict get $m f]
             set v [expr {$u * $fsv}]

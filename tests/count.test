@@ -227,5 +227,144 @@ test cli-discard-1.3 {no -density, a bad -from, a missing signal} {
          [support::failed [support::run count.tcl discard $fd clk yy -level 0.9 -density 0.5]]
 } {1 1 1}
 
+# --- the count checked against the VCO's phase (each ... -vco; count::measure) -------------------------
+
+# A converter's record as benches/counts.sp writes it (time, v(clk), v(y), v(xc.vco)), 0..1.8 V, 2 ns
+# ramps, each crossing of 0.9 V at a ramp's centre. The clock rises at 1 ns + k 500 ns (falls 250 ns
+# later) up to tend. The VCO crosses at the times of vx (microseconds; sorted), starting at level v0
+# (0 or 1) and changing at each. y is an exact XOR converter: s[k] the VCO's level at clock rise k, y
+# after fall k (20 ns later) s[k-1] xor s[k-2] (0 before), so y read at rise m is s[m-2] xor s[m-3].
+# flip: clock falls k whose y is inverted (a converter that mis-resolved there). ycross: the VCO whose
+# samples make y, when it is not the one written.
+proc converter {name vx v0 tend {flip {}} {ycross {}}} {
+    set tr 2e-9
+    set lvl {0.0 1.8}
+    set rises {}
+    set falls {}
+    for {set k 0} {1e-9 + $k * 500e-9 < $tend} {incr k} {
+        lappend rises [expr {1e-9 + $k * 500e-9}]
+        lappend falls [expr {1e-9 + $k * 500e-9 + 250e-9}]
+    }
+    set clk [support::trapezoid $rises $falls $tr 0.0 1.8]
+    set vcos {}
+    foreach cross [list $vx [expr {$ycross eq "" ? $vx : $ycross}]] {
+        set v $v0
+        set c [list 0.0 [lindex $lvl $v]]
+        foreach t $cross {
+            set t [expr {$t * 1e-6}]
+            lappend c [expr {$t - $tr / 2}] [lindex $lvl $v]
+            set v [expr {1 - $v}]
+            lappend c [expr {$t + $tr / 2}] [lindex $lvl $v]
+        }
+        lappend vcos $c
+    }
+    lassign $vcos vco vsrc
+    set s [lmap v [support::pwl $vsrc $rises] {expr {$v > 0.9}}]
+    set y [list 0.0 0.0]
+    set prev 0
+    set k 0
+    foreach f $falls {
+        set b [expr {$k >= 2 ? [lindex $s $k-1] ^ [lindex $s $k-2] : 0}]
+        if {$k in $flip} { set b [expr {1 - $b}] }
+        if {$b != $prev} {
+            set t [expr {$f + 20e-9}]
+            lappend y [expr {$t - $tr / 2}] [lindex $lvl $prev] [expr {$t + $tr / 2}] [lindex $lvl $b]
+            set prev $b
+        }
+        incr k
+    }
+    set ts [support::grid $tend [concat [support::times $clk] [support::times $vco] [support::times $y]] 2]
+    support::wrdata $name {time v(clk) v(y) v(xc.vco)} \
+        [list $ts [support::pwl $clk $ts] [support::pwl $y $ts] [support::pwl $vco $ts]]
+}
+
+# The VCO's crossings from rises at r0 + k p up to tend (microseconds), each falling after duty p.
+proc square {r0 p duty tend} {
+    set out {}
+    for {set t $r0} {$t < $tend} {set t [expr {$t + $p}]} {
+        lappend out $t [expr {$t + $duty * $p}]
+    }
+    return $out
+}
+
+proc measure_file {file cycles to} {
+    set w [wave::read $file {clk y xc.vco}]
+    set c [dict get $w columns]
+    count::measure [dict get $w time] [dict get $c clk] [dict get $c y] [dict get $c xc.vco] 0.9 $cycles $to
+}
+
+# A VCO whose period steps from 2.5 us to 1.25 us: rises at 1.441, 3.941, 6.441 us, then every 1.25 us,
+# each falling half a period later; no crossing within 50 ns of a clock rise. With 16 cycles before
+# 10.8 us the clock rises k = 6 to 21 are counted, and the span runs from rise 3 (1.501 us) to rise 19
+# (9.501 us): the VCO crosses 8 times in it, and its phase there is 1106/125 = 8.848 half cycles (from
+# 0.048 of the half cycle after 1.441 to 0.896 of the one after 8.941). The window
+# one clock later gives 9.248, on the falling clock edges 9.048.
+set stepvx [concat {1.441 2.691 3.941 5.191} [square 6.441 1.25 0.5 14.0]]
+set fstep [converter step.dat $stepvx 0 11.9e-6]
+test measure-2.1 {the VCO's phase over the counted span in half cycles, and the span} {
+    set m [measure_file $fstep 16 10.8e-6]
+    list [dict get $m count] [support::near [dict get $m halves] 8.848 1e-9] \
+        [support::allnear [dict get $m span] {1.501e-6 9.501e-6} 1e-9]
+} {8 1 1}
+test measure-2.2 {edges at or after -to stay out of the window (a window one clock later: 9.248)} {
+    set a [measure_file $fstep 16 10.8e-6]
+    set b [measure_file $fstep 16 11.3e-6]
+    list [support::near [dict get $a halves] 8.848 1e-9] [support::near [dict get $b halves] 9.248 1e-9]
+} {1 1}
+test measure-2.3 {a span that reaches past the VCO's last crossing is an error} -body {
+    measure_file [converter stop.dat [lrange $stepvx 0 8] 0 11.9e-6] 16 10.8e-6
+} -returnCodes error -match glob -result {*outside the VCO's crossings*}
+
+# Duty 40 %: a period of 2.35 us with a rise 5 ns after the span's start (2.501 us, rise 5 of 24 before
+# 11.8 us) and a fall 5 ns before its end (10.501 us). The VCO crosses 8 times in the span: twice its
+# phase from the rises alone is 6.809, 1.19 from the count, while its phase in half cycles is 7.00709
+# (8 less 1.405/1.41 plus 0.005/1.41), within one.
+set dutyvx [square 0.156 2.35 0.4 14.0]
+set fduty [converter duty.dat $dutyvx 0 13.0e-6]
+test measure-3.1 {an uneven duty cycle: the count is checked against the half cycles, not twice the cycles} {
+    set m [measure_file $fduty 16 11.8e-6]
+    set w [wave::read $fduty {xc.vco}]
+    set rises [wave::crossings [dict get $w time] [dict get $w columns xc.vco] 0.9 rise]
+    lassign [dict get $m span] ta tb
+    list [dict get $m count] [support::near [dict get $m halves] [expr {8 - 1.405 / 1.41 + 0.005 / 1.41}] 1e-9] \
+        [support::near [expr {2 * ([count::phase $rises $tb] - [count::phase $rises $ta])}] \
+            [expr {2 * (4 + 0.945 / 2.35 - 2.345 / 2.35)}] 1e-9]
+} {8 1 1}
+
+# --- command line, each ... -vco -----------------------------------------------------------------
+
+proc checked {args} {
+    support::run count.tcl each clk y -vco xc.vco -level 0.9 -cycles 16 {*}$args
+}
+test cli-phase-1.1 {each file's count and phase_counts, then min_step} {
+    dict get [checked -to 10.8e-6 $fstep [converter step2.dat $stepvx 0 11.9e-6]] out
+} "count = 8\nphase_counts = 8.8480\ncount = 8\nphase_counts = 8.8480\nmin_step = 0"
+test cli-phase-1.2 {the uneven duty's count passes} {
+    dict get [checked -to 11.8e-6 $fduty] out
+} "count = 8\nphase_counts = 7.0071"
+# y after falls k = 5 to 20 is read in the window: 0 0 1 0 1 0 0 1 0 1 0 1 1 1 1 0 (8 ones).
+test cli-phase-2.1 {a count 1.15 off its phase fails, after every file's lines} {
+    set r [checked -to 10.8e-6 [converter stray.dat $stepvx 0 11.9e-6 {10 11}] $fstep]
+    list [support::failed $r] [string match "count = 10\nphase_counts = 8.8480\ncount = 8\nphase_counts = 8.8480\nerror: count off the VCO's phase by more than one: run 0 (*stray.dat): count 10 is +1.152 from*" [dict get $r out]]
+} {1 1}
+test cli-phase-2.2 {one flip toward the phase passes (9 against 8.848); one away fails (7)} {
+    list [dict get [checked -to 10.8e-6 [converter up.dat $stepvx 0 11.9e-6 {10}]] out] \
+         [support::failed [checked -to 10.8e-6 [converter down.dat $stepvx 0 11.9e-6 {7}]]]
+} [list "count = 9\nphase_counts = 8.8480" 1]
+test cli-phase-2.3 {y of a VCO at half the frequency written (a factor of 2) fails} {
+    set r [checked -to 11.8e-6 [converter half.dat [square 0.156 4.7 0.5 16.0] 0 15.0e-6 {} \
+        [square 0.156 2.35 0.5 16.0]]]
+    list [support::failed $r] [regexp {count = (\d+)\nphase_counts = 3\.\d+\nerror: count off the VCO's phase} [dict get $r out]]
+} {1 1}
+test cli-phase-3.1 {no VCO column, nan in the table, a bad -to, -to without -vco} {
+    list [support::failed [support::run count.tcl each clk y -vco vco2 -level 0.9 -cycles 16 $fstep]] \
+         [support::failed [support::run count.tcl each clk vco -vco vco -level 0.9 -cycles 2 [case nan.txt]]] \
+         [support::failed [checked -to x $fstep]] \
+         [support::failed [support::run count.tcl each clk y -level 0.9 -cycles 16 -to 10.8e-6 $fstep]]
+} {1 1 1 1}
+test cli-phase-3.2 {too few clock edges before -to} {
+    support::failed [checked -to 9.0e-6 $fstep]
+} 1
+
 support::cleanup
 cleanupTests

@@ -1,4 +1,4 @@
-# gain.test -- known answers for the gain bench's phase measurement (scripts/model.tcl, model::phase
+# gain.test -- known answers for the gain bench's phase measurement (scripts/count.tcl, count::phase
 # and model::measure; design review R5): the VCO's phase from interpolated rising crossings, and one
 # copy's record of benches/gain.sp (clock, y and the VCO's output) read into a count, a phase, a
 # frequency and a window; and the start-up file and environment of the benches' own block runs.
@@ -12,25 +12,25 @@ namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] support.tcl]
 source [file join $support::scripts model.tcl]
 
-# --- model::phase ---------------------------------------------------------------------------------
+# --- count::phase (the phase code that the gain and counts benches share) ----------------------
 
 test phase-1.1 {evenly spaced rises: the phase counts periods and interpolates inside one} {
     set r {1e-6 2e-6 3e-6 4e-6}
-    support::allnear [list [model::phase $r 1e-6] [model::phase $r 2.5e-6] [model::phase $r 3.75e-6]] \
+    support::allnear [list [count::phase $r 1e-6] [count::phase $r 2.5e-6] [count::phase $r 3.75e-6]] \
         {0.0 1.5 2.75} 1e-12 1e-12
 } 1
 test phase-1.2 {unequal periods: linear inside each period} {
     set r {0.0 1.0 3.0 6.0}
-    list [model::phase $r 0.5] [model::phase $r 2.0] [model::phase $r 4.5]
+    list [count::phase $r 0.5] [count::phase $r 2.0] [count::phase $r 4.5]
 } {0.5 1.5 2.5}
 test phase-1.3 {a time before the first rise is an error} -body {
-    model::phase {1.0 2.0 3.0} 0.5
+    count::phase {1.0 2.0 3.0} 0.5
 } -returnCodes error -match glob -result {*outside the VCO's crossings*}
 test phase-1.4 {a time at or after the last rise is an error, not an extrapolation} -body {
-    model::phase {1.0 2.0 3.0} 3.0
+    count::phase {1.0 2.0 3.0} 3.0
 } -returnCodes error -match glob -result {*outside the VCO's crossings*}
 test phase-1.5 {fewer than two rises is an error} -body {
-    model::phase {1.0} 1.0
+    count::phase {1.0} 1.0
 } -returnCodes error -match glob -result {*outside the VCO's crossings*}
 
 # --- model::measure -------------------------------------------------------------------------------
@@ -66,18 +66,18 @@ proc record {name fvco tv0 tvco ty tend} {
 # the phase runs from E[j0-3] (k = 21, 10.501 us) to E[j0+125] (k = 149, 74.501 us), 64 us.
 set gainrec [record gain0.dat 437.5e3 0.3e-6 82e-6 40e-6 82e-6]
 
-test measure-1.1 {the frequency and phase of a known VCO over the counted window} {
+test measure-1.1 {the frequency and phase of a known VCO over the counted window; half cycles at 50 % duty} {
     set m [model::measure $gainrec 0 1.8]
     list [support::near [dict get $m f] 437.5e3 1e-9] [support::near [dict get $m phase] 28.0 1e-9] \
-        [support::near [dict get $m window] 64e-6 1e-9]
-} {1 1 1}
+        [support::near [dict get $m window] 64e-6 1e-9] [support::near [dict get $m halves] 56.0 1e-9]
+} {1 1 1 1}
 test measure-1.2 {y counted at the last 128 clock rises before 76 us: high from 40 us, k = 80 to 151} {
     dict get [model::measure $gainrec 0 1.8] count
 } 72
 test measure-1.3 {the clock edges after 76 us (the run's tail) stay out of the window} {
     set a [model::measure [record gain_short.dat 437.5e3 0.3e-6 82e-6 40e-6 77e-6] 0 1.8]
     set b [model::measure $gainrec 0 1.8]
-    list [dict get $a count] [support::allnear [dict values $a] [dict values $b] 1e-9]
+    list [dict get $a count] [support::allnear [concat {*}[dict values $a]] [concat {*}[dict values $b]] 1e-9]
 } {72 1}
 test measure-1.4 {a VCO that stops crossing before the window's end is an error} -body {
     model::measure [record gain_stop.dat 437.5e3 0.3e-6 70e-6 40e-6 82e-6] 0 1.8
