@@ -122,8 +122,10 @@ locked corners are tt, ss_1v62_0c and ff_1v98_70c, the short benches at both sup
 
 Counts of the whole channel in that run (128 cycles; -0.8, -0.4, 0, +0.4, +0.8 of full scale): tt 51, 55,
 60, 65, 69 (low range) and 51, 55, 61, 65, 69 (high); ss_1v62_0c 40, 43, 47, 50, 52 and 40, 43, 47, 50, 53;
-ff_1v98_70c 68, 75, 81, 88, 94 and 69, 74, 81, 88, 95. The simulated converter still mis-resolves a sample
-that lands on a VCO edge now and then (open item counts_phase). The gain bench's counts (the whole channel
+ff_1v98_70c 68, 75, 81, 88, 94 and 69, 74, 81, 88, 95. Since that run the counts bench checks each count
+against the VCO's phase over its counted span (scripts/count.tcl, phase_counts; a count more than one
+off fails the run); on the netlists without estimated wire loads (branch h-counts, kit cells on their
+netlists) every count lay within one of it at the three locked corners in both ranges. The gain bench's counts (the whole channel
 at -0.4 and +0.4 of full scale, 128 cycles) lay within 0.8 of twice the VCO's phase over their windows at
 every corner (tt 55 and 65 against 55.59 and 64.52 in the low range).
 
@@ -173,9 +175,9 @@ crossing, range ratio -1.7 % / +1.2 % of typical, noise 4.13 to 5.36 uVrms, star
 zero-input f0 407.8 to 573.9 kHz. The range characterization (`make char`, at 7f5c6ae and 8490d7c, the
 same circuits) is the project's Range characterization (doc folder). Open on signoff/pending: the stretch
 row sndr_high_stretch (above); f0 moves 0.3 to 2.4 % between the supply ends (review finding D5); the
-start-up benches do not yet check that inner nodes stay within the rails (E3); the counts bench's counts
-are not yet checked against the VCO's phase (counts_phase); the kit's cells are not yet simulated from
-their extraction (kit_cells_extracted, review L6).
+start-up benches do not yet check that inner nodes stay within the rails (E3); the kit's cells are not yet
+simulated from their extraction (kit_cells_extracted, review L6; the miscount found numerical, Design
+failures).
 
 ### Run time
 

@@ -172,6 +172,28 @@ sign-off figures are in the README's results table.
 
 ### Sign-off of the drawn core
 
+- **Counts about half of 2 f T with the kit's cells extracted: numerical, not the circuit; open** (the
+  core and converter without estimated wire loads, char/kit_extracted.toml, bench counts at tt, low
+  range: 26, 28, 30, ... against the VCO's 51.19, 55.69, 60.23 half cycles; the phase check failed the
+  run). Probe runs of the same deck (scratch, 17 to 40 us, the converter's q0, qn, qp and the sampler's
+  inner nodes saved): at tt 10 of 56 clock edges went wrong, at ff_1v98_70c 3 of 56, each a flip-flop
+  (mostly the retiming or previous-sample one) holding a value its input never had at the edge, none
+  near a VCO edge (59 to 350 ns away). At a failing edge the sampler's slave latch flipped 0.3 ns before
+  its clock moved (clock at -0.01 V, the clock buffer's input ramp under way), and the retiming flip-flop
+  took the new value: a solution that no circuit gives. The timing hypothesis does not hold: at a 0.1 ns
+  step limit (tt, 10 edges, none wrong) the clock through the extracted clkbuf_1 rises in 311 ps (10 to
+  90 %) and falls in 186 ps, and each flip-flop's output moves 366 to 428 ps after the clock's mid-point,
+  so the chain does not race and clkinv/dfxtp clocking does not overlap. Cause: ngspice's steps of 0.3
+  to 0.6 ns over the clock buffer's input ramp, before the bench's breakpoints (2.2 to 3.8 ns after each
+  ramp's start), across which an extracted latch's sub-fF nodes let Newton land in the other state.
+  Tried, none kept: gear integration (tt, 1 wrong edge of 10); breakpoints 0.6 to 2.2 ns after the
+  ramp's start (tt, 1 of 10); chgtol 1e-18 (tt 51, 55 right; ff_1v98_70c, high range, 72 and 66 against
+  75.1 and 81.6; 2.5 to 3 times the run time); breakpoints every 0.1 ns from 0.2 to 3.3 ns after each
+  ramp's start (probe at ff_1v98_70c: 56 edges right; full bench: ff_1v98_70c high range all five within
+  one, tt low range 67 against 69.22 at +0.8 of full scale; 16.3 and 16.5 minutes a run against 5.7 with
+  the bench's own breakpoints on the same netlists, beyond the issue's budget of 1.3 times). The kit's
+  cells stay on the kit's netlists (open item kit_cells_extracted).
+
 - **Counts about half of 2 f T with the kit's cells extracted** (tt: 25 to 45 against 52 to 71;
   ff_1v98_70c falling by 8 counts between inputs). The kit's cells had been put on signoff's extraction
   of the kit's layouts (junction areas and wiring, which the kit's netlists lack). The converter alone
@@ -267,6 +289,18 @@ bench sources at its ports) and core benches, at the locked corners and the cros
 
 ### Benches
 
+- **counts_phase closed: each count checked against the VCO's phase.** The counts bench's post now reads
+  the VCO node too and fails the run where a count lies more than one from the VCO's phase over the
+  counted span (scripts/count.tcl, count::measure, shared with the gain bench). The phase is taken in
+  half cycles, from the crossings of both directions: from the rising crossings alone, twice the phase
+  of an exact converter can miss its count by up to 1 + |2 duty - 1| (1.14 at the 57/43 % duty cycle
+  seen at ss_1v62_0c), which a check within one count would fail. The run goes on to 131 us, the
+  window still the last 128 clock edges before 128 us, so that the VCO crosses after the span's end
+  (about 1.5 us before 128 us) at the slowest corner (ss_1v62_0c, -0.8 of full scale: about 1.6 us a
+  half period). On the netlists without
+  estimated wire loads and the kit's cells on their netlists, every count lay within one of its phase
+  at tt, ss_1v62_0c and ff_1v98_70c in both ranges with the bench's simulation unchanged (largest
+  offset 0.86, tt, high range, +0.4 of full scale: 64 against 64.858; the tt runs ended at 128 us).
 - **The counts of the changed channel stray from the VCO's phase by up to 2 counts, at every step limit
   tried; open.** tt, high range: 52, 57, 62, 64, 71 (least step 2). At +0.4 of full scale the VCO's
   interpolated frequency over the counted window gives 65.7 counts (2 f T); the bench's 20 ns limit
