@@ -181,9 +181,10 @@ sign-off figures are in the README's results table.
   near a VCO edge (59 to 350 ns away). At a failing edge the sampler's slave latch flipped 0.3 ns before
   its clock moved (clock at -0.01 V, the clock buffer's input ramp under way), and the retiming flip-flop
   took the new value: a solution that no circuit gives. The timing hypothesis does not hold: at a 0.1 ns
-  step limit (tt, 10 edges, none wrong) the clock through the extracted clkbuf_1 rises in 311 ps (10 to
-  90 %) and falls in 186 ps, and each flip-flop's output moves 366 to 428 ps after the clock's mid-point,
-  so the chain does not race and clkinv/dfxtp clocking does not overlap. Cause: ngspice's steps of 0.3
+  step limit (12 to 17 us, 10 edges a corner, none wrong at tt, ss_1v62_0c and ff_1v98_70c) the clock
+  through the extracted clkbuf_1 rises in 311 / 417 / 288 ps (10 to 90 %) and falls in 186 / 192 / 205
+  ps, and each flip-flop's output moves 366 to 428 / 629 to 664 / 241 to 279 ps after the clock's
+  mid-point, so the chain does not race and clkinv/dfxtp clocking does not overlap. Cause: ngspice's steps of 0.3
   to 0.6 ns over the clock buffer's input ramp, before the bench's breakpoints (2.2 to 3.8 ns after each
   ramp's start), across which an extracted latch's sub-fF nodes let Newton land in the other state.
   Tried, none kept: gear integration (tt, 1 wrong edge of 10); breakpoints 0.6 to 2.2 ns after the
