@@ -25,8 +25,9 @@ build/xschem/%.spice: xschem/%.sch
 	@test -s $@ || { echo "error: xschem wrote no netlist for $*"; exit 1; }
 
 # Drawn cells: each layout/CELL.tcl draws its cell in Magic with the kit's device generators and
-# writes build/gds/CELL.gds (never committed); its log ends with Magic's own DRC count, which must
-# be 0 (the sign-off's DRC and LVS of each cell run in signoff/CELL.toml).
+# writes build/gds/CELL.gds (never committed); a leaf's log ends with Magic's own DRC count, which must
+# be 0; a level above (TOPS) is written without Magic's check, which its configuration runs (the
+# sign-off's DRC and LVS of each cell and level run in signoff/CELL.toml).
 DRAWN := plarvo_bias plarvo_gm plarvo_mirror plarvo_ring plarvo_buf plarvo_f2d
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # The levels above, drawn whole: plarvo_core places the five drawn cells (read from build/gds as they
@@ -42,15 +43,18 @@ build/gds/%.gds: layout/%.tcl layout/draw.tcl layout/place.tcl
 	@mkdir -p build/layout build/gds
 	@rm -f $@
 	HOME=$(CURDIR)/build/home $(MAGIC) $< < /dev/null > build/layout/$*.log 2>&1 || true
-	@grep -q '^$*: 0 DRC errors' build/layout/$*.log || { tail -20 build/layout/$*.log; \
+	@grep -q '^$*: $(if $(filter $*,$(TOPS)),written,0 DRC errors)' build/layout/$*.log || { tail -20 build/layout/$*.log; \
 	  echo "error: $* was not drawn clean (build/layout/$*.log)"; rm -f $@; exit 1; }
 	@test -s $@
 
 # The netlists that the channel's benches simulate for the drawn cells: each cell's extraction by
 # signoff (capacitance only, the schematic's net names; the match against the schematic is its LVS),
 # with each group of parallel fingers merged into one device by scripts/merge.tcl (signoff's
-# extraction writes one device a finger, which would triple the transient benches' time).
-extracted: $(DRAWN:%=build/merged/%.spice) build/merged/plarvo_core.spice
+# extraction writes one device a finger, which would triple the transient benches' time). The core's
+# benches and the channel's simulate the core's extraction, the channel's with the converter on the
+# kit's netlists (open item kit_cells_extracted); the macro's own extraction is its configuration's.
+# Every level is drawn first, so that a fault in a drawn cell rebuilds every level that holds it.
+extracted: layout $(DRAWN:%=build/merged/%.spice) build/merged/plarvo_core.spice
 
 build/merged/%.spice: build/gds/%.gds build/xschem/%.spice signoff/%.toml scripts/merge.tcl
 	@mkdir -p build/merged
@@ -64,9 +68,20 @@ build/merged/plarvo_f2d.spice: build/gds/plarvo_f2d.gds spice/plarvo_f2d.spice s
 	signoff extract signoff/plarvo_f2d.toml plarvo_f2d > build/merged/plarvo_f2d.log 2>&1 || { cat build/merged/plarvo_f2d.log; exit 1; }
 	tclsh scripts/merge.tcl build/extracted/plarvo_f2d.spice $@
 
-# A level above: the whole flat extraction of the cell (its drawn cells' devices and the wires between
-# them), matched against its hand-written schematic in spice/.
-build/merged/plarvo_core.spice: build/merged/%.spice: build/gds/%.gds spice/%.spice signoff/%.toml scripts/merge.tcl $(NETLISTS)
+# The schematic that a level above is matched against: its hand-written subcircuit with every one below
+# it (the leaves' xschem netlists, the core and the converter) in one file, so that the level's own
+# configuration lists that level alone (each leaf's DRC and LVS run in the leaf's own configuration,
+# and are not run again for every level that holds it).
+build/lvs/plarvo_core.spice: $(NETLISTS) spice/plarvo_core.spice
+build/lvs/plarvo_channel.spice: $(NETLISTS) spice/plarvo_core.spice spice/plarvo_f2d.spice spice/plarvo_channel.spice
+build/lvs/%.spice:
+	@mkdir -p build/lvs
+	{ for n in $(NETLISTS); do sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $$n; done; \
+	  grep -hv '^\.include' $(filter spice/%,$^); } > $@
+
+# A level above: the whole flat extraction of the cell (its drawn cells' devices, the kit's cells in the
+# converter and the wires between them), matched against its schematic (above).
+build/merged/plarvo_core.spice: build/merged/%.spice: build/gds/%.gds build/lvs/%.spice signoff/%.toml scripts/merge.tcl
 	@mkdir -p build/merged
 	signoff extract signoff/$*.toml $* > build/merged/$*.log 2>&1 || { cat build/merged/$*.log; exit 1; }
 	tclsh scripts/merge.tcl build/extracted/$*.spice $@

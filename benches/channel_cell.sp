@@ -18,20 +18,10 @@ vrng rngs 0 0
 xrng rngs rngp vdd 0 drive
 vd vdiff 0 0
 xin vdiff inp inn diff_input
-* Simulator aid, not part of the channel: breakpoints every 0.1 ns from 0.5 to 1.9 ns after each clock
-* source edge, where the buffered clock switches and the extracted kit flip-flops resolve (Design
-* failures, "plarvo_f2d drawn": the benches' usual source, 2.2 to 3.8 ns, left the extracted converter
-* miscounting). Each source drives only its own resistor.
-vg1 g1 0 pulse(0 1 0.5n 0.1n 0.1n 0.1n 250n)
-rg1 g1 0 1meg
-vg2 g2 0 pulse(0 1 0.8n 0.1n 0.1n 0.1n 250n)
-rg2 g2 0 1meg
-vg3 g3 0 pulse(0 1 1.1n 0.1n 0.1n 0.1n 250n)
-rg3 g3 0 1meg
-vg4 g4 0 pulse(0 1 1.4n 0.1n 0.1n 0.1n 250n)
-rg4 g4 0 1meg
-vg5 g5 0 pulse(0 1 1.7n 0.1n 0.1n 0.1n 250n)
-rg5 g5 0 1meg
+* Simulator aid, not part of the channel: breakpoints every 0.1 ns from 0.5 to 2.0 ns after each clock
+* source edge (fixture.spice, edge_steps), where the buffered clock switches and the extracted kit
+* flip-flops resolve.
+xsteps edge_steps
 *---- DUT ----------------------------------------------------------------------------------------
 xc vdd vdd 0 inp inn rngp en iref clk y plarvo_channel
 xly clk y 0 0 vdd vdd ycap sky130_fd_sc_hd__dfxtp_1

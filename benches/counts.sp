@@ -38,6 +38,10 @@ xin x inp inn diff_input gain={fsv}
 * resistor.
 vguide guide 0 pulse(0 1 2.2n 0.4n 0.4n 0.8n 250n)
 rguide guide 0 1meg
+* and every 40 ps from 0.8 to 2.4 ns after each rising clock source edge, across the buffered clock's
+* edge (fixture.spice, edge_steps_fine): without them a flip-flop clocked inside a step of up to 800
+* ps took a sample out of time now and then, and a count strayed from the VCO's phase by up to 2.
+xsteps edge_steps_fine
 *---- DUT ----------------------------------------------------------------------------------------
 xc vdd vdd 0 inp inn rngp en iref clk y plarvo_channel
 * y's next stage: the decimator's first flip-flop, capturing y on the rising clock edge

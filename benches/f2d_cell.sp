@@ -3,6 +3,7 @@
 * channel's benches are, y loaded by the decimator's first flip-flop. Writes clk and y after a 5 us supply
 * ramp; the post (scripts/count.tcl) counts the ones of y at the last 128 rising clock edges, which must
 * lie within one of 2 f T = 2 x 470 kHz x 64 us = 60.2.
+.include fixture.spice
 *---- Force --------------------------------------------------------------------------------------
 vdd vdd 0 pwl(0 0 5u {vdd})
 * the user's logic and clock supply
@@ -19,6 +20,10 @@ xsq sq vss vss vddl vddl vco sky130_fd_sc_hd__buf_1
 * only its own resistor.
 vguide guide 0 pulse(0 1 2.2n 0.4n 0.4n 0.8n 250n)
 rguide guide 0 1meg
+* and every 0.1 ns from 0.5 to 2.0 ns after each clock source edge, while the buffered clock switches
+* (fixture.spice, edge_steps): with the kit cells on their extraction, the source above alone left the
+* converter miscounting (Design failures, "plarvo_f2d drawn").
+xsteps edge_steps
 *---- DUT ----------------------------------------------------------------------------------------
 xf vdd vss vco clk y plarvo_f2d
 * y's next stage: the decimator's first flip-flop, capturing y on the rising clock edge

@@ -35,6 +35,10 @@ xin1 x inp1 inn1 diff_input gain=0.25
 * flip-flops resolve (as in the counts bench; Design failures, section "Benches").
 vguide guide 0 pulse(0 1 2.2n 0.4n 0.4n 0.8n 250n)
 rguide guide 0 1meg
+* and every 40 ps from 0.8 to 2.4 ns after each rising clock source edge, across the buffered clock's
+* edge (fixture.spice, edge_steps_fine): without them a flip-flop clocked inside a step of up to 800
+* ps took a sample out of time now and then, and a count strayed from the VCO's phase by up to 2.
+xsteps edge_steps_fine
 *---- DUT ----------------------------------------------------------------------------------------
 xc0 vdd vdd 0 inp0 inn0 rng0 en0 iref0 clk0 y0 plarvo_channel
 xc1 vdd vdd 0 inp1 inn1 rng1 en1 iref1 clk1 y1 plarvo_channel

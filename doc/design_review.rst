@@ -367,8 +367,15 @@ for what came next (X1 to X7). Each finding, its fix and the run that covers it 
        an ideal 470 kHz vco, it counts 60 of 60.2 on both netlists behind the benches' breakpoints, 49,
        55 or 83 without them: the layouts alone do not miscount.
      - serious
-     - @V1_FIX@
-     - @V1_RUN@
+     - The miscount looked for with the core's own vco and clock edges: numerical. ngspice steps 200 to
+       800 ps across the clock source's 2 ns ramp, and a flip-flop clocked inside such a step takes a
+       sample out of time (the kit's netlists too, now and then). Breakpoints every 40 ps across the
+       buffered clock's rising edge (fixture edge_steps) cure it with the kit's netlists; with the kit
+       cells extracted inside the macro, ss_1v62_0c still miscounts. The converter's own row
+       (plarvo_f2d, extracted, f2d_count) counts right with them.
+     - Design failures, "The core and the channel drawn whole" (single-transient runs at tt, ss and ff);
+       signoff/plarvo_f2d.toml, f2d_count 61 at every locked corner (@RUN@). Open:
+       kit_cells_extracted, the channel's benches on the macro's extraction (signoff/pending).
    * - X1
      - A rule "trust a count where a 0.2 ns run agrees" fails: finer steps do not settle (64, 67, 66 at
        20, 5, 1 ns against 65.7 from the VCO's phase), an ideal square never puts a sample on a VCO edge,
@@ -376,19 +383,23 @@ for what came next (X1 to X7). Each finding, its fix and the run that covers it 
      - serious
      - Each count of the counts bench checked against twice the VCO's interpolated phase over its
        window, within one count, in the bench's post (counts_phase); step sweeps outside CI.
-     - @X1_RUN@
+     - counts bench's post (scripts/count.tcl, tests/count.test); every count of the counts bench
+       within one of the VCO's phase at every locked corner in both ranges (@RUN@).
    * - X2
      - With only plarvo_channel drawn and listed, the benches that instantiate plarvo_core (noise, fit,
        the model's block runs) lose the extraction, or find no ring devices in a flat netlist.
      - serious
      - plarvo_core drawn as a cell of its own inside the macro; the core's benches on the core's
        extraction, the channel's on the macro's; posts find devices by net; gm_ratio on the leaves.
-     - @X2_RUN@
+     - benches/plarvo.benches.toml lists plarvo_core with its extraction; scripts/noise.tcl finds the
+       ring by its nets in the flat core (tests/noise.test); the channel's benches simulate the core's
+       extraction with the converter on the kit's netlists (kit_cells_extracted open) (@RUN@).
    * - X3
      - One row of the drawn cells is 1766 x 388 um, 0.69 mm2 before wiring, over the 0.65 mm2 budget.
      - serious
      - Two rows.
-     - @X3_RUN@
+     - layout/plarvo_core.tcl and layout/plarvo_channel.tcl: two rows, the converter in the core's free
+       corner; the macro 886.1 x 616.0 um, 0.546 mm2 (signoff/plarvo_channel.toml, @RUN@).
    * - X4
      - Supply rejection of 60 dB in both ranges: the high range's gain is ten times smaller, so 60 dB
        there would need f0 within 0.03 % over the supply.
@@ -409,7 +420,7 @@ for what came next (X1 to X7). Each finding, its fix and the run that covers it 
        the macro's LVS would fail on the port.
      - minor
      - vddr a port of plarvo_channel (spice/plarvo_channel.spice); the benches tie it to vdd.
-     - @X6_RUN@
+     - the macro's LVS in signoff/plarvo_channel.toml: 10 ports, vddr among them (@RUN@).
    * - X7
      - The pair's input capacitance was put at 50 pF; with the kit's toxe and g_mb/g_m = 0.19 it is
        about 29 pF: 106 Mohm and 68 dB at 50 Hz, 1 dB worse at 60 Hz.

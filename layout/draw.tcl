@@ -315,14 +315,17 @@ proc draw::port {name layer x1 y1 x2 y2} {
     uplevel #0 {port make}
 }
 
-# Check the cell with Magic's full rules and write its GDS. Returns Magic's DRC error count (the
-# sign-off's own DRC, with the kit's KLayout deck too, is what judges the cell).
-proc draw::finish {cell gds} {
+# Write the cell's GDS, then check it with Magic's full rules. Returns Magic's DRC error count (the
+# sign-off's own DRC, with the kit's KLayout deck too, is what judges the cell). A level above the
+# leaves (check 0) is written only: its own configuration's DRC runs Magic's full rules and the kit's
+# deck on it, and Magic's check here took two to three minutes a build for the core and the macro.
+proc draw::finish {cell gds {check 1}} {
     select top cell
     # the GDS first: Magic 8.3.629 leaves the precision resistors' RPM layer out of any GDS written
     # after a DRC check or an earlier GDS write in the same session
     file mkdir [file dirname $gds]
     gds write $gds
+    if {!$check} { return "" }
     drc on
     drc style drc(full)
     drc check

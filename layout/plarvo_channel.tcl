@@ -102,10 +102,10 @@ foreach {name x} {en 336.0 vddr 682.0 y 775.5} { pin5 $name $x 0.0 1.6 }
 draw::port iref metal4 [u 887.6] [u 159.8] [u 889.0] [u 160.2]
 draw::port clk metal4 [u 718.85] [u 0.0] [u 719.15] [u 1.6]
 
-set errors [draw::finish plarvo_channel [file join $root build gds plarvo_channel.gds]]
+draw::finish plarvo_channel [file join $root build gds plarvo_channel.gds] 0
 # the macro's abstract for a chip's floorplan: its outline, pins and obstructions (build/lef, never
 # committed)
 file mkdir [file join $root build lef]
 lef write [file join $root build lef plarvo_channel.lef] -hide
-puts "plarvo_channel: $errors DRC errors in Magic's full rules"
+puts "plarvo_channel: written; its DRC runs in signoff/plarvo_channel.toml"
 quit -noprompt

@@ -221,6 +221,6 @@ foreach {name x} {inp 153.3 inn 159.9 rng 384.5 vdd 330.0 vss 878.0} { pin5 $nam
 foreach {name x} {en 336.0 vddr 682.0 vco 699.0} { pin5 $name $x $bottom [expr {$bottom + 1.6}] }
 draw::port iref metal4 [u [expr {$right - 1.4}]] [u 159.8] [u $right] [u 160.2]
 
-set errors [draw::finish plarvo_core [file join $root build gds plarvo_core.gds]]
-puts "plarvo_core: $errors DRC errors in Magic's full rules"
+draw::finish plarvo_core [file join $root build gds plarvo_core.gds] 0
+puts "plarvo_core: written; its DRC runs in signoff/plarvo_core.toml"
 quit -noprompt

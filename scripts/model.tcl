@@ -92,6 +92,27 @@ proc model::figures {text names what} {
     return $out
 }
 
+# A deck's probes of nets inside the core's cells (xc.xring.vbp) as they are named in the core's flat
+# extraction (xc.xring_vbp: signoff's extraction names an inner net x1/n as x1_n), where the netlist
+# defines plarvo_core with its devices in it; the deck as it is where plarvo_core holds the cells as
+# instances (the schematic) or is not there. signoff does this for its own decks; the model's block runs
+# are the project's decks.
+proc model::flatprobes {deck netlist} {
+    regsub -all {\n\+} $netlist { } netlist
+    set inside 0
+    set flat 0
+    foreach line [split $netlist \n] {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        if {[llength $words] == 0} continue
+        if {[lindex $words 0] eq ".subckt"} { set inside [expr {[lindex $words 1] eq "plarvo_core"}]; continue }
+        if {[lindex $words 0] eq ".ends"} { set inside 0; continue }
+        if {$inside && [string match x* [lindex $words 0]] && [lsearch -glob $words sky130_fd_pr__*] >= 0} { set flat 1; break }
+    }
+    if {!$flat} { return $deck }
+    regsub -all {\m(xc\.x(?:bias|gm|mir|ring|buf))\.} $deck {\1_} deck
+    return $deck
+}
+
 # Run benches/DECK as block run NAME: each pair of SUBS (a line of the deck and its replacement) must
 # match once. Returns the run's folder.
 proc model::spice {name deck subs} {
@@ -110,6 +131,7 @@ proc model::spice {name deck subs} {
         }
         set text [string map [list $old $new] $text]
     }
+    set text [model::flatprobes $text [wave::readtext [env SIGNOFF_NETLIST]]]
     set lines [split $text \n]
     set out [list "* $name: benches/$deck at $::env(SIGNOFF_CORNER) (scripts/model.tcl)" \
                  ".include [env SIGNOFF_HEADER]" ".include [env SIGNOFF_NETLIST]"]

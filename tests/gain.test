@@ -109,4 +109,18 @@ test env-1.2 {a set variable is returned as it is} -body {
     wave::env PLARVO_TEST_SET
 } -cleanup { unset -nocomplain ::env(PLARVO_TEST_SET) } -result /some/dir
 
+
+# model::flatprobes: probes inside the core's cells renamed where the netlist holds the core flat.
+set flatcore ".subckt plarvo_core vdd vddr vss inp inn rng en iref vco\nX0 xring_vbp xring_vbp vddr vddr sky130_fd_pr__pfet_01v8_lvt w=50 l=10\n.ends plarvo_core\n"
+set hiercore ".subckt plarvo_core vdd vddr vss inp inn rng en iref vco\nxring vddr vss ictl en ph1 ph2 ph3 ph4 ph5 plarvo_ring\n.ends plarvo_core\n"
+test flatprobes-1.1 {a probe inside the ring becomes the flat core's net; a core net stays} -body {
+    model::flatprobes "noise v(xc.xring.vbp) vd dec 20 1 250 1\nmeas tran t trig v(xc.ph5) val=0.7 rise=3" $flatcore
+} -result "noise v(xc.xring_vbp) vd dec 20 1 250 1\nmeas tran t trig v(xc.ph5) val=0.7 rise=3"
+test flatprobes-1.2 {the schematic's core, whose cells are instances, keeps the deck as it is} -body {
+    model::flatprobes "noise v(xc.xring.vbp) vd dec 20 1 250 1" $hiercore
+} -result "noise v(xc.xring.vbp) vd dec 20 1 250 1"
+test flatprobes-1.3 {no plarvo_core in the netlist: the deck as it is} -body {
+    model::flatprobes "noise v(xc.xring.vbp) vd dec 20 1 250 1" ".subckt plarvo_ring a b\nX0 a b a a sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends\n"
+} -result "noise v(xc.xring.vbp) vd dec 20 1 250 1"
+
 cleanupTests

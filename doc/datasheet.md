@@ -33,12 +33,14 @@ Oscillator-Based Sensor Readout Circuits", section 3), for about 65 uA from the 
 
 ## Pins
 
-The channel, spice/plarvo_channel.spice (subcircuit plarvo_channel, ports in this order); the decimator,
-rtl/plarvo_sinc2.sv.
+The channel, spice/plarvo_channel.spice (subcircuit plarvo_channel, ports vdd vddr vss inp inn rng en
+iref clk y), drawn as the macro plarvo_channel (layout/plarvo_channel.tcl: 886.1 x 616.0 um, every pin
+on metal at its edge; `make layout` writes its GDS and LEF); the decimator, rtl/plarvo_sinc2.sv.
 
 | pin | direction | domain | description |
 |---|---|---|---|
-| vdd | supply | analog | 1.62 V to 1.98 V (1.8 V typical); the core's ring and buffer supply (vddr inside the core) is tied to it |
+| vdd | supply | analog | 1.62 V to 1.98 V (1.8 V typical): the front end (bias, transconductor, mirror) and the converter |
+| vddr | supply | analog | the ring VCO and its buffer alone, a pin of its own so that a chip can feed the switching ring from a quieter rail; the benches tie it to vdd (every figure here is with vddr = vdd) |
 | vss | supply | analog | ground |
 | inp, inn | in | analog | differential input at 0.5 V common mode; full scale 25 mV (rng = 0) or 250 mV (rng = 1) peak |
 | rng | in | logic (vdd) | range: 0 low (25 mV), 1 high (250 mV); static (see Interface requirements) |
@@ -166,12 +168,18 @@ and I_ref at 10 ppm as flicker, ring jitter white, quantization first-order shap
 The model's decimated output (sinc2, 2 kS/s) on the model bench's 10 Hz tone at 1 dB under the low
 range's full scale, tt: 4000 words, Hann window, levels relative to the tone.
 
+![The macro](layout/plarvo_channel.png)
+
+The macro, plarvo_channel, 886.1 x 616.0 um (0.546 mm2): the core's five drawn cells in two rows (gm and
+mirror above, the ring with the bias and buffer below) and the converter's row of kit cells in the free
+corner beside the buffer, wired by explicit segments on fourth and fifth metal (layout/plarvo_core.tcl,
+layout/plarvo_channel.tcl; `make layout-png` draws the pictures in doc/layout).
+
 ![The drawn core](plots/core.png)
 
-The five drawn cells of the core (Magic Tcl with the kit's device generators; `make layout-png` draws the
-pictures in doc/layout): plarvo_gm 107,036 um2, plarvo_mirror 178,948 um2, plarvo_ring 142,142 um2,
-plarvo_bias 4,414 um2, plarvo_buf 356 um2 (the README's run at 3576d04), 0.433 mm2 together. The core's
-top level is not drawn: estimated wire loads stand between the cells.
+The five drawn cells of the core (Magic Tcl with the kit's device generators): plarvo_gm 107,036 um2,
+plarvo_mirror 178,948 um2, plarvo_ring 142,142 um2, plarvo_bias 4,414 um2, plarvo_buf 356 um2, 0.433 mm2
+together.
 
 ## Open items
 

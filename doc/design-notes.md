@@ -6,8 +6,8 @@ electrical characteristics name the run that made their figures; the sections be
 
 ## Layout
 
-Each leaf cell is drawn by a short Magic Tcl script (layout/), the devices by the kit's own generators,
-each unit in its guard ring; `make layout` writes build/gds/CELL.gds, never committed. The placement
+Each cell and level is drawn by a short Magic Tcl script (layout/), the leaves' devices by the kit's own
+generators, each unit in its guard ring; `make layout` writes build/gds/CELL.gds, never committed. The placement
 orders come from layout/place.tcl (tests/place.test holds their known answers):
 
 - plarvo_gm: the pair M1/M2 as 16 units of 5 fingers of 140/4 in one row in common centroid (B A B A
@@ -23,24 +23,51 @@ orders come from layout/place.tcl (tests/place.test holds their known answers):
   its replica MR1/MR2 alternate in one orientation, their centroids together; a 14 x 14 um MIM a stage.
 - plarvo_bias and plarvo_buf: one row each.
 
-Every bench simulates the drawn cells from their extraction (capacitance only): signoff's extraction with
-each group of parallel fingers merged into one device (`make extracted`, scripts/merge.tcl; the
-sign-off matches the merged netlist against the schematic). The kit's standard cells (the converter's,
-and the bench fixture's drivers and sampler) are simulated from the kit's netlists: simulated from
-signoff's extraction of the kit's layouts, the converter mis-captured behind the kit's clock buffer
-(open item kit_cells_extracted), so the sign-off tool marks the channel's rows "met on the schematic"
-even where the core's five cells are extracted. The core's top level is not drawn: the estimated wire
-loads on the nets between the cells (the cw_* capacitors in spice/plarvo_core.spice) stay, and no
-wire load stands inside a drawn cell.
+- plarvo_f2d, the converter: the kit's own sky130_fd_sc_hd layouts (never redrawn), one row in signal
+  order (sampler, retiming, previous sample, XOR, clock inverter, output register) with a
+  tapvpwrvgnd_1 before, between and after the cells, in a p+ substrate ring of its own on vss; 42.0 x
+  14.1 um.
+- plarvo_core (layout/plarvo_core.tcl): the five cells placed as they are, in two rows, gm and mirror
+  above, the ring below with the bias at the top of a right-hand column and the buffer at its bottom;
+  886.1 x 616.0 um. The wiring is explicit segments: fifth metal running up and down over the cells,
+  fourth metal across only where the cells have none. ip is 60 um of fourth metal within the top row;
+  ictl rises over the ring's control diodes, left of every phase track, so no phase, vco or clock wire
+  crosses or runs beside ip or ictl; inp and inn are two equal wires to the top edge between vss wires
+  (vss inp vss inn vss); vdd and vddr stay apart up to their pins; one vss joins every cell's guard
+  rings. Pins: inp, inn, rng, vdd, vss on the top edge; en, vddr, vco on the bottom edge; iref on the
+  right edge.
+- plarvo_channel (layout/plarvo_channel.tcl), the macro: the core and the converter, which sits in the
+  core's free bottom-right corner beside the buffer (vco 25 um of fourth metal), so the macro's outline
+  is the core's, 0.546 mm2 against the plan's 0.65; clk and y run to bottom-edge pins 500 um or more
+  from ip and ictl; every port on metal at the edge, vddr a port of its own. `make layout` writes its GDS
+  and its LEF (build/lef/plarvo_channel.lef; signoff's lef check reads it).
+
+Which netlists the benches simulate: the core's benches (noise, fit, the model's block runs) and the
+channel's (counts, startup, gain) simulate the core's flat extraction (build/merged/plarvo_core.spice:
+signoff's extraction of the drawn core, capacitance only, its parallel fingers merged by
+scripts/merge.tcl, which the sign-off matches against the schematic), with the wiring between the cells
+and no estimated wire load. The converter's six kit cells, and the bench fixture's drivers, clock
+buffer and capture flip-flop, are simulated from the kit's netlists: on the macro's extraction, where
+the converter's kit cells are extracted with it, the simulated converter still miscounts at
+ss_1v62_0c (open item kit_cells_extracted), so the sign-off tool marks the channel's rows "met on the
+schematic" even where the core is extracted. The macro's own extraction is simulated by its
+configuration's row (channel_cell_count), the converter's by plarvo_f2d's (f2d_count). gm_ratio, which
+reads currents between the cells, runs on the leaves (the ratio rows are rows of the schematic and the
+leaves' extractions).
+
+Each level's configuration (signoff/plarvo_core.toml, signoff/plarvo_channel.toml) lists that level
+alone: its schematic is one file with every subcircuit below it (build/lvs/LEVEL.spice, made by the
+Makefile from the leaves' xschem netlists and spice/), so each leaf's DRC and LVS run once, in its own
+configuration. The levels above are written without Magic's own DRC in the build (their
+configurations run Magic's full rules and the kit's KLayout deck).
 
 The pictures are generated by `make layout-png` (layout/render.py, KLayout's Python module with the kit's
-layer colours) and committed: doc/layout/plarvo_gm.png, plarvo_mirror.png, plarvo_ring.png,
-plarvo_bias.png and plarvo_buf.png.
+layer colours) and committed in doc/layout.
 
-![plarvo_gm](doc/layout/plarvo_gm.png)
-![plarvo_mirror](doc/layout/plarvo_mirror.png)
-![plarvo_ring](doc/layout/plarvo_ring.png)
-
+![plarvo_channel](layout/plarvo_channel.png)
+![plarvo_gm](layout/plarvo_gm.png)
+![plarvo_mirror](layout/plarvo_mirror.png)
+![plarvo_ring](layout/plarvo_ring.png)
 
 ## Results
 
@@ -210,4 +237,45 @@ them moved the scripts' shared helpers into scripts/wave.tcl and added the misma
   and ff, 1.98 V (0.135 to 0.505 ns after the falling edge; review S3). The kit has no Liberty at the
   specification's corners: the flow times ss, 100 C, 1.60 V and ff, -40 C, 1.95 V, the nearest beyond
   each end (flow/config.mk).
+
+
+## Make targets
+
+Besides `make channel` and `make test` (README): `make netlist`, `make layout` (every cell and level,
+and the macro's LEF), `make extracted` (the merged extractions that the benches simulate),
+`make layout-png` (the pictures in doc/layout), `make bench-NAME CORNER=...` (one bench at one corner:
+counts, startup, noise, fit, gm_ratio, optable), `make optable` (operating points at tt, on the
+schematic: it reads devices by name), `make dec` (the decimator's Icarus benches), `make dec-flow` (the
+decimator's flow and timing, as the dec_flow bench runs them), `make signoff`, `make tcltest`, and
+outside CI `make crossings` (the short benches at the twenty crossings of char/crossings.toml, with
+their table), `make mismatch` (20 fixed-seed samples at tt of the noise and fit benches), `make char`
+(the range characterization of doc/characterization.md, about 42 single-core minutes on the cells of its
+run; parts `char-gain`, `char-iref`, `char-model`, `char-startup`), `make char-mismatch` (offset and k_d2
+under 20 mismatch samples in both ranges) and `make plots` (the datasheet's curves in doc/plots, from
+scripts/plots.gp). The block benches ring_fit, gm_alone, frontend_ic and startup_samples run from
+char/crossings.toml with `signoff sim`; char/kit_extracted.toml runs the project's benches with every
+kit cell on signoff's extraction of the kit's layouts (open item kit_cells_extracted).
+
+## Key parameters
+
+| parameter | value |
+|---|---|
+| supply | 1.62 V to 1.98 V (1.8 V typical) |
+| temperature | 0 C to 70 C |
+| clock | 2 MHz, from the user |
+| bias current I_ref | 5 uA, sunk from iref by the user |
+| input | differential, 0.5 V common mode, through electrodes (51 k in parallel with 47 nF per lead) |
+| ranges | 25 mV (rng = 0) and 250 mV (rng = 1) differential peak |
+
+## Signal interface
+
+| signal | direction | domain | description |
+|---|---|---|---|
+| vdd, vss | supply | analog | 1.8 V supply and ground |
+| inp, inn | in | analog | differential input at 0.5 V common mode |
+| rng | in | logic (vdd) | range: 0 low (25 mV), 1 high (250 mV) |
+| en | in | logic (vdd) | 0 holds the ring in a defined state; a rising edge starts it in its first period |
+| iref | in | analog | bias current sunk by the user (a sink that can't pull iref below vss); its noise from 1 Hz to 250 Hz at most 10 ppm rms of I_ref (50 pA rms at 5 uA) |
+| clk | in | logic (vdd) | 2 MHz sampling clock |
+| y | out | logic (vdd) | bitstream, launched on the falling edge of clk, to be captured on the rising edge |
 

@@ -14,10 +14,51 @@ sign-off figures are in the README's results table.
   of the channel's configuration (scratch fragment: the leaves and plarvo_core, its extraction
   build/merged/plarvo_core.spice), the deck that instantiates plarvo_core gets the flat core (cells.spice
   holds plarvo_core and the kit's cells, no leaf) and runs (tt: f0 461.8 / 452.4 kHz, core_uvrms 4.48 /
-  4.40 at 1.62 / 1.98 V), but scripts/noise.tcl stops: "no transistors found in .subckt plarvo_ring", so
-  noise_low gives no value. Cause: the post reads the ring's devices from the ring's own subcircuit and
-  its shares under xc.xring. Not fixed here: the post must find the devices by their nets in the flat
-  core (xring_dmid, xring_dsrc, xring_vbp, xring_rmid, ictl, vss, vddr) under xc.
+  4.40 at 1.62 / 1.98 V), but scripts/noise.tcl stopped: "no transistors found in .subckt plarvo_ring",
+  so noise_low gave no value. Cause: the post read the ring's devices from the ring's own subcircuit and
+  their shares under xc.xring. Fix: the post reads the flat core first and finds the ring's devices there
+  by their nets (xring_dmid, xring_dsrc, xring_vbp, xring_rmid, ictl, vss, vddr; the front end's vbp and
+  vdd are other nets), their shares under xc; known-answer tests with a flat core and decoys
+  (tests/noise.test). tt, 1.8 V: noise_low 4.754 uVrms on the flat core.
+- **Counts 1.0 to 1.5 off the VCO's phase on the core's flat extraction**, the converter on the kit's
+  netlists (signoff sim of the counts bench, before the fix below): ss_1v62_0c low range +0.8 of full
+  scale 54 against 52.52 half cycles, high range 0 47 against 45.96; tt high range +0.8 67 against
+  68.11. The same input at tt alone in a deck of one transient gave 68: the error moves with any change
+  in the run. A run that saved the converter's inner nodes (ss, +0.8) showed five of 257 clock edges
+  where a flip-flop took a sample out of time (the sampler with vco at a rail for hundreds of
+  nanoseconds, once the retiming flip-flop), each with ngspice's steps of 200, 400, 800 and 600 ps across
+  the clock source's 2 ns ramp: the kit clkbuf_1's output, and the flip-flops' own clock inverters,
+  switched inside an 800 ps step. The benches' breakpoint source (2.2 to 3.8 ns after each edge) comes
+  after the ramp. Tried on single transients at the straying inputs (ss low +0.4, tt low +0.8 on the
+  macro's extraction; ss low +0.8, ss high 0, tt high +0.8 on the core's), each against the same run
+  with the bench's source alone (about 60 to 90 s a transient): trtol = 1 (tt right, ss 48 against
+  49.28, 2.5 min), method = gear (ss right, tt and ff about half the counts: 44 against 67.4),
+  reltol = 1e-4 (51 against 49.28, 2.9 min), breakpoints every 0.1 ns from 0.5 to 2.0 ns after both
+  clock edges (29 of 30 counts right on the macro, one 1.28 off, 2.9 min), a PWL source of breakpoints
+  every 20 or 50 ps repeated with r=0 (no better, one count 2.05 off: its repeats set no breakpoints, as
+  far as the steps show). Fix: breakpoints every 40 ps from 0.8 to 2.4 ns after each rising edge of the
+  clock source, from ten pulse sources (benches/fixture.spice, edge_steps; counts and gain benches): no
+  step across the edge over about 21 ps, and the three straying inputs right (52 against 52.52, 46
+  against 45.95, 68 against 68.07), at about 2.5 times the time of a transient (155 to 167 s against 62
+  to 66 s, with other runs on the machine).
+- **The macro's extraction still miscounts at ss_1v62_0c with those breakpoints** (the converter's kit
+  cells extracted inside the macro, the fixture's on the kit's netlists; single transients): tt +0.8 68
+  against 68.07 and ff -0.4 74 against 73.80, but ss +0.4 45 against 49.28. Without them the same
+  three gave 32, 62 and 49 (x1 runs with every kit cell extracted and breakpoints every 0.1 ns: 29 of
+  30 right). Replacing the converter's extracted devices' junction areas and inner capacitance by the
+  kit netlists' (a scratch transform, not kept) did not help either (tt 74 against 68.1, ff 2 against
+  73.8). Cause not found; open item kit_cells_extracted. Until then the channel's benches simulate the
+  core's extraction with the converter on the kit's netlists, and the macro's extraction is simulated
+  by its own configuration's short bench (channel_cell, a count in a wide window).
+- **Magic's full DRC in the build of the levels above took 2.5 minutes (core) and 3.3 (macro) a build**
+  against 28 s to draw and write the core, and a planted fault in a drawn cell rebuilds both. Fix: the
+  levels above are written without it (draw::finish with check 0); their configurations' DRC runs
+  Magic's full rules and the kit's KLayout deck on them.
+- **Each level's configuration ran DRC and LVS of every leaf again** (plarvo_channel.toml listing the
+  eight cells: 18.8 minutes on two cores, an estimated 50 to 60 core-minutes). Fix: each level's
+  configuration lists that level alone, its schematic one file with every subcircuit below it
+  (build/lvs/LEVEL.spice, made by the Makefile from the leaves' xschem netlists and spice/); the macro
+  alone: DRC 170 s, LVS 118 s, extraction 115 s; each leaf's checks stay in its own configuration.
 
 ## plarvo_f2d drawn: the converter's row of kit cells
 
