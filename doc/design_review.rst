@@ -374,7 +374,7 @@ for what came next (X1 to X7). Each finding, its fix and the run that covers it 
        cells extracted inside the macro, ss_1v62_0c still miscounts. The converter's own row
        (plarvo_f2d, extracted, f2d_count) counts right with them.
      - Design failures, "The core and the channel drawn whole" (single-transient runs at tt, ss and ff);
-       signoff/plarvo_f2d.toml, f2d_count 61 at every locked corner (@RUN@). Open:
+       signoff/plarvo_f2d.toml, f2d_count 61 at every locked corner (make test at 8aa357b). Open:
        kit_cells_extracted, the channel's benches on the macro's extraction (signoff/pending).
    * - X1
      - A rule "trust a count where a 0.2 ns run agrees" fails: finer steps do not settle (64, 67, 66 at
@@ -383,8 +383,10 @@ for what came next (X1 to X7). Each finding, its fix and the run that covers it 
      - serious
      - Each count of the counts bench checked against twice the VCO's interpolated phase over its
        window, within one count, in the bench's post (counts_phase); step sweeps outside CI.
-     - counts bench's post (scripts/count.tcl, tests/count.test); every count of the counts bench
-       within one of the VCO's phase at every locked corner in both ranges (@RUN@).
+     - counts bench's post (scripts/count.tcl, tests/count.test), make test at 8aa357b: every count
+       within one of the VCO's phase at tt in both ranges and at ff_1v98_70c in the low range; open at
+       ss_1v62_0c (both ranges) and ff_1v98_70c (high range), where the check failed the runs
+       (count_monotonic on signoff/pending).
    * - X2
      - With only plarvo_channel drawn and listed, the benches that instantiate plarvo_core (noise, fit,
        the model's block runs) lose the extraction, or find no ring devices in a flat netlist.
@@ -393,13 +395,13 @@ for what came next (X1 to X7). Each finding, its fix and the run that covers it 
        extraction, the channel's on the macro's; posts find devices by net; gm_ratio on the leaves.
      - benches/plarvo.benches.toml lists plarvo_core with its extraction; scripts/noise.tcl finds the
        ring by its nets in the flat core (tests/noise.test); the channel's benches simulate the core's
-       extraction with the converter on the kit's netlists (kit_cells_extracted open) (@RUN@).
+       extraction with the converter on the kit's netlists (kit_cells_extracted open) (make test at 8aa357b).
    * - X3
      - One row of the drawn cells is 1766 x 388 um, 0.69 mm2 before wiring, over the 0.65 mm2 budget.
      - serious
      - Two rows.
      - layout/plarvo_core.tcl and layout/plarvo_channel.tcl: two rows, the converter in the core's free
-       corner; the macro 886.1 x 616.0 um, 0.546 mm2 (signoff/plarvo_channel.toml, @RUN@).
+       corner; the macro 886.1 x 616.0 um, 0.546 mm2 (signoff/plarvo_channel.toml, make test at 8aa357b).
    * - X4
      - Supply rejection of 60 dB in both ranges: the high range's gain is ten times smaller, so 60 dB
        there would need f0 within 0.03 % over the supply.
@@ -420,7 +422,7 @@ for what came next (X1 to X7). Each finding, its fix and the run that covers it 
        the macro's LVS would fail on the port.
      - minor
      - vddr a port of plarvo_channel (spice/plarvo_channel.spice); the benches tie it to vdd.
-     - the macro's LVS in signoff/plarvo_channel.toml: 10 ports, vddr among them (@RUN@).
+     - the macro's LVS in signoff/plarvo_channel.toml: 10 ports, vddr among them (make test at 8aa357b).
    * - X7
      - The pair's input capacitance was put at 50 pF; with the kit's toxe and g_mb/g_m = 0.19 it is
        about 29 pF: 106 Mohm and 68 dB at 50 Hz, 1 dB worse at 60 Hz.

@@ -19,6 +19,58 @@ Corners: sf_0c, sf_70c, fs_0c, fs_70c (both skews, 0 C and 70 C); ss_70c, tt_70c
 (0 C); ss_0c_rclow (ss, 0 C, resistors and capacitors low); ff_70c_rchigh (ff, 70 C, resistors and
 capacitors high). Process corners are the kit's; unnamed passives are typical.
 
+## The core drawn whole
+
+The commands of `make crossings` (xargs two corners at a time instead of four, beside a CI run) at
+commit 8aa357b on 2026-12-22: the core simulated from its flat extraction (the core drawn whole, the
+wiring between the cells and no estimated wire load; layout/plarvo_core.tcl), the channel's start-up
+with the converter on the kit's netlists. The fit bench at all twenty crossings: high-range SDR at least
+58.0 dB (ff_70c at 1.98 V) against the 50 dB row, f0 408.6 to 573.5 kHz at zero input.
+
+| crossing | vdd | f0 (kHz) | k_d1 (/V) | k_d2 (/V^2) | k_d3 (/V^3) | SDR (dB) |
+|---|---|---|---|---|---|---|
+| sf_0c | 1.62 | 413.3 | 0.7684 | 0.00338 | 0.0470 | 59.2 |
+| sf_0c | 1.98 | 408.6 | 0.7690 | 0.00440 | 0.0034 | 62.9 |
+| sf_70c | 1.62 | 470.4 | 0.7166 | -0.00208 | 0.0115 | 67.1 |
+| sf_70c | 1.98 | 461.9 | 0.7181 | -0.00303 | 0.0044 | 65.4 |
+| fs_0c | 1.62 | 469.3 | 0.7610 | 0.00172 | 0.0001 | 71.0 |
+| fs_0c | 1.98 | 468.2 | 0.7612 | 0.00167 | 0.0011 | 71.2 |
+| fs_70c | 1.62 | 520.0 | 0.7208 | 0.00026 | -0.0122 | 71.4 |
+| fs_70c | 1.98 | 522.9 | 0.7136 | -0.00247 | -0.0019 | 67.2 |
+| ss_70c | 1.62 | 448.2 | 0.7379 | 0.00280 | 0.0075 | 66.0 |
+| ss_70c | 1.98 | 442.5 | 0.7369 | -0.00022 | 0.0028 | 83.1 |
+| tt_70c | 1.62 | 502.5 | 0.7162 | -0.00145 | 0.0051 | 71.2 |
+| tt_70c | 1.98 | 496.4 | 0.7161 | -0.00338 | 0.0004 | 64.6 |
+| ff_70c | 1.62 | 573.5 | 0.6917 | -0.00598 | 0.0031 | 59.3 |
+| ff_70c | 1.98 | 566.1 | 0.6929 | -0.00699 | 0.0026 | 58.0 |
+| ff_0c | 1.62 | 501.1 | 0.7443 | -0.00047 | 0.0045 | 78.2 |
+| ff_0c | 1.98 | 496.4 | 0.7462 | -0.00025 | 0.0032 | 82.0 |
+| ss_0c_rclow | 1.62 | 441.9 | 0.9109 | 0.00262 | 0.0232 | 65.4 |
+| ss_0c_rclow | 1.98 | 439.4 | 0.9115 | 0.00208 | 0.0040 | 70.6 |
+| ff_70c_rchigh | 1.62 | 520.3 | 0.6123 | -0.00287 | 0.0005 | 64.7 |
+| ff_70c_rchigh | 1.98 | 513.0 | 0.6136 | -0.00369 | 0.0011 | 62.5 |
+
+The startup bench (the channel from a supply ramp, start-up time) and the noise bench (low range, the
+estimate, zero-input f0) at the same crossings, from the same run (the noise bench at ff_70c_rchigh and
+the gm_ratio and optable benches at every crossing had not ended when this record was written, and
+are not recorded here):
+
+| crossing | start-up 1.62 / 1.98 V (us) | noise_low 1.62 / 1.98 V (uVrms, ESTIMATE) | f0 1.62 / 1.98 V (kHz) |
+|---|---|---|---|
+| sf_0c | 28.19 / 28.25 | 4.95 / 4.86 | 411.9 / 402.3 |
+| sf_70c | 29.46 / 29.67 | 4.86 / 4.77 | 467.1 / 454.1 |
+| fs_0c | 25.33 / 25.03 | 4.75 / 4.66 | 464.6 / 458.4 |
+| fs_70c | 25.09 / 27.54 | 4.69 / 4.60 | 513.6 / 511.7 |
+| ss_70c | 28.86 / 28.82 | 4.77 / 4.68 | 445.2 / 435.1 |
+| tt_70c | 28.33 / 28.24 | 4.76 / 4.68 | 497.7 / 487.0 |
+| ff_70c | 25.54 / 24.94 | 4.77 / 4.68 | 566.6 / 554.0 |
+| ff_0c | 26.70 / 24.77 | 4.84 / 4.75 | 496.2 / 485.8 |
+| ss_0c_rclow | 28.52 / 28.57 | 4.20 / 4.13 | 440.4 / 432.7 |
+| ff_70c_rchigh | 27.20 / 24.80 | not recorded | not recorded |
+
+Every recorded crossing meets the rows: start-up at most 29.67 us (sf_70c, 1.98 V) against 32 us, noise
+at most 4.95 uVrms against 10, SDR at least 58.0 dB against 50.
+
 ## The drawn core
 
 `make crossings` at commit 3035a35 (the circuits of the final CI run, 3576d04): the core's

@@ -183,11 +183,13 @@ together.
 
 ## Open items
 
-On signoff/pending after the run named above: the stretch row sndr_high_stretch, 54.7 dB at ff_1v98_70c
-and 57.8 dB at ss_1v62_0c against 60 dB (70.3 dB at tt), set by the ring's residual bow (the high-range
-fit's k_d2), which the control diode's source resistor cancels at tt only; f0 moves 0.7 % to 1.1 %
-between the supply ends at the locked corners and up to 2.4 % at the crossings against a 1 % target
-(f0_supply); the counts are not yet checked against the VCO's phase (counts_phase; the gain bench checks
-its own counts against the phase); the start-up benches do not yet check that inner nodes stay within the
-rails (startup_nodes); the kit's cells are simulated from their netlists, not their extraction
-(kit_cells_extracted).
+On signoff/pending after the run named above: the counts of the counts bench at ss_1v62_0c (both
+ranges) and ff_1v98_70c (high range), where the simulated converter took a sample out of time and the
+bench's check against the VCO's phase failed the run (count_monotonic not measured there; the counts at
+tt and the gain bench's counts at every corner lie within one of the phase); the channel's benches
+simulate the core's extraction with the converter's kit cells on the kit's netlists, not the macro's
+extraction (kit_cells_extracted); the stretch row sndr_high_stretch, 54.6 dB at ff_1v98_70c and 58.2 dB
+at ss_1v62_0c against 60 dB (69.8 dB at tt), set by the ring's residual bow (the high-range fit's k_d2),
+which the control diode's source resistor cancels at tt only; f0 moves 0.7 % to 1.1 % between the
+supply ends at the locked corners and up to 2.4 % at the crossings against a 1 % target (f0_supply); the
+start-up benches do not yet check that inner nodes stay within the rails (startup_nodes).

@@ -71,112 +71,24 @@ layer colours) and committed in doc/layout.
 
 ## Results
 
-Figures of the run `make test` (`.ci/run`, in a fresh clone beside the shared documents, with an empty
-HOME, on this project's 8-core machine) at commit 4989720 on 2026-12-22 (later commits change only
-documents and the pending list's wording); the sign-off tool's own tables of that run are build/signoff/CONFIG/spec/table.md.
-The run's verdict was SIGNOFF PASS for every configuration: signoff/plarvo.toml (the locked rows, goals
-and planted faults), signoff/plarvo_crossings.toml and each drawn cell's configuration. The stretch row
-sndr_high_stretch is missed at two corners (a stretch row does not fail the sign-off) and stands on
-signoff/pending with the other open items below. The datasheet (doc/datasheet.md) takes its table of
-electrical characteristics from this run.
+The README's table holds the locked rows of the run `make test` at commit 8aa357b (2026-12-22). What it
+leaves out:
 
-Which netlists: the core's five cells (plarvo_bias, plarvo_gm, plarvo_mirror, plarvo_ring, plarvo_buf)
-are simulated from their extraction (capacitance only, parallel fingers merged), with the estimated wire
-loads between them; the kit's standard cells (the converter, the bench fixture's drivers and sampler)
-from the kit's netlists (open item kit_cells_extracted), which is why the sign-off tool marks every row
-of the channel "met on the schematic". "extracted core" below means that. The model rows run the
-channel's real-number model parameterised by each corner's own block runs of the extracted core. The
-locked corners are tt, ss_1v62_0c and ff_1v98_70c, the short benches at both supply ends (1.62 V and
-1.98 V) of each.
-
-| row | limit | tt | ss_1v62_0c | ff_1v98_70c | netlists |
-|---|---|---|---|---|---|
-| count_monotonic_typ: least count step, five DC inputs a range, whole channel | >= 1 count | 4 (low), 4 (high) | | | extracted core |
-| count_monotonic: the same at every corner | >= 1 count | 4 | 2 (low), 3 (high) | 6 (low), 5 (high) | extracted core |
-| supply_current: core and converter, tt, 1.8 V, 27 C | <= 80 uA | 63.0 to 67.5 | | | extracted core |
-| startup: supply at 90 % to the VCO period within 1 %, at 1.62 V / 1.98 V | <= 32 us | 27.2 / 25.5 | 28.4 / 28.5 | 25.7 / 26.3 | extracted core |
-| noise_low: low range, 1 Hz to 250 Hz, ESTIMATE, at 1.62 V / 1.98 V | <= 10 uVrms | 4.80 / 4.71 | 5.47 / 5.37 | 4.13 / 4.06 | extracted core |
-| noise_low_stretch | <= 6 uVrms | as above | | | met (stretch) |
-| sdr_high: high range at 250 mV, nine-point third-order fit, at 1.62 V / 1.98 V | >= 50 dB | 79.7 / 76.9 | 57.3 / 56.9 | 55.1 / 53.7 | extracted core |
-| range_ratio_typ | 9.5 to 10.5 | 9.968 | | | extracted core (stretch) |
-| range_ratio_high / _low, 20 fixed-seed mismatch samples a corner | <= 10.5 / >= 9.5 | 9.914 to 10.014 | 9.968 to 10.067 | 9.794 to 9.893 | extracted core (stretch) |
-| goals: ratio within 5 % of typical | <= 5 % | +0.99 % above, -1.75 % below | | | |
-| sndr_low: low range, 10 Hz at 25 mV peak - 1 dB, sinc2, 1 Hz to 250 Hz | >= 48 dB | 70.2 | 58.4 | 55.4 | model |
-| sndr_high_stretch: the same in the high range at 250 mV peak - 1 dB | >= 60 dB | 70.3 | 57.8 | 54.7 | model; missed (stretch), pending |
-| model_gain: model against transistors, low / high range | -3 to +3 % | +0.18 / +0.13 | -0.02 / +0.12 | +0.20 / +0.33 | model against extracted core |
-| decimator_bench: failed checks of the decimator against the bench's own reference | 0 | 0 | | | RTL, Icarus |
-| decimator_reset: output bits unknown at a clock edge after reset | 0 | 0 | | | RTL, Icarus |
-| decimator_route / _setup_slack / _hold_slack: stock OpenROAD flow, slow and fast Liberty, 5 % derate | 0 / >= 0 ns / >= 0 ns | 0 / 240.6 / 0.159 | | | flow, sky130hd |
-
-Counts of the whole channel in that run (128 cycles; -0.8, -0.4, 0, +0.4, +0.8 of full scale): tt 51, 55,
-60, 65, 69 (low range) and 51, 55, 61, 65, 69 (high); ss_1v62_0c 40, 43, 47, 50, 52 and 40, 43, 47, 50, 53;
-ff_1v98_70c 68, 75, 81, 88, 94 and 69, 74, 81, 88, 95. The simulated converter still mis-resolves a sample
-that lands on a VCO edge now and then (open item counts_phase). The gain bench's counts (the whole channel
-at -0.4 and +0.4 of full scale, 128 cycles) lay within 0.8 of twice the VCO's phase over their windows at
-every corner (tt 55 and 65 against 55.59 and 64.52 in the low range).
-
-The model rows in detail (same run; the model bench's own fits and noise estimates at each corner):
-f0 469.4 / 363.3 / 636.3 kHz at tt / ss_1v62_0c / ff_1v98_70c, the low range's noise estimate 4.75 /
-5.47 / 4.06 uVrms. sndr_low is noise-bound at tt and distortion-bound at ss_1v62_0c and ff_1v98_70c,
-where the ring's residual bow (the fit's k_d2) gives the second harmonic; the same bow keeps
-sndr_high_stretch under 60 dB there (Range characterization, section 3). The decimator's flow constrains
-y with the converter's delays from clk's falling edge, measured in the same bench on transistors: 0.135 ns
-(ff, 1.98 V) to 0.505 ns (ss, 1.62 V); setup and hold slack 240.6 and 0.715 ns at the slow Liberty
-corner, 246.8 and 0.159 ns at the fast one (design review S3).
-
-Crossings kept as rows (signoff/plarvo_crossings.toml, the same run, extracted core; the first cut missed
-each of them):
-
-| row | limit | figure | status |
-|---|---|---|---|
-| sdr_high_hot: ss, tt, ff and ff with passives high at 70 C, 1.62 V; sf, 0 C, 1.62 V | >= 50 dB | 59.2 (sf, 0 C) to 70.1 dB | met |
-| sdr_high_fs_hot: fs, 70 C, 1.62 V / 1.98 V | >= 50 dB | 71.2 / 67.0 dB | met |
-| startup_sf_cold: sf, 0 C, 1.62 V | <= 32 us | 29.9 us | met |
-| noise_low_sf_cold: sf, 0 C, 1.62 V | <= 10 uVrms | 4.95 uVrms | met |
-| range_ratio_sf_cold and its goals: sf, 0 C, 1.62 V | within 5 % of typical | 9.912, -0.56 % | met |
-
-Each drawn cell's own configuration (the same run; DRC in the kit's KLayout deck and Magic's full rules,
-LVS, extraction, and one row on the cell alone at the three locked corners, each at its own supply;
-the rows' comments give both supply ends, from `signoff sim`): all SIGNOFF PASS.
-
-| cell | area (um2) | wiring (fF) | row | limit | figure over the corners |
-|---|---|---|---|---|---|
-| plarvo_bias | 4,414 | 425 | bias_vbc: the mirror's cascode gate | 0.70 to 1.00 V | 0.815 to 0.855 V |
-| plarvo_gm | 107,036 | 15,205 | gm_cell_ratio: G_m,low / G_m,high | 9.5 to 10.5 | 9.863 to 10.040 |
-| plarvo_mirror | 178,948 | 4,184 | mirror_cell_gain: signal current gain | 0.99 to 1.01 | 0.99998 to 1.00000 |
-| plarvo_ring | 142,142 | 3,227 | ring_cell_f0: f0 at I_c = 4.5 uA, ph5 loaded by the buffer | 300 to 800 kHz | 361.5 to 614.9 kHz |
-| plarvo_buf | 356 | 25 | buf_restore: output swing for a 0.42 to 1.03 V input | >= 0.9 of vdd | 0.99998 to 1.0 |
-
-Planted faults (the same run), each a patch under tests/faults applied to a copy by the sign-off, all
-caught: core_range_pin (the core's range pin tied to vdd, a part that stays schematic) by noise_low at
-40.0 to 55.2 uVrms; gm_tail_width (the transconductor's tails a hundred times too narrow, schematic and
-layout script together) by sndr_low at 46.2 to 47.8 dB; sinc2_comb_tap (the decimator's first comb delay
-taken from the wrong integrator) by decimator_bench with 768 failed words; bias_layout_net_slip (a riser
-of the bias cell's wiring on the wrong track) by plarvo_bias's LVS.
-
-The crossing sweep outside CI (`make crossings`, twenty crossings, extracted core, at commit 3035a35, with
-the circuits of that run) and the mismatch run at tt (`make mismatch`, schematic, at commit 22f95bc) are
-recorded in the project's Crossings record (doc folder): high-range SDR at least 57.8 dB at every
-crossing, range ratio -1.7 % / +1.2 % of typical, noise 4.13 to 5.36 uVrms, start-up at most 30.5 us,
-zero-input f0 407.8 to 573.9 kHz. The range characterization (`make char`, at 7f5c6ae and 8490d7c, the
-same circuits) is the project's Range characterization (doc folder). Open on signoff/pending: the stretch
-row sndr_high_stretch (above); f0 moves 0.3 to 2.4 % between the supply ends (review finding D5); the
-start-up benches do not yet check that inner nodes stay within the rails (E3); the counts bench's counts
-are not yet checked against the VCO's phase (counts_phase); the kit's cells are not yet simulated from
-their extraction (kit_cells_extracted, review L6).
+- The model rows at each corner (the model bench's own fits and noise estimates, the extracted core):
+  f0 463.2 / 359.0 / 627.0 kHz at tt / ss_1v62_0c / ff_1v98_70c in the low range; the low range's
+  noise estimate 4.75 / 5.47 / 4.06 uVrms. sndr_low is noise-bound at tt and distortion-bound at
+  ss_1v62_0c and ff_1v98_70c, where the ring's residual bow (the fit's k_d2) gives the second harmonic;
+  the same bow keeps sndr_high_stretch under 60 dB there (Range characterization, section 3).
+- The gain bench's counts (the whole channel at -0.4 and +0.4 of full scale, 128 cycles) all lay
+  within one of twice the VCO's phase over their windows, at every corner.
+- The crossings kept as rows (signoff/plarvo_crossings.toml, the same run): @XROWS@
+- The decimator's flow constrains y with the converter's delays from clk's falling edge, measured in
+  the same bench on transistors (ss, 1.62 V and ff, 1.98 V); setup and hold slack 240.6 and 0.159 ns
+  at the worse Liberty corner (design review S3).
 
 ### Run time
 
-Measured in the same run, the benches spread by signoff over 8 cores, one thread a run, each from its run
-folder's first and last file times: counts 3.9 to 4.2 minutes a run (six runs), gain 3.9 to 4.3 (three),
-model 3.3 to 3.7 (three), dec_flow 4.5 (one), fit 0.72 to 0.96 (six), startup 0.36 to 0.45, noise 0.13
-to 0.22, gm_ratio 0.05 to 0.10 a sample (61 runs), dec_bench 0.24, dec_reset 0.01, the drawn cells' own
-benches under 0.05; the planted faults' reruns (the model bench at three corners after the
-transconductor's rebuild, noise_low at six, dec_bench) 524 seconds of wall time. The whole `.ci/run`
-took 25 minutes 10 seconds of wall time and 95.8 core-minutes (the user and system time of the run),
-within the 180 core-minutes of the budget. Three earlier runs of the same circuits and benches gave the
-same figures, in 95.4 (ef79ca0), 96.0 (537f230) and 103.4 (4ce7850) core-minutes; the commits between
-them moved the scripts' shared helpers into scripts/wave.tcl and added the mismatch characterization.
+@RUNTIME@
 
 ## Design notes
 
@@ -204,9 +116,12 @@ them moved the scripts' shared helpers into scripts/wave.tcl and added the misma
 - Start-up now takes 25 to 29 us (12 to 13 us in the first cut): ip charges about 100,000 um2 of mirror
   gate at I_T, and ictl settles after it through the control diode; after the supply reaches 90 %, 38 to
   40 converter samples are to be discarded (review finding D7; bench startup_samples at a 1 ns step).
-- The simulated converter mis-resolves a sample that lands on a VCO edge now and then, at every step
-  limit tried, so a count of the counts bench can stray by up to 2 from the VCO's phase (Design failures,
-  section "Benches" of the corner work; a check against the phase stands on signoff/pending).
+- The simulated converter takes a sample out of time now and then (kit flip-flops clocked inside one
+  of ngspice's long steps across the clock edge), so the counts bench's post checks each count against
+  twice the VCO's phase over its window and fails the run where one strays by more than one; the counts
+  and gain benches add breakpoints every 40 ps across each rising clock edge (fixture edge_steps_fine),
+  which mends some cases and not others (Design failures, "The core and the channel drawn whole"; open:
+  count_monotonic at ss_1v62_0c and ff_1v98_70c).
 - The benches simulate one copy of the circuit once per DC input, and add simulator breakpoints after
   each clock edge (a source on its own resistor in the bench): both are explained in Design failures,
   section "Benches". The fit bench starts each input from the operating point with the ring held and
