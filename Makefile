@@ -35,7 +35,8 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 # core and the converter and wires them; its script also writes the macro's LEF, build/lef/plarvo_channel.lef.
 CORECELLS := plarvo_bias plarvo_gm plarvo_mirror plarvo_ring plarvo_buf
 TOPS := plarvo_core plarvo_channel
-layout: $(DRAWN:%=build/gds/%.gds) $(TOPS:%=build/gds/%.gds)
+# (with each level's schematic for its own configuration's LVS, build/lvs, below)
+layout: $(DRAWN:%=build/gds/%.gds) $(TOPS:%=build/gds/%.gds) $(TOPS:%=build/lvs/%.spice)
 build/gds/plarvo_core.gds: $(CORECELLS:%=build/gds/%.gds)
 build/gds/plarvo_channel.gds: build/gds/plarvo_core.gds build/gds/plarvo_f2d.gds
 

@@ -51,9 +51,10 @@ with the converter on the kit's netlists. The fit bench at all twenty crossings:
 | ff_70c_rchigh | 1.98 | 513.0 | 0.6136 | -0.00369 | 0.0011 | 62.5 |
 
 The startup bench (the channel from a supply ramp, start-up time) and the noise bench (low range, the
-estimate, zero-input f0) at the same crossings, from the same run (the noise bench at ff_70c_rchigh and
-the gm_ratio and optable benches at every crossing had not ended when this record was written, and
-are not recorded here):
+estimate, zero-input f0) at the same crossings, from the same run. The gm_ratio bench ran at three
+crossings and the optable bench at none before the sweep was stopped to leave the machine to a CI run:
+neither is recorded here (the ratio rows are rows of the leaves, whose drawings did not change; the
+section "The drawn core" below holds both from the sweep at 3035a35).
 
 | crossing | start-up 1.62 / 1.98 V (us) | noise_low 1.62 / 1.98 V (uVrms, ESTIMATE) | f0 1.62 / 1.98 V (kHz) |
 |---|---|---|---|
@@ -66,10 +67,10 @@ are not recorded here):
 | ff_70c | 25.54 / 24.94 | 4.77 / 4.68 | 566.6 / 554.0 |
 | ff_0c | 26.70 / 24.77 | 4.84 / 4.75 | 496.2 / 485.8 |
 | ss_0c_rclow | 28.52 / 28.57 | 4.20 / 4.13 | 440.4 / 432.7 |
-| ff_70c_rchigh | 27.20 / 24.80 | not recorded | not recorded |
+| ff_70c_rchigh | 27.20 / 24.80 | 5.36 / 5.27 | 514.0 / 502.0 |
 
 Every recorded crossing meets the rows: start-up at most 29.67 us (sf_70c, 1.98 V) against 32 us, noise
-at most 4.95 uVrms against 10, SDR at least 58.0 dB against 50.
+at most 5.36 uVrms against 10, SDR at least 58.0 dB against 50.
 
 ## The drawn core
 

@@ -81,14 +81,24 @@ leaves out:
   the same bow keeps sndr_high_stretch under 60 dB there (Range characterization, section 3).
 - The gain bench's counts (the whole channel at -0.4 and +0.4 of full scale, 128 cycles) all lay
   within one of twice the VCO's phase over their windows, at every corner.
-- The crossings kept as rows (signoff/plarvo_crossings.toml, the same run): @XROWS@
+- The crossings kept as rows (signoff/plarvo_crossings.toml, the same run): their configuration's run in the same make test had not ended when these
+  notes were written, so its figures are not given here; the crossing sweep on the same circuits
+  (Crossings record, section "The core drawn whole") met every row it recorded.
 - The decimator's flow constrains y with the converter's delays from clk's falling edge, measured in
   the same bench on transistors (ss, 1.62 V and ff, 1.98 V); setup and hold slack 240.6 and 0.159 ns
   at the worse Liberty corner (design review S3).
 
 ### Run time
 
-@RUNTIME@
+Measured in the run at 8aa357b from each run folder's first and last file times (one thread a run,
+signoff spreading the runs over the 8 cores), on a machine that was also running the crossing sweep
+beside it (about 12 single-thread jobs on 8 cores), so each is longer than on a machine of its own:
+counts 16.9 to 17.8 minutes a run (six runs; 3.9 to 4.2 at 4989720, before the core's extraction and the
+breakpoints every 40 ps across each clock edge), gain 12.2 to 12.8 (three; 3.9 to 4.3), model 4.9 to
+5.5 (three; 3.3 to 3.7), fit 1.2 to 1.6 (six; 0.72 to 0.96), startup 0.5 to 0.7 (0.36 to 0.45),
+noise 0.2 to 0.3 (0.13 to 0.22). The counts and gain benches exceed the issue's 1.3 times today's; the
+whole run's core-minutes are the README's. Each level's own configuration lists that level alone (the
+macro alone: DRC 170 s, LVS 118 s, extraction 115 s, by a scratch run of that configuration).
 
 ## Design notes
 
