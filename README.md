@@ -72,13 +72,14 @@ integrator), bias_layout_net_slip (a riser of the bias cell on the wrong track) 
 (the converter's vdd riser on the bias cell's iref track in the macro's wiring, caught by the macro's
 LVS) are listed in their configurations. In the run at 8aa357b, signoff/plarvo.toml caught its three faults (3 of 3).
 
-Verdicts of that run, as far as it had gone when this was written (it had not ended, so its wall time and
-core-minutes are not measured here): signoff/plarvo.toml SIGNOFF OPEN (only count_monotonic failed, and
-it is on the pending list), plarvo_bias, plarvo_buf and plarvo_core SIGNOFF PASS; plarvo_channel failed
-there because `make test` did not make the macro's LVS schematic (build/lvs/plarvo_channel.spice), which
-the next commit's `make layout` makes (that configuration run again on it: see the Design notes, "Run
-time"). The bench times are in the Design notes; with the counts and gain benches at 2.5 to 3 times
-their earlier times, the run is expected over the issue's 130 core-minutes. Open on signoff/pending: count_monotonic (above), kit_cells_extracted (the
+Verdicts of that run: signoff/plarvo.toml SIGNOFF OPEN (only count_monotonic failed, and it is on the
+pending list), every other configuration SIGNOFF PASS except plarvo_channel, which failed there because
+`make test` did not make the macro's LVS schematic (build/lvs/plarvo_channel.spice); the next commit's
+`make layout` makes it, and that configuration, run again on it in the working tree, ended SIGNOFF PASS
+with its planted wiring fault caught. The run exited 2
+on that failure, and took 72.7 minutes of wall time and 228.8 core-minutes (user and system time),
+with the crossing sweep and probe runs beside it on the same machine, over the issue's 130 core-minutes:
+the counts and gain benches take 2.5 to 3 times their earlier time (Design notes, "Run time"). Open on signoff/pending: count_monotonic (above), kit_cells_extracted (the
 channel's benches on the macro's extraction), the stretch row sndr_high_stretch, f0_supply (review D5)
 and startup_nodes (review E3).
 
