@@ -31,7 +31,7 @@ build/xschem/%.spice: xschem/%.sch
 DRAWN := plarvo_bias plarvo_gm plarvo_mirror plarvo_ring plarvo_buf plarvo_f2d
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # The levels above, drawn whole: plarvo_core places the five drawn cells (read from build/gds as they
-# are) and wires them; its schematic is spice/plarvo_core.spice. plarvo_channel, the macro, places the
+# are) and wires them (its LVS schematic: build/lvs, below). plarvo_channel, the macro, places the
 # core and the converter and wires them; its script also writes the macro's LEF, build/lef/plarvo_channel.lef.
 CORECELLS := plarvo_bias plarvo_gm plarvo_mirror plarvo_ring plarvo_buf
 TOPS := plarvo_core plarvo_channel
