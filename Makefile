@@ -55,7 +55,7 @@ build/gds/%.gds: layout/%.tcl layout/draw.tcl layout/place.tcl
 # benches and the channel's simulate the core's extraction, the channel's with the converter on the
 # kit's netlists (open item kit_cells_extracted); the macro's own extraction is its configuration's.
 # Every level is drawn first, so that a fault in a drawn cell rebuilds every level that holds it.
-extracted: layout $(DRAWN:%=build/merged/%.spice) build/merged/plarvo_core.spice
+extracted: layout $(DRAWN:%=build/merged/%.spice) $(TOPS:%=build/merged/%.spice)
 
 build/merged/%.spice: build/gds/%.gds build/xschem/%.spice signoff/%.toml scripts/merge.tcl
 	@mkdir -p build/merged
@@ -82,7 +82,7 @@ build/lvs/%.spice:
 
 # A level above: the whole flat extraction of the cell (its drawn cells' devices, the kit's cells in the
 # converter and the wires between them), matched against its schematic (above).
-build/merged/plarvo_core.spice: build/merged/%.spice: build/gds/%.gds build/lvs/%.spice signoff/%.toml scripts/merge.tcl
+build/merged/plarvo_core.spice build/merged/plarvo_channel.spice: build/merged/%.spice: build/gds/%.gds build/lvs/%.spice signoff/%.toml scripts/merge.tcl
 	@mkdir -p build/merged
 	signoff extract signoff/$*.toml $* > build/merged/$*.log 2>&1 || { cat build/merged/$*.log; exit 1; }
 	tclsh scripts/merge.tcl build/extracted/$*.spice $@
@@ -109,19 +109,21 @@ optable: netlist
 	@grep -h '^optable' build/optable/spec/optable/*/run.log
 
 # The crossings of the supply and temperature range, outside CI (char/crossings.toml): the short benches
-# at every crossing corner, at both supply ends, no mismatch; one signoff sim a corner and bench, four at
-# once with two runs each (8 cores). Figures land in build/crossings/CORNER.BENCH/spec/; doc/crossings.md
-# records them with the commit they ran at. The drawn cells are simulated from their extraction, but the
-# operating-point table reads devices by name, so it runs on the schematic (--schematic).
+# at every crossing corner, at both supply ends, no mismatch; one signoff sim a bench with all ten
+# corners, eight runs at once (each signoff sim first spends about five minutes matching the drawn
+# cells' extractions, so one a bench in place of one a corner and bench). Figures land in
+# build/crossings/crossings.BENCH/spec/BENCH/CORNER_vdd_V/; doc/crossings.md records them with the
+# commit they ran at. The drawn cells are simulated from their extraction, but the operating-point table
+# reads devices by name, so it runs on the schematic (--schematic).
 XCONFIG  := char/crossings.toml
-XCORNERS := sf_0c sf_70c fs_0c fs_70c ss_70c tt_70c ff_70c ff_0c ss_0c_rclow ff_70c_rchigh
+XCORNERS := sf_0c,sf_70c,fs_0c,fs_70c,ss_70c,tt_70c,ff_70c,ff_0c,ss_0c_rclow,ff_70c_rchigh
 XBENCHES := fit startup noise gm_ratio optable
 crossings: netlist layout extracted
 	@rm -rf build/crossings; mkdir -p build/crossings
-	@for b in $(XBENCHES); do for c in $(XCORNERS); do echo "$$c $$b"; done; done | \
-	  xargs -P 4 -L 1 sh -c 'signoff sim $(XCONFIG) $$1 --corner $$0 --at vdd=1.62,1.98 --samples 0 -j 2 \
-	    $$([ $$1 = optable ] && echo --schematic) \
-	    --out build/crossings/$$0.$$1 > build/crossings/$$0.$$1.log 2>&1; echo "done $$0 $$1 (exit $$?)"'
+	@for b in $(XBENCHES); do echo "crossings $$b"; signoff sim $(XCONFIG) $$b --corner $(XCORNERS) \
+	  --at vdd=1.62,1.98 --samples 0 -j 8 $$([ $$b = optable ] && echo --schematic) \
+	  --out build/crossings/crossings.$$b > build/crossings/crossings.$$b.log 2>&1; \
+	  echo "done $$b (exit $$?)"; done
 	tclsh scripts/crossings.tcl build/crossings -tails "xgm.xmc1 xgm.xmc2" | tee build/crossings/table.md
 
 # Mismatch at tt, 1.8 V, outside CI: 20 fixed-seed samples of the noise bench (zero-input f0) and of the

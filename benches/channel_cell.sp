@@ -18,10 +18,12 @@ vrng rngs 0 0
 xrng rngs rngp vdd 0 drive
 vd vdiff 0 0
 xin vdiff inp inn diff_input
-* Simulator aid, not part of the channel: breakpoints every 0.1 ns from 0.5 to 2.0 ns after each clock
-* source edge (fixture.spice, edge_steps), where the buffered clock switches and the extracted kit
-* flip-flops resolve.
+* Simulator aids, not part of the channel, as in the counts bench (Design failures, "The counts
+* trusted"): breakpoints every 0.1 ns from 0.5 to 2.0 ns after each edge of the clock source (fixture.spice,
+* edge_steps), a charge tolerance of 1e-17 C, under the kit flip-flops' inner charges, and a 5 ns step
+* limit.
 xsteps edge_steps
+.option chgtol=1e-17
 *---- DUT ----------------------------------------------------------------------------------------
 xc vdd vdd 0 inp inn rngp en iref clk y plarvo_channel
 xly clk y 0 0 vdd vdd ycap sky130_fd_sc_hd__dfxtp_1
@@ -31,7 +33,7 @@ xly clk y 0 0 vdd vdd ycap sky130_fd_sc_hd__dfxtp_1
 .control
 set wr_singlescale
 set wr_vecnames
-tran 5n 36u 0 20n
+tran 5n 36u 0 5n
 wrdata channel_cell.dat v(clk) v(y)
 .endc
 .end

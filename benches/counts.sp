@@ -31,17 +31,20 @@ xrng rngs rngp vddl 0 drive
 * full scale
 vx x 0 dc -0.8
 xin x inp inn diff_input gain={fsv}
-* Simulator aid, not part of the channel: breakpoints 0.2 to 1.8 ns after each clock ramp, where the
-* converter's flip-flops resolve. Without them ngspice, stepping up to 20 ns, mis-resolved a flip-flop
-* after some clock edges (seen at tt, and at ss with 5 ns); with them a 20 ns limit gives the bitstream
-* of 1 ns steps at tt, ss and ff (Design failures, section "Benches"). The source drives only its own
-* resistor.
+* Simulator aids, not part of the channel (Design failures, "The counts trusted"): the kit's flip-flops
+* in ngspice took a sample out of time unless three things hold. Breakpoints every 0.1 ns from 0.5 to
+* 2.0 ns after each edge of the clock source, both edges (fixture.spice, edge_steps): without them the
+* step across the buffered clock's edge reached 340 to 800 ps, and a flip-flop passed its input through
+* within one step. A charge tolerance of 1e-17 C: the flip-flops hold about 1e-15 C on an inner node,
+* under ngspice's default of 1e-14 C, so the step control did not see them switch, and a held latch
+* flipped when the VCO's edge reached the sampler's input within one step of about 1 ns (still now and
+* then at 1e-16 C). A step limit of 5 ns:
+* after steps of 10 to 20 ns a held latch flipped now and then. Each source drives only its own resistor;
+* vguide adds breakpoints 2.2 to 3.8 ns after each clock ramp, where the flip-flops have just switched.
+xsteps edge_steps
 vguide guide 0 pulse(0 1 2.2n 0.4n 0.4n 0.8n 250n)
 rguide guide 0 1meg
-* and every 40 ps from 0.8 to 2.4 ns after each rising clock source edge, across the buffered clock's
-* edge (fixture.spice, edge_steps_fine): without them a flip-flop clocked inside a step of up to 800
-* ps took a sample out of time now and then, and a count strayed from the VCO's phase by up to 2.
-xsteps edge_steps_fine
+.option chgtol=1e-17
 *---- DUT ----------------------------------------------------------------------------------------
 xc vdd vdd 0 inp inn rngp en iref clk y plarvo_channel
 * y's next stage: the decimator's first flip-flop, capturing y on the rising clock edge
@@ -54,31 +57,31 @@ xly clk y 0 0 vddl vddl ycap sky130_fd_sc_hd__dfxtp_1
 set wr_singlescale
 set wr_vecnames
 alter vx dc = -0.8
-tran 5n 131u 0 20n
+tran 5n 131u 0 5n
 meas tran idd0 avg i(vdd) from=64u to=128u
 let idd_ua = -1e6 * idd0
 print idd_ua
 wrdata counts0.dat v(clk) v(y) v(xc.vco)
 alter vx dc = -0.4
-tran 5n 131u 0 20n
+tran 5n 131u 0 5n
 meas tran idd1 avg i(vdd) from=64u to=128u
 let idd_ua = -1e6 * idd1
 print idd_ua
 wrdata counts1.dat v(clk) v(y) v(xc.vco)
 alter vx dc = 0
-tran 5n 131u 0 20n
+tran 5n 131u 0 5n
 meas tran idd2 avg i(vdd) from=64u to=128u
 let idd_ua = -1e6 * idd2
 print idd_ua
 wrdata counts2.dat v(clk) v(y) v(xc.vco)
 alter vx dc = 0.4
-tran 5n 131u 0 20n
+tran 5n 131u 0 5n
 meas tran idd3 avg i(vdd) from=64u to=128u
 let idd_ua = -1e6 * idd3
 print idd_ua
 wrdata counts3.dat v(clk) v(y) v(xc.vco)
 alter vx dc = 0.8
-tran 5n 131u 0 20n
+tran 5n 131u 0 5n
 meas tran idd4 avg i(vdd) from=64u to=128u
 let idd_ua = -1e6 * idd4
 print idd_ua

@@ -37,10 +37,10 @@ xb a vss vss vdd vdd y sky130_fd_sc_hd__buf_1
 * edge_steps: a simulator aid, not part of any circuit: breakpoints every 0.1 ns from 0.5 to 2.0 ns after
 * each edge of the benches' 2 MHz clock source (both edges, every 250 ns), while the kit clkbuf_1 behind
 * it switches (its output crosses half the supply about 1.3 ns after the source's ramp starts, tt) and
-* the flip-flops it clocks resolve. Each source drives only its own resistor. The converter's and the
-* macro's own benches take it: with it the extracted converter alone counted 61 of 60.2 at every locked
-* corner, and 42 at tt with edge_steps_fine below (Design failures, "plarvo_f2d drawn" and "The core and
-* the channel drawn whole").
+* the flip-flops it clocks resolve. Each source drives only its own resistor. The converter's own bench
+* takes it: with it the extracted converter alone counted 61 of 60.2 at every locked corner (Design
+* failures, "plarvo_f2d drawn"). The channel's benches take it with a finer charge tolerance and a 5 ns
+* step limit (Design failures, "The counts trusted").
 .subckt edge_steps
 vg1 g1 0 pulse(0 1 0.5n 0.1n 0.1n 0.1n 250n)
 rg1 g1 0 1meg
@@ -53,35 +53,3 @@ rg4 g4 0 1meg
 vg5 g5 0 pulse(0 1 1.7n 0.1n 0.1n 0.1n 250n)
 rg5 g5 0 1meg
 .ends edge_steps
-
-* edge_steps_fine: a simulator aid, not part of any circuit: breakpoints every 40 ps from 0.8 to 2.4 ns after
-* each rising edge of the benches' 2 MHz clock source (every 500 ns), while the kit clkbuf_1 behind it
-* switches (its output crosses half the supply about 1.3 ns after the source's ramp starts, tt) and the
-* converter's flip-flops take their samples. Each source drives only its own resistor. Without it,
-* ngspice steps 200, 400, 800 and 600 ps across the source's 2 ns ramp, and a flip-flop whose clock
-* switches inside an 800 ps step took a sample out of time now and then (a vco held at a rail for
-* hundreds of nanoseconds sampled wrong; counts up to 2 off the VCO's phase); with it, no step across the
-* clock edge is over about 20 ps. The counts and gain benches take it (Design failures, "The core and
-* the channel drawn whole": no aid tried serves every corner, and the counts move with small changes).
-.subckt edge_steps_fine
-vs0 s0 0 pulse(0 1 0.80n 40p 40p 40p 500n)
-rs0 s0 0 1meg
-vs1 s1 0 pulse(0 1 0.96n 40p 40p 40p 500n)
-rs1 s1 0 1meg
-vs2 s2 0 pulse(0 1 1.12n 40p 40p 40p 500n)
-rs2 s2 0 1meg
-vs3 s3 0 pulse(0 1 1.28n 40p 40p 40p 500n)
-rs3 s3 0 1meg
-vs4 s4 0 pulse(0 1 1.44n 40p 40p 40p 500n)
-rs4 s4 0 1meg
-vs5 s5 0 pulse(0 1 1.60n 40p 40p 40p 500n)
-rs5 s5 0 1meg
-vs6 s6 0 pulse(0 1 1.76n 40p 40p 40p 500n)
-rs6 s6 0 1meg
-vs7 s7 0 pulse(0 1 1.92n 40p 40p 40p 500n)
-rs7 s7 0 1meg
-vs8 s8 0 pulse(0 1 2.08n 40p 40p 40p 500n)
-rs8 s8 0 1meg
-vs9 s9 0 pulse(0 1 2.24n 40p 40p 40p 500n)
-rs9 s9 0 1meg
-.ends edge_steps_fine

@@ -31,14 +31,14 @@ xrng1 vddl rng1 vddl 0 drive
 vx x 0 dc -0.4
 xin0 x inp0 inn0 diff_input gain=0.025
 xin1 x inp1 inn1 diff_input gain=0.25
-* Simulator aid, not part of the channel: breakpoints after each clock ramp, where the converter's
-* flip-flops resolve (as in the counts bench; Design failures, section "Benches").
+* Simulator aids, not part of the channel, as in the counts bench (Design failures, "The counts
+* trusted"): breakpoints every 0.1 ns from 0.5 to 2.0 ns after each edge of the clock source (fixture.spice,
+* edge_steps), breakpoints 2.2 to 3.8 ns after each clock ramp (vguide), a charge tolerance of 1e-17 C,
+* under the kit flip-flops' inner charges, and a 5 ns step limit. Each source drives only its own resistor.
+xsteps edge_steps
 vguide guide 0 pulse(0 1 2.2n 0.4n 0.4n 0.8n 250n)
 rguide guide 0 1meg
-* and every 40 ps from 0.8 to 2.4 ns after each rising clock source edge, across the buffered clock's
-* edge (fixture.spice, edge_steps_fine): without them a flip-flop clocked inside a step of up to 800
-* ps took a sample out of time now and then, and a count strayed from the VCO's phase by up to 2.
-xsteps edge_steps_fine
+.option chgtol=1e-17
 *---- DUT ----------------------------------------------------------------------------------------
 xc0 vdd vdd 0 inp0 inn0 rng0 en0 iref0 clk0 y0 plarvo_channel
 xc1 vdd vdd 0 inp1 inn1 rng1 en1 iref1 clk1 y1 plarvo_channel
@@ -52,10 +52,10 @@ xly1 clk1 y1 0 0 vddl vddl ycap1 sky130_fd_sc_hd__dfxtp_1
 set wr_singlescale
 set wr_vecnames
 alter vx dc = -0.4
-tran 5n 82u 0 20n
+tran 5n 82u 0 5n
 wrdata gain0.dat v(clk0) v(y0) v(xc0.vco) v(clk1) v(y1) v(xc1.vco)
 alter vx dc = 0.4
-tran 5n 82u 0 20n
+tran 5n 82u 0 5n
 wrdata gain1.dat v(clk0) v(y0) v(xc0.vco) v(clk1) v(y1) v(xc1.vco)
 .endc
 .end

@@ -3,9 +3,10 @@
 #
 #   tclsh scripts/crossings.tcl DIR [-pair "DEV ..."] [-tails "DEV ..."]
 #
-# DIR holds a folder for each corner and bench, CORNER.BENCH, and under it
-# one run folder for each supply end, CORNER.BENCH/spec/BENCH/CORNER_vdd_V/
-# (and CORNER_vdd_V_sample_N/ for each mismatch sample, a row of its own),
+# DIR holds a folder for each bench, GROUP.BENCH (one signoff sim, any
+# number of corners), and under it one run folder for each corner and supply
+# end, GROUP.BENCH/spec/BENCH/CORNER_vdd_V/ (and CORNER_vdd_V_sample_N/ for
+# each mismatch sample, a row of its own); the corner is the run folder's,
 # with the deck's run.log and, for a bench with a post script, post.log.
 # The figures are the benches' own printed lines "name = value":
 #   fit      sdr_high_db, k_d2, k_d3 (post.log)
@@ -88,17 +89,17 @@ proc crossings::table {dir {pair {xgm.xm1 xgm.xm2}} {tails {xgm.xmt1 xgm.xmt2}}}
     # runs: key "CORNER vdd=V" -> dict bench -> run folder
     set runs [dict create]
     foreach bdir [glob -nocomplain -type d -directory $dir *.*] {
-        regexp {^(.+)\.([^.]+)$} [file tail $bdir] -> corner bench
+        regexp {^(.+)\.([^.]+)$} [file tail $bdir] -> group bench
         foreach rdir [glob -nocomplain -type d -directory [file join $bdir spec $bench] *_vdd_*] {
-            if {[regexp {_vdd_([0-9.]+)$} [file tail $rdir] -> vdd]} {
+            if {[regexp {^(.+)_vdd_([0-9.]+)$} [file tail $rdir] -> corner vdd]} {
                 dict set runs "$corner vdd=$vdd" $bench $rdir
-            } elseif {[regexp {_vdd_([0-9.]+)_sample_([0-9]+)$} [file tail $rdir] -> vdd n]} {
+            } elseif {[regexp {^(.+)_vdd_([0-9.]+)_sample_([0-9]+)$} [file tail $rdir] -> corner vdd n]} {
                 dict set runs "$corner vdd=$vdd sample=$n" $bench $rdir
             }
         }
     }
     if {[dict size $runs] == 0} {
-        wave::fail "no run folders (CORNER.BENCH/spec/BENCH/CORNER_vdd_V) under $dir"
+        wave::fail "no run folders (GROUP.BENCH/spec/BENCH/CORNER_vdd_V) under $dir"
     }
     set head "| crossing |"
     set rule "|---|"

@@ -5,7 +5,7 @@ namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] support.tcl]
 source [file join $support::scripts crossings.tcl]
 
-# A sweep folder as `make crossings` writes it: DIR/CORNER.BENCH/spec/BENCH/CORNER_vdd_V/LOG.
+# A sweep folder of one signoff sim a corner and bench: DIR/CORNER.BENCH/spec/BENCH/CORNER_vdd_V/LOG.
 proc sweep {runs} {
     set dir [support::tmpfile sweep]
     foreach {corner bench vdd log body} $runs {
@@ -93,6 +93,19 @@ test table-1.8 {mismatch samples are rows of their own, beside the nominal run} 
     list [lindex [row $t {tt vdd=1.8}] 3] [lindex [row $t {tt vdd=1.8 sample=2}] 3] \
         [lindex [row $t {tt vdd=1.8 sample=10}] 3] [llength [split $t \n]]
 } {500.0 520.0 490.0 5}
+test table-1.9 {one folder a bench holding every corner: each row named by its run folder's corner} {
+    set dir [support::tmpfile sweep]
+    foreach {corner vdd ratio} {sf_0c 1.62 9.613 fs_70c 1.98 10.2 tt_70c 1.62 9.9} {
+        set rdir [file join $dir crossings.gm_ratio spec gm_ratio ${corner}_vdd_$vdd]
+        file mkdir $rdir
+        set fh [open [file join $rdir run.log] w]
+        puts $fh "ratio = $ratio"
+        close $fh
+    }
+    set t [crossings::table $dir]
+    list [lindex [row $t {sf_0c vdd=1.62}] 5] [lindex [row $t {fs_70c vdd=1.98}] 5] \
+        [lindex [row $t {tt_70c vdd=1.62}] 5] [llength [split $t \n]]
+} {9.613 10.200 9.900 5}
 test table-1.5 {a garbled figure is an error} -body {
     crossings::table [sweep {tt gm_ratio 1.62 run.log "ratio = ten\n"}]
 } -returnCodes error -match glob -result {*ratio*not a finite number*}

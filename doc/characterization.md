@@ -12,7 +12,8 @@ Netlists of every transistor figure here: the core's five cells (plarvo_bias, pl
 plarvo_ring, plarvo_buf) simulated from their extraction (capacitance only, parallel fingers merged,
 `make extracted`), with the estimated wire loads between them; the kit's cells (the converter's sampler
 flip-flop that loads the core in these decks, the bench fixture's drivers) from the kit's netlists, as in
-every sign-off run (open item kit_cells_extracted). "Model" is the channel's real-number model
+the sign-off runs of the commits named below (since then the channel's benches simulate the macro's
+extraction, with the converter's kit cells extracted in it). "Model" is the channel's real-number model
 (model/plarvo_channel_model.sv) with the sinc2 decimator (rtl/plarvo_sinc2.sv) in Icarus, parameterised
 by the block runs of the extracted core at the same corner. Noise figures are an ESTIMATE (.noise at the
 operating point plus stated terms; benches/noise.sp says how each is formed).

@@ -42,18 +42,17 @@ orders come from layout/place.tcl (tests/place.test holds their known answers):
   from ip and ictl; every port on metal at the edge, vddr a port of its own. `make layout` writes its GDS
   and its LEF (build/lef/plarvo_channel.lef; signoff's lef check reads it).
 
-Which netlists the benches simulate: the core's benches (noise, fit, the model's block runs) and the
-channel's (counts, startup, gain) simulate the core's flat extraction (build/merged/plarvo_core.spice:
-signoff's extraction of the drawn core, capacitance only, its parallel fingers merged by
-scripts/merge.tcl, which the sign-off matches against the schematic), with the wiring between the cells
-and no estimated wire load. The converter's six kit cells, and the bench fixture's drivers, clock
-buffer and capture flip-flop, are simulated from the kit's netlists: on the macro's extraction, where
-the converter's kit cells are extracted with it, the simulated converter still miscounts at
-ss_1v62_0c (open item kit_cells_extracted), so the sign-off tool marks the channel's rows "met on the
-schematic" even where the core is extracted. The macro's own extraction is simulated by its
-configuration's row (channel_cell_count), the converter's by plarvo_f2d's (f2d_count). gm_ratio, which
-reads currents between the cells, runs on the leaves (the ratio rows are rows of the schematic and the
-leaves' extractions).
+Which netlists the benches simulate: the core's benches (noise, fit, the model's block runs) simulate the
+core's flat extraction (build/merged/plarvo_core.spice), and the channel's (counts, startup, gain) the
+macro's (build/merged/plarvo_channel.spice): signoff's extraction of the drawn level, capacitance only,
+its parallel fingers merged by scripts/merge.tcl, which the sign-off matches against the schematic, with
+the wiring between the cells and, in the macro, the converter's six kit cells as the kit draws them (no
+estimated wire load anywhere). Both levels are drawn cells of the benches' library (benches/
+plarvo.benches.toml); a deck gets the one it instantiates. The bench fixture's own kit cells (the clock
+buffer, the drivers of rng and en, the decimator's capture flip-flop), which are the user's system and
+not the IP, are simulated from the kit's netlists, so the sign-off tool marks the channel's rows "met on
+the schematic". gm_ratio, which reads currents between the cells, runs on the leaves (the ratio rows are
+rows of the schematic and the leaves' extractions).
 
 Each level's configuration (signoff/plarvo_core.toml, signoff/plarvo_channel.toml) lists that level
 alone: its schematic is one file with every subcircuit below it (build/lvs/LEVEL.spice, made by the
@@ -126,12 +125,11 @@ macro alone: DRC 170 s, LVS 118 s, extraction 115 s, by a scratch run of that co
 - Start-up now takes 25 to 29 us (12 to 13 us in the first cut): ip charges about 100,000 um2 of mirror
   gate at I_T, and ictl settles after it through the control diode; after the supply reaches 90 %, 38 to
   40 converter samples are to be discarded (review finding D7; bench startup_samples at a 1 ns step).
-- The simulated converter takes a sample out of time now and then (kit flip-flops clocked inside one
-  of ngspice's long steps across the clock edge), so the counts bench's post checks each count against
-  twice the VCO's phase over its window and fails the run where one strays by more than one; the counts
-  and gain benches add breakpoints every 40 ps across each rising clock edge (fixture edge_steps_fine),
-  which mends some cases and not others (Design failures, "The core and the channel drawn whole"; open:
-  count_monotonic at ss_1v62_0c and ff_1v98_70c).
+- The kit's flip-flops in ngspice take a sample out of time unless the step control sees them: the
+  channel's benches (counts, gain, channel_cell) add breakpoints every 0.1 ns across both edges of the
+  clock (fixture edge_steps), a charge tolerance of 1e-17 C and a 5 ns step limit (Design failures, "The
+  counts trusted"). The counts bench's post still checks each count against twice the VCO's phase over
+  its window and fails the run where one strays by more than one.
 - The benches simulate one copy of the circuit once per DC input, and add simulator breakpoints after
   each clock edge (a source on its own resistor in the bench): both are explained in Design failures,
   section "Benches". The fit bench starts each input from the operating point with the ring held and
@@ -178,8 +176,8 @@ their table), `make mismatch` (20 fixed-seed samples at tt of the noise and fit 
 run; parts `char-gain`, `char-iref`, `char-model`, `char-startup`), `make char-mismatch` (offset and k_d2
 under 20 mismatch samples in both ranges) and `make plots` (the datasheet's curves in doc/plots, from
 scripts/plots.gp). The block benches ring_fit, gm_alone, frontend_ic and startup_samples run from
-char/crossings.toml with `signoff sim`; char/kit_extracted.toml runs the project's benches with every
-kit cell on signoff's extraction of the kit's layouts (open item kit_cells_extracted).
+char/crossings.toml with `signoff sim`; char/kit_extracted.toml runs the project's benches with the
+bench fixture's kit cells too on signoff's extraction of the kit's layouts.
 
 ## Key parameters
 
