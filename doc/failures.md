@@ -36,19 +36,37 @@ other runs on the machine.
   switch: they hold about 1e-15 C on an inner node, under ngspice's default charge tolerance (chgtol)
   of 1e-14 C. chgtol = 1e-16 with a 5 ns limit gave no error at tt and ss_1v62_0c but still passed
   inputs through at ff_1v98_70c (22 edges; 340 ps across the edge); 1e-15 did not serve tt.
-- **Fix (counts, gain and channel_cell benches):** the fixture's breakpoints every 0.1 ns from 0.5 to
-  2.0 ns after both edges of the clock source (edge_steps), chgtol = 1e-16 and a 5 ns step limit. Single
-  transients with all three: none out of time at ff_1v98_70c; with two of them, edge_steps and 5 ns
-  none at ss_1v62_0c and ff_1v98_70c and one held latch flipped at tt, chgtol and 5 ns none at tt and
-  ss_1v62_0c (edge_steps with 5 ns and trtol = 1 had none at tt either). The counts bench with the fix,
-  on the macro's extraction, at the three locked corners in both ranges (signoff sim of the counts
-  bench, 30 transients, before the commit that brought it): every count within one of twice the VCO's
-  phase (largest offset 0.74, ff_1v98_70c, high range, -0.8 of full scale: 68 against 67.26), and by the
-  script above no sample out of time in 28 of the 30 transients; in two (ss_1v62_0c, high range, -0.4
-  and +0.8) one sample each was a cycle early, at 34.0 us (before the counted window) and at 63.5 us
-  (its first edge). 3.4 to 4.1 minutes a transient with seven runs on the machine (20.3 minutes of wall
-  time and 111.6 core-minutes for the 30 transients and the tool's preparation), about what the 40 ps
-  breakpoints after the rising edge alone took in make test at 8aa357b (about 3.4 minutes a transient).
+- **Fix, first form: edge_steps, chgtol = 1e-16 and a 5 ns step limit.** Single transients: none out
+  of time at ff_1v98_70c; with two of the three, edge_steps and 5 ns none at ss_1v62_0c and
+  ff_1v98_70c and one held latch flipped at tt, chgtol and 5 ns none at tt and ss_1v62_0c. The counts
+  bench with it, on the macro's extraction, at the three locked corners in both ranges (signoff sim of
+  the counts bench, 30 transients): every count within one of twice the VCO's phase (largest offset
+  0.74, ff_1v98_70c, high range, -0.8 of full scale: 68 against 67.26); by the script above, no sample
+  out of time in 28 of the 30 transients, one each in two (ss_1v62_0c, high range: a sample a cycle
+  early at 34.0 us, before the counted window, and at 63.5 us, its first edge). 3.4 to 4.1 minutes a
+  transient with seven runs on the machine (20.3 minutes of wall time and 111.6 core-minutes for the 30
+  transients and the tool's preparation), about what the 40 ps breakpoints after the rising edge alone
+  took in make test at 8aa357b (about 3.4 minutes a transient). But the gain bench at tt failed: low
+  range, +0.4 of full scale, count 62 against 63.65 from the VCO's phase. Its saved nets: the sampler
+  took the VCO high at 22.50 us and its slave latch fell back to low at 22.979 us, with clk low and its
+  own state held, in the one 1.23 ns step in which the VCO fell (1.80 to 0.68 V); the slave's inner
+  pull-up node went to -0.52 V. The charge tolerance let the step through: ngspice estimates the error
+  of a step from divided differences over the last three steps, so a jump within one step of about the
+  same length as the two before it shows as about a tenth of itself, here about 2e-16 C against an
+  allowed 7e-16 C.
+- **Fix: chgtol = 1e-17** (allowed error about 8e-17 C on those nodes), with edge_steps and the 5 ns
+  limit (counts, gain and channel_cell benches). The same 25 us of the failing gain run: the sampler
+  held at every edge (20,700 time points against 18,100 at 1e-16; 25,400 at 1e-18). The counts bench, 30
+  transients as above (signoff sim at the commit that brought the fix): every count within one of twice
+  the VCO's phase (largest offset 0.74, ff_1v98_70c, high range, -0.8: 68 against 67.26), least steps 4,
+  3 and 6 (tt, ss_1v62_0c, ff_1v98_70c); by the script above, no sample out of time in 29 of the 30
+  transients. In the other (tt, low range, -0.8 of full scale) the retiming flip-flop's output fell at
+  83.212 us, the instant the VCO fell, with clk high and its input still (its sample came back at the
+  next edge): one sample a cycle late, the count unchanged. The gain bench at the three locked corners:
+  every count within one of its phase, gain_err_pct -0.10 to +0.18 %. The
+  macro's extraction couples vco to clk by 1.06 fF and to the sampler's clock inverters by 0.1 to 0.2
+  fF, and the retiming flip-flop has no other tie to vco; why that step left its latch in the other
+  state was not found.
 - **The channel's benches on the macro's extraction.** The earlier miscount there (ss_1v62_0c, +0.4 of
   full scale, 45 against 49.28) was these same errors; with the fix the channel's benches (counts,
   startup, gain) simulate the macro's extraction (plarvo_channel listed among the drawn cells of the
