@@ -52,8 +52,8 @@ build/gds/%.gds: layout/%.tcl layout/draw.tcl layout/place.tcl
 # signoff (capacitance only, the schematic's net names; the match against the schematic is its LVS),
 # with each group of parallel fingers merged into one device by scripts/merge.tcl (signoff's
 # extraction writes one device a finger, which would triple the transient benches' time). The core's
-# benches and the channel's simulate the core's extraction, the channel's with the converter on the
-# kit's netlists (open item kit_cells_extracted); the macro's own extraction is its configuration's.
+# benches simulate the core's extraction, the channel's the macro's (the converter's kit cells
+# extracted in it).
 # Every level is drawn first, so that a fault in a drawn cell rebuilds every level that holds it.
 extracted: layout $(DRAWN:%=build/merged/%.spice) $(TOPS:%=build/merged/%.spice)
 

@@ -341,9 +341,11 @@ on their extraction brought these findings of the project's own; each is covered
        at ff_1v98_70c): its retiming flip-flop takes its input at the falling clock edge. The converter
        alone counts right with an ideal clock.
      - serious
-     - None yet: the kit's cells stay on the kit's netlists (no junction areas, no wiring) until the
-       cause is found; the core's five cells alone are extracted.
-     - open item kit_cells_extracted in signoff/pending.
+     - The miscount was numerical (ngspice's steps across the clock's edges and its charge tolerance; see
+       V1). The channel's benches simulate the macro's extraction, the converter's kit cells extracted
+       in it, with the breakpoints across both clock edges, chgtol = 1e-17 and a 5 ns step limit.
+     - Design failures, "The counts trusted"; counts, startup and gain benches on the macro's
+       extraction (make test at 54431c4).
 
 
 Review after the brief
@@ -367,15 +369,16 @@ for what came next (X1 to X7). Each finding, its fix and the run that covers it 
        an ideal 470 kHz vco, it counts 60 of 60.2 on both netlists behind the benches' breakpoints, 49,
        55 or 83 without them: the layouts alone do not miscount.
      - serious
-     - The miscount looked for with the core's own vco and clock edges: numerical. ngspice steps 200 to
-       800 ps across the clock source's 2 ns ramp, and a flip-flop clocked inside such a step takes a
-       sample out of time (the kit's netlists too, now and then). Breakpoints every 40 ps across the
-       buffered clock's rising edge (fixture edge_steps) cure it with the kit's netlists; with the kit
-       cells extracted inside the macro, ss_1v62_0c still miscounts. The converter's own row
-       (plarvo_f2d, extracted, f2d_count) counts right with them.
-     - Design failures, "The core and the channel drawn whole" (single-transient runs at tt, ss and ff);
-       signoff/plarvo_f2d.toml, f2d_count 61 at every locked corner (make test at 8aa357b). Open:
-       kit_cells_extracted, the channel's benches on the macro's extraction (signoff/pending).
+     - The miscount looked for with the core's own vco and clock edges, each sample checked against the
+       VCO's level at its edge on saved nets: numerical. A flip-flop passed its input through within a
+       step of 340 to 800 ps across either clock edge, and a held latch flipped now and then within a
+       step that held the VCO's edge (the step control's charge tolerance, 1e-14 C by default, is above
+       the kit cells' inner charges) or after steps of 10 to 20 ns. Fix in the channel's benches:
+       breakpoints every 0.1 ns across both edges of the clock source (fixture edge_steps), chgtol =
+       1e-17 and a 5 ns step limit; the channel's benches then simulate the macro's extraction.
+     - Design failures, "The counts trusted" (saved nets, each aid's runs; 30 transients of the counts
+       bench with each sample checked: 28 with none out of time, two with one sample a cycle late);
+       counts, startup and gain benches on the macro's extraction in make test at 54431c4.
    * - X1
      - A rule "trust a count where a 0.2 ns run agrees" fails: finer steps do not settle (64, 67, 66 at
        20, 5, 1 ns against 65.7 from the VCO's phase), an ideal square never puts a sample on a VCO edge,
@@ -383,10 +386,9 @@ for what came next (X1 to X7). Each finding, its fix and the run that covers it 
      - serious
      - Each count of the counts bench checked against twice the VCO's interpolated phase over its
        window, within one count, in the bench's post (counts_phase); step sweeps outside CI.
-     - counts bench's post (scripts/count.tcl, tests/count.test), make test at 8aa357b: every count
-       within one of the VCO's phase at tt in both ranges and at ff_1v98_70c in the low range; open at
-       ss_1v62_0c (both ranges) and ff_1v98_70c (high range), where the check failed the runs
-       (count_monotonic on signoff/pending).
+     - counts bench's post (scripts/count.tcl, tests/count.test); make test at 54431c4: every count
+       within one of the VCO's phase at the three locked corners in both ranges, on the macro's
+       extraction.
    * - X2
      - With only plarvo_channel drawn and listed, the benches that instantiate plarvo_core (noise, fit,
        the model's block runs) lose the extraction, or find no ring devices in a flat netlist.
@@ -394,14 +396,14 @@ for what came next (X1 to X7). Each finding, its fix and the run that covers it 
      - plarvo_core drawn as a cell of its own inside the macro; the core's benches on the core's
        extraction, the channel's on the macro's; posts find devices by net; gm_ratio on the leaves.
      - benches/plarvo.benches.toml lists plarvo_core with its extraction; scripts/noise.tcl finds the
-       ring by its nets in the flat core (tests/noise.test); the channel's benches simulate the core's
-       extraction with the converter on the kit's netlists (kit_cells_extracted open) (make test at 8aa357b).
+       ring by its nets in the flat core (tests/noise.test); plarvo_channel listed too, so the channel's
+       benches simulate the macro's extraction (make test at 54431c4).
    * - X3
      - One row of the drawn cells is 1766 x 388 um, 0.69 mm2 before wiring, over the 0.65 mm2 budget.
      - serious
      - Two rows.
      - layout/plarvo_core.tcl and layout/plarvo_channel.tcl: two rows, the converter in the core's free
-       corner; the macro 886.1 x 616.0 um, 0.546 mm2 (signoff/plarvo_channel.toml, make test at 8aa357b).
+       corner; the macro 886.1 x 616.0 um, 0.546 mm2 (signoff/plarvo_channel.toml, make test at 54431c4).
    * - X4
      - Supply rejection of 60 dB in both ranges: the high range's gain is ten times smaller, so 60 dB
        there would need f0 within 0.03 % over the supply.
@@ -422,7 +424,7 @@ for what came next (X1 to X7). Each finding, its fix and the run that covers it 
        the macro's LVS would fail on the port.
      - minor
      - vddr a port of plarvo_channel (spice/plarvo_channel.spice); the benches tie it to vdd.
-     - the macro's LVS in signoff/plarvo_channel.toml: 10 ports, vddr among them (make test at 8aa357b).
+     - the macro's LVS in signoff/plarvo_channel.toml: 10 ports, vddr among them (make test at 54431c4).
    * - X7
      - The pair's input capacitance was put at 50 pF; with the kit's toxe and g_mb/g_m = 0.19 it is
        about 29 pF: 106 Mohm and 68 dB at 50 Hz, 1 dB worse at 60 Hz.

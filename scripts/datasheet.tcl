@@ -26,7 +26,9 @@
 #              block runs of the extracted core), model against transistors (the gain bench), extracted
 #              core (values.csv says "layout", or "schematic" while every cell that the report names as
 #              simulated from its SPICE netlist is a kit cell, sky130_fd_sc_*, and the report's inputs
-#              hold the merged extraction build/merged/CELL.spice of each core cell), else schematic.
+#              hold the merged extraction build/merged/CELL.spice of each core cell), extracted macro
+#              (the same, for a row of the channel's benches, with build/merged/plarvo_channel.spice
+#              among the inputs), else schematic.
 # A row of the table below that is missing from the report or from values.csv, a value that is not a
 # finite number, a report that can't be read or parsed, or a FILE without exactly one pair of markers
 # in order is an error (exit 1, "error:" on stdout), and FILE is left as it was.
@@ -39,6 +41,9 @@ source [file join [file dirname [info script]] wave.tcl]
 namespace eval datasheet {
     # the core's five cells, simulated from their extraction where the report says so
     variable core {plarvo_bias plarvo_gm plarvo_mirror plarvo_ring plarvo_buf}
+    # the rows of the channel's benches (counts, startup), which simulate the drawn macro where the
+    # report's inputs hold its extraction
+    variable macro {supply_current startup count_monotonic startup_sf_cold}
     # the table: configuration (main or crossings), row, kind (transistors, model, gain), parameter,
     # conditions, format
     variable rows {
@@ -141,14 +146,20 @@ proc datasheet::extracted {rep} {
     return 1
 }
 
-proc datasheet::origin {rep kind vals} {
+proc datasheet::origin {rep kind vals {row ""}} {
+    variable macro
     switch -- $kind {
         model { return "model" }
         gain { return "model against transistors" }
     }
     set nets [lsort -unique [lmap v $vals {lindex $v 3}]]
     if {$nets eq "layout"} { return "extracted" }
-    if {$nets eq "schematic" && [extracted $rep]} { return "extracted core, kit cells from their netlists" }
+    if {$nets eq "schematic" && [extracted $rep]} {
+        if {$row in $macro && "build/merged/plarvo_channel.spice" in [dict get $rep inputs]} {
+            return "extracted macro, fixture's kit cells from their netlists"
+        }
+        return "extracted core, kit cells from their netlists"
+    }
     return "schematic"
 }
 
@@ -181,8 +192,10 @@ proc datasheet::table {run main cross} {
             [dict get $cross path] (verdict [dict get $cross verdict]). Min and max over every corner, supply\
             end, range and mismatch sample that the row ran at (the locked corners tt, ss_1v62_0c and\
             ff_1v98_70c, or the kept crossings); typ at tt without mismatch. Source: model, the real-number\
-            model parameterised by the corner's block runs; extracted core, the core's five cells simulated\
-            from their extraction and the kit's cells from the kit's netlists."
+            model parameterised by the corner's block runs; extracted core, the drawn core simulated from\
+            its extraction and the kit's cells from the kit's netlists; extracted macro, the drawn macro\
+            (the core and the converter's kit cells) simulated from its extraction and the bench fixture's\
+            kit cells from the kit's netlists."
     lappend out ""
     lappend out "| parameter | conditions | min | typ | max | unit | limit | status | source |"
     lappend out "|---|---|---|---|---|---|---|---|---|"
@@ -200,7 +213,7 @@ proc datasheet::table {run main cross} {
             set typ [lindex [spread $typv $f] 1]
             set unit [lindex $typv 0 2]
             if {$unit eq ""} { set unit "-" }
-            set src [origin $rep $kind [concat $typv $lo $hi]]
+            set src [origin $rep $kind [concat $typv $lo $hi] $row]
             set sts [lsort -unique [list $st $stlo $sthi]]
             if {[llength $sts] == 1} { set sts [lindex $sts 0] } else { set sts [join $sts " / "] }
             lappend out "| $param | $cond | $mn | $typ | $mx | $unit | typ $limit; min $limlo, max $limhi | $sts | $src |"
@@ -211,7 +224,7 @@ proc datasheet::table {run main cross} {
         lassign [judged $rep $row] limit st
         set unit [lindex $vals 0 2]
         if {$unit eq ""} { set unit "-" }
-        lappend out "| $param | $cond | $mn | $typ | $mx | $unit | $limit | $st | [origin $rep $kind $vals] |"
+        lappend out "| $param | $cond | $mn | $typ | $mx | $unit | $limit | $st | [origin $rep $kind $vals $row] |"
     }
     return [join $out \n]
 }

@@ -71,6 +71,13 @@ test datasheet-1.6 {the table names the run and both reports with their verdicts
         [llength [lsearch -all [split $good \n] "| *"]]
 } {1 15}
 
+test datasheet-1.7 {with the macro's extraction among the inputs, the channel's rows are the macro's, the core's stay the core's} {
+    set r [variant macro {{ls} {return $ls}} [list {"build/merged/plarvo_ring.spice"} {"build/merged/plarvo_channel.spice": "0", "build/merged/plarvo_ring.spice"}]]
+    set t [tableof $r]
+    list [lindex [split [line $t "Start-up: supply at 90 % to the VCO period within 1 %"] |] end-1] \
+        [lindex [split [line $t "Input-referred noise, low range, 1 Hz to 250 Hz (ESTIMATE)"] |] end-1]
+} {{ extracted macro, fixture's kit cells from their netlists } { extracted core, kit cells from their netlists }}
+
 test datasheet-2.1 {the values in the other order give the same table} {
     set rev [variant reversed {{ls} {concat [lrange $ls 0 0] [lreverse [lrange $ls 1 end]]}}]
     expr {[string map [list $rev $mainrep] [tableof $rev]] eq $good}

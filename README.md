@@ -24,64 +24,66 @@ samples the VCO's phase. The datasheet is doc/datasheet.md.
 ## Results
 
 Figures of the run `make test` (`.ci/run` in a fresh clone beside the shared documents, with an empty
-HOME, on this project's 8-core machine) at commit 8aa357b on 2026-12-22, which is the circuits and
-benches of this tree (later commits change documents and the pending list); the sign-off tool's own
-tables of that run are build/signoff/CONFIG/spec/table.md. Locked corners: tt; ss_1v62_0c; ff_1v98_70c,
-the short benches at both supply ends (1.62 V / 1.98 V). Netlists: "core extracted" is the core drawn
-whole and simulated from its flat extraction, with the wiring between its cells; the converter's kit
-cells and the benches' fixture stay on the kit's netlists (open item kit_cells_extracted), so the sign-off
-marks those rows "met on the schematic". "model": the real-number model parameterised by the same
-corner's block runs of the extracted core.
+HOME, on this project's 8-core machine) at commit 54431c4 on 2026-12-23, which is the circuits and
+benches of this tree (later commits change documents, the datasheet's generator and its tests); the
+sign-off tool's own tables of that run are build/signoff/CONFIG/spec/table.md. Locked corners: tt;
+ss_1v62_0c; ff_1v98_70c, the short benches at both supply ends (1.62 V / 1.98 V). Netlists: "macro
+extracted" is the drawn macro (the core and the converter's kit cells, layout/plarvo_channel.tcl)
+simulated from its flat extraction with the wiring between its parts; "core extracted" the drawn core
+alone, likewise. The bench fixture's own kit cells (the user's clock buffer, drivers and capture
+flip-flop, not part of the IP) stay on the kit's netlists, so the sign-off marks the rows "met on the
+schematic". "model": the real-number model parameterised by the same corner's block runs of the
+extracted core.
 
 | row | limit | tt | ss_1v62_0c | ff_1v98_70c | netlists |
 |---|---|---|---|---|---|
-| count_monotonic_typ: least count step, five DC inputs a range | >= 1 | 4 / 4 (low / high) | | | core extracted |
-| count_monotonic: the same at every corner | >= 1 | 4 / 4 | not measured | 5 / not measured | core extracted; pending |
-| supply_current (tt, 1.8 V) | <= 80 uA | 63.0 to 67.5 | | | core extracted |
-| startup, 1.62 V / 1.98 V | <= 32 us | 27.8 / 25.7 | 29.0 / 29.0 | 26.8 / 24.6 | core extracted |
+| count_monotonic_typ: least count step, five DC inputs a range | >= 1 | 4 / 4 (low / high) | | | macro extracted |
+| count_monotonic: the same at every corner | >= 1 | 4 / 4 | 3 / 3 | 6 / 6 | macro extracted |
+| supply_current (tt, 1.8 V) | <= 80 uA | 63.1 to 67.7 | | | macro extracted |
+| startup, 1.62 V / 1.98 V | <= 32 us | 27.8 / 25.7 | 29.0 / 29.0 | 26.8 / 24.6 | macro extracted |
 | noise_low, 1 Hz to 250 Hz, ESTIMATE, 1.62 V / 1.98 V | <= 10 uVrms | 4.80 / 4.71 | 5.47 / 5.37 | 4.13 / 4.06 | core extracted |
 | sdr_high, 250 mV, nine-point fit, 1.62 V / 1.98 V | >= 50 dB | 77.4 / 80.9 | 57.6 / 57.5 | 55.0 / 53.6 | core extracted |
 | range ratio, typical; over 20 fixed-seed mismatch samples a corner | 9.5 to 10.5; goals within 5 % of typical | 9.968; 9.914 to 10.014 | 9.968 to 10.067 | 9.794 to 9.893 | leaves (schematic rows) |
 | sndr_low, 25 mV peak - 1 dB, sinc2 | >= 48 dB | 70.4 | 58.2 | 55.1 | model |
 | sndr_high_stretch (stretch) | >= 60 dB | 69.8 | 58.2 | 54.6 | model; missed, pending |
-| model_gain, low / high range | -3 to +3 % | +0.10 / +0.26 | +0.08 / +0.08 | +0.22 / +0.41 | model against core extracted |
+| model_gain, low / high range | -3 to +3 % | +0.09 / +0.18 | -0.05 / -0.10 | -0.08 / +0.11 | model against macro extracted |
 | decimator bench, reset test; flow: violations, setup, hold slack | 0, 0; 0, >= 0, >= 0 ns | 0, 0; 0, 240.6, 0.159 | | | RTL, Icarus, OpenROAD |
 
-Counts (128 cycles, -0.8 to +0.8 of full scale), each checked against twice the VCO's interpolated
-phase over its window: tt 51, 55, 60, 64, 68 (low) and 50, 55, 60, 64, 68 (high), all within one;
-ss_1v62_0c 40, 44, 46, 49, 52 and 40, 43, 43, 50, 55; ff_1v98_70c 68, 74, 81, 86, 93 and 67, 73, 81, 87,
-91. At ss_1v62_0c (both ranges) and ff_1v98_70c (high range) the simulated converter took a sample out
-of time, the bench's check failed those runs (44 against 42.88 half cycles of the VCO; 43 against 45.97
-and 55 against 52.42; 91 against 93.09), and count_monotonic stands on signoff/pending as not measured
-there: the circuit's counts are not confirmed at those corners.
+Counts (128 cycles, -0.8 to +0.8 of full scale), each within one of twice the VCO's interpolated phase
+over its window, which the bench's post checks: tt 51, 55, 60, 64, 68 (low) and 50, 55, 60, 64, 68
+(high); ss_1v62_0c 40, 43, 46, 49, 52 and 40, 43, 46, 50, 53; ff_1v98_70c 67, 74, 81, 87, 93 and 68, 74,
+80, 87, 93 (largest offset 0.74, ff_1v98_70c high range at -0.8). The kit's flip-flops take each sample
+at its clock edge in ngspice only with the channel's benches' step control (breakpoints across both
+clock edges, a charge tolerance of 1e-17 C, a 5 ns step limit); a check of every sample against the
+VCO's level at its edge, on the same 30 transients, found one sample a cycle late in each of two (tt,
+-0.8), the counts unchanged (Design failures, "The counts trusted"). Crossings: `make crossings` at
+54431c4, every crossing row met on the macro's and the core's extractions (Crossings record, "The macro
+drawn whole").
 
 The drawn cells and levels, each in its own configuration (DRC in the kit's KLayout deck and Magic's
 full rules, LVS, extraction, one row at the three corners):
 
 | cell or level | row | limit | figure over the three corners | run |
 |---|---|---|---|---|
-| plarvo_channel (the macro, 0.546 mm2) | channel_cell_count: ones of y in 64 clocks at zero input, macro extracted | 19 to 52 | 30 / 23 / 40 (tt / ss / ff) | signoff sim at 8aa357b's benches |
-| plarvo_core (0.546 mm2) | core_cell_f0: f0 at zero input, core extracted | 300 to 800 kHz | 463.1 / 359.7 / 626.3 kHz | signoff run at 61c8983 (the same drawing) |
-| plarvo_f2d (592.6 um2) | f2d_count: ones in 128 clocks of a 470 kHz square, every kit cell extracted | 59.2 to 61.2 | 61 / 61 / 61 | signoff sim at 8aa357b's benches |
-| plarvo_bias, plarvo_gm, plarvo_mirror, plarvo_ring, plarvo_buf | each cell's row (Design notes, Layout) | | unchanged drawings | |
+| plarvo_channel (the macro, 0.546 mm2) | channel_cell_count: ones of y in 64 clocks at zero input, macro extracted | 19 to 52 | 30 / 23 / 40 (tt / ss / ff) | make test at 54431c4 |
+| plarvo_core (0.546 mm2) | core_cell_f0: f0 at zero input, core extracted | 300 to 800 kHz | 463.1 / 359.7 / 626.3 kHz | make test at 54431c4 |
+| plarvo_f2d (592.6 um2) | f2d_count: ones in 128 clocks of a 470 kHz square, every kit cell extracted | 59.2 to 61.2 | 61 / 61 / 61 | make test at 54431c4 |
+| plarvo_bias, plarvo_gm, plarvo_mirror, plarvo_ring, plarvo_buf | each cell's row (Design notes, Layout) | | unchanged drawings | make test at 54431c4 |
 
-Planted faults: core_range_pin (the transconductor's range pin tied to vdd in the core's netlist and drawing) is
-caught by noise_low at 40.0 to 55.2 uVrms in the run at 8aa357b; gm_tail_width (the tails a hundred times
-too narrow, schematic and layout script), sinc2_comb_tap (the decimator's first comb delay from the wrong
-integrator), bias_layout_net_slip (a riser of the bias cell on the wrong track) and channel_f2d_vdd_track
-(the converter's vdd riser on the bias cell's iref track in the macro's wiring, caught by the macro's
-LVS) are listed in their configurations. In the run at 8aa357b, signoff/plarvo.toml caught its three faults (3 of 3).
+Planted faults: core_range_pin (the transconductor's range pin tied to vdd in the core's netlist and
+drawing) is caught by noise_low at 40.0 to 55.2 uVrms; gm_tail_width (the tails a hundred times too narrow,
+schematic and layout script) by sndr_low at 45.9 to 47.9 dB; sinc2_comb_tap (the decimator's first comb delay from the
+wrong integrator) by the decimator bench (768 failures); bias_layout_net_slip (a riser of the bias cell on the wrong
+track) by the bias cell's LVS; channel_f2d_vdd_track (the converter's vdd riser on the bias cell's iref
+track in the macro's wiring) by the macro's LVS: each caught in that run.
 
-Verdicts of that run: signoff/plarvo.toml SIGNOFF OPEN (only count_monotonic failed, and it is on the
-pending list), every other configuration SIGNOFF PASS except plarvo_channel, which failed there because
-`make test` did not make the macro's LVS schematic (build/lvs/plarvo_channel.spice); the next commit's
-`make layout` makes it, and that configuration, run again on it in the working tree, ended SIGNOFF PASS
-with its planted wiring fault caught. The run exited 2
-on that failure, and took 72.7 minutes of wall time and 228.8 core-minutes (user and system time),
-with the crossing sweep and probe runs beside it on the same machine, over the issue's 130 core-minutes:
-the counts and gain benches take 2.5 to 3 times their earlier time (Design notes, "Run time"). Open on signoff/pending: count_monotonic (above), kit_cells_extracted (the
-channel's benches on the macro's extraction), the stretch row sndr_high_stretch, f0_supply (review D5)
-and startup_nodes (review E3).
+Verdicts of that run: SIGNOFF PASS for all ten configurations (plarvo, plarvo_bias, plarvo_buf,
+plarvo_channel, plarvo_core, plarvo_crossings, plarvo_f2d, plarvo_gm, plarvo_mirror, plarvo_ring); exit 0.
+It took 80.6 minutes of wall time and 286.4 core-minutes (user and system time; the crossing sweep ran
+beside it for its first 14 minutes, while the cells were drawn and extracted), over the issue's 130:
+the counts bench took 128 of them and the gain bench 45 (Design notes, "Run time"). Open
+on signoff/pending: ci_budget (above), the stretch row sndr_high_stretch, f0_supply (review D5) and
+startup_nodes (review E3).
 
 ## Running it
 

@@ -19,6 +19,41 @@ Corners: sf_0c, sf_70c, fs_0c, fs_70c (both skews, 0 C and 70 C); ss_70c, tt_70c
 (0 C); ss_0c_rclow (ss, 0 C, resistors and capacitors low); ff_70c_rchigh (ff, 70 C, resistors and
 capacitors high). Process corners are the kit's; unnamed passives are typical.
 
+## The macro drawn whole
+
+`make crossings` at commit 54431c4 on 2026-12-23 (one `signoff sim` a bench, all ten corners at both
+supply ends; 14 minutes of wall time on the 8-core machine, beside a CI run): the core's benches (fit,
+noise, gm_ratio on the leaves, optable on the schematic) as in the section below, and the start-up bench
+on the macro's extraction (the core and the converter's kit cells extracted whole;
+layout/plarvo_channel.tcl). Every crossing row holds: SDR at least 58.0 dB (ff_70c, 1.98 V) against 50,
+noise at most 5.36 uVrms (ff_70c_rchigh, 1.62 V) against 10, range ratio 9.801 to 10.085 against 9.5 to
+10.5, start-up at most 29.7 us (sf_70c, 1.98 V) against 32, and the pair's and the tails' least
+saturation margins 0.099 V (fs_70c, 1.62 V) and 0.097 V (sf_0c, 1.62 V). The table is the output of
+`tclsh scripts/crossings.tcl build/crossings -tails "xgm.xmc1 xgm.xmc2"` for that run, as generated.
+
+| crossing | SDR high (dB) | k_d2 (1/V^2) | k_d3 (1/V^3) | f0 (kHz) | noise (uVrms) | ratio | startup (us) | pair margin (V) | tail margin (V) |
+|---|---|---|---|---|---|---|---|---|---|
+| ff_0c vdd=1.62 | 78.2 | -0.0005 | 0.0045 | 496.2 | 4.84 | 9.976 | 24.7 | 0.268 | 0.250 |
+| ff_0c vdd=1.98 | 82.0 | -0.0003 | 0.0032 | 485.8 | 4.75 | 10.009 | 24.8 | 0.321 | 0.549 |
+| ff_70c vdd=1.62 | 59.3 | -0.0060 | 0.0031 | 566.6 | 4.77 | 9.950 | 25.6 | 0.189 | 0.322 |
+| ff_70c vdd=1.98 | 58.0 | -0.0070 | 0.0026 | 554.0 | 4.68 | 9.987 | 24.9 | 0.243 | 0.621 |
+| ff_70c_rchigh vdd=1.62 | 64.7 | -0.0029 | 0.0005 | 514.0 | 5.36 | 10.050 | 25.3 | 0.190 | 0.322 |
+| ff_70c_rchigh vdd=1.98 | 62.5 | -0.0037 | 0.0011 | 502.0 | 5.27 | 10.085 | 24.8 | 0.243 | 0.621 |
+| fs_0c vdd=1.62 | 71.0 | 0.0017 | 0.0001 | 464.6 | 4.75 | 9.964 | 25.3 | 0.178 | 0.289 |
+| fs_0c vdd=1.98 | 71.2 | 0.0017 | 0.0011 | 458.4 | 4.66 | 9.992 | 25.0 | 0.230 | 0.590 |
+| fs_70c vdd=1.62 | 71.4 | 0.0003 | -0.0122 | 513.6 | 4.69 | 9.931 | 27.0 | 0.099 | 0.361 |
+| fs_70c vdd=1.98 | 67.2 | -0.0025 | -0.0019 | 511.7 | 4.60 | 9.969 | 27.5 | 0.152 | 0.662 |
+| sf_0c vdd=1.62 | 59.2 | 0.0034 | 0.0470 | 411.9 | 4.95 | 9.912 | 28.2 | 0.465 | 0.097 |
+| sf_0c vdd=1.98 | 62.9 | 0.0044 | 0.0034 | 402.2 | 4.86 | 9.993 | 28.3 | 0.522 | 0.391 |
+| sf_70c vdd=1.62 | 67.1 | -0.0021 | 0.0114 | 467.1 | 4.86 | 9.928 | 29.5 | 0.387 | 0.168 |
+| sf_70c vdd=1.98 | 65.4 | -0.0030 | 0.0044 | 454.1 | 4.77 | 9.977 | 29.7 | 0.444 | 0.463 |
+| ss_0c_rclow vdd=1.62 | 65.4 | 0.0026 | 0.0232 | 440.4 | 4.20 | 9.801 | 28.5 | 0.379 | 0.135 |
+| ss_0c_rclow vdd=1.98 | 70.6 | 0.0021 | 0.0040 | 432.6 | 4.13 | 9.843 | 28.6 | 0.435 | 0.431 |
+| ss_70c vdd=1.62 | 66.0 | 0.0028 | 0.0075 | 445.2 | 4.77 | 9.920 | 28.9 | 0.301 | 0.206 |
+| ss_70c vdd=1.98 | 83.1 | -0.0002 | 0.0028 | 435.1 | 4.68 | 9.959 | 28.8 | 0.357 | 0.503 |
+| tt_70c vdd=1.62 | 71.2 | -0.0014 | 0.0051 | 497.7 | 4.76 | 9.935 | 28.3 | 0.245 | 0.264 |
+| tt_70c vdd=1.98 | 64.6 | -0.0034 | 0.0004 | 487.0 | 4.68 | 9.975 | 28.2 | 0.300 | 0.563 |
+
 ## The core drawn whole
 
 The commands of `make crossings` (xargs two corners at a time instead of four, beside a CI run) at

@@ -70,7 +70,7 @@ layer colours) and committed in doc/layout.
 
 ## Results
 
-The README's table holds the locked rows of the run `make test` at commit 8aa357b (2026-12-22). What it
+The README's table holds the locked rows of the run `make test` at commit 54431c4 (2026-12-23). What it
 leaves out:
 
 - The model rows at each corner (the model bench's own fits and noise estimates, the extracted core):
@@ -78,26 +78,30 @@ leaves out:
   noise estimate 4.75 / 5.47 / 4.06 uVrms. sndr_low is noise-bound at tt and distortion-bound at
   ss_1v62_0c and ff_1v98_70c, where the ring's residual bow (the fit's k_d2) gives the second harmonic;
   the same bow keeps sndr_high_stretch under 60 dB there (Range characterization, section 3).
-- The gain bench's counts (the whole channel at -0.4 and +0.4 of full scale, 128 cycles) all lay
-  within one of twice the VCO's phase over their windows, at every corner.
-- The crossings kept as rows (signoff/plarvo_crossings.toml, the same run): their configuration's run in the same make test had not ended when these
-  notes were written, so its figures are not given here; the crossing sweep on the same circuits
-  (Crossings record, section "The core drawn whole") met every row it recorded.
+- The gain bench's counts (the whole channel on the macro's extraction at -0.4 and +0.4 of full scale,
+  128 cycles) all lay within one of twice the VCO's phase over their windows, at every corner (largest
+  offset 0.76, tt, high range, -0.4: 54 against 54.76).
+- The crossings kept as rows (signoff/plarvo_crossings.toml, the same run): high-range SDR 59.2 dB at
+  sf, 0 C, 1.62 V and 67.2 to 71.4 dB at fs, 70 C; start-up 28.2 us at sf, 0 C, 1.62 V on the macro's
+  extraction; noise 4.95 uVrms and range ratio 9.912 there. The whole crossing sweep at the same commit:
+  Crossings record, section "The macro drawn whole".
 - The decimator's flow constrains y with the converter's delays from clk's falling edge, measured in
   the same bench on transistors (ss, 1.62 V and ff, 1.98 V); setup and hold slack 240.6 and 0.159 ns
   at the worse Liberty corner (design review S3).
 
 ### Run time
 
-Measured in the run at 8aa357b from each run folder's first and last file times (one thread a run,
-signoff spreading the runs over the 8 cores), on a machine that was also running the crossing sweep
-beside it (about 12 single-thread jobs on 8 cores), so each is longer than on a machine of its own:
-counts 16.9 to 17.8 minutes a run (six runs; 3.9 to 4.2 at 4989720, before the core's extraction and the
-breakpoints every 40 ps across each clock edge), gain 12.2 to 12.8 (three; 3.9 to 4.3), model 4.9 to
-5.5 (three; 3.3 to 3.7), fit 1.2 to 1.6 (six; 0.72 to 0.96), startup 0.5 to 0.7 (0.36 to 0.45),
-noise 0.2 to 0.3 (0.13 to 0.22). The counts and gain benches exceed the issue's 1.3 times today's; the
-whole run's core-minutes are the README's. Each level's own configuration lists that level alone (the
-macro alone: DRC 170 s, LVS 118 s, extraction 115 s, by a scratch run of that configuration).
+Measured in make test at 54431c4 from each run folder's first and last file times (one thread a run,
+signoff spreading the runs over the 8 cores; the crossing sweep ran beside it for its first 14
+minutes): counts 20.9 to 21.7 minutes a run (six runs; 16.9 to 17.8 at 8aa357b, 3.9 to 4.2 at
+4989720), gain 14.4 to 16.0 (three; 12.2 to 12.8 and 3.9 to 4.3), model 3.6 to 4.2 (three; 4.9 to 5.5
+and 3.3 to 3.7), fit 0.92 to 1.08 (six), startup 0.52 to 0.60 (six, now on the macro's extraction),
+noise 0.17 to 0.33, dec_flow 4.4, the 61 gm_ratio runs 5.0 in all. The counts and gain benches are about 5
+and 3.7 times their time at 4989720, past the issue's 1.3 times: the macro's extraction, the
+breakpoints across both clock edges, the charge tolerance and the 5 ns step limit that the kit's
+flip-flops need in ngspice (Design failures, "The counts trusted"). Each signoff run or sim also
+spends about five single-core minutes matching the drawn cells' and levels' extractions before its
+first bench. The whole run's core-minutes are the README's.
 
 ## Design notes
 

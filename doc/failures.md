@@ -59,10 +59,10 @@ other runs on the machine.
   held at every edge (20,700 time points against 18,100 at 1e-16; 25,400 at 1e-18). The counts bench, 30
   transients as above (signoff sim at the commit that brought the fix): every count within one of twice
   the VCO's phase (largest offset 0.74, ff_1v98_70c, high range, -0.8: 68 against 67.26), least steps 4,
-  3 and 6 (tt, ss_1v62_0c, ff_1v98_70c); by the script above, no sample out of time in 29 of the 30
-  transients. In the other (tt, low range, -0.8 of full scale) the retiming flip-flop's output fell at
-  83.212 us, the instant the VCO fell, with clk high and its input still (its sample came back at the
-  next edge): one sample a cycle late, the count unchanged. The gain bench at the three locked corners:
+  3 and 6 (tt, ss_1v62_0c, ff_1v98_70c); by the script above, no sample out of time in 28 of the 30
+  transients. In the other two (tt, -0.8 of full scale, both ranges) one sample each came a cycle late,
+  the counts unchanged: in the low range the retiming flip-flop's output fell at 83.212 us, the instant
+  the VCO fell, with clk high and its input still (its sample came back at the next edge). The gain bench at the three locked corners:
   every count within one of its phase, gain_err_pct -0.10 to +0.18 %. The
   macro's extraction couples vco to clk by 1.06 fF and to the sampler's clock inverters by 0.1 to 0.2
   fF, and the retiming flip-flop has no other tie to vco; why that step left its latch in the other
