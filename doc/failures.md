@@ -67,12 +67,15 @@ other runs on the machine.
   macro's extraction couples vco to clk by 1.06 fF and to the sampler's clock inverters by 0.1 to 0.2
   fF, and the retiming flip-flop has no other tie to vco; why that step left its latch in the other
   state was not found.
-- **The CI budget, one attempt (not kept).** The counts bench took 128 of the 286.4 core-minutes of
-  make test at 54431c4. With the breakpoints across the clock edges only from 62 us on (the counted
-  window and the two cycles before it; scratch copies of that run's six decks, run by hand, six at
-  once), the first transient took 5.4 to 5.6 minutes against 4.75 to 5.1 in that run: no saving, and a
-  sample out of time before the window at ff_1v98_70c and at ss_1v62_0c (low range). Open item
-  ci_budget.
+- **The CI budget, two attempts (not kept).** The counts bench took 128 of the 286.4 core-minutes of
+  make test at 54431c4. The same deck (tt, low range, -0.8 of full scale, one transient), three
+  variants run side by side on the machine: as committed 376 s (109,560 time points); the breakpoints
+  across the clock edges only from 62 us on (the counted window and the cycles before it) 340 s, 10 %
+  less; breakpoints every 0.2 ns from 0.5 to 1.9 ns after each edge and no vguide 324 s, 14 % less;
+  every sample at its clock edge in both (the committed deck had its one late sample). Far from the
+  more than half that the budget needs. The machine's own speed moves as much between runs: six decks
+  of each variant run at once took 5.3 to 5.8 minutes for their first transient against 4.75 to 5.1 in
+  make test at 54431c4, so only runs side by side compare. Open item ci_budget.
 - **The channel's benches on the macro's extraction.** The earlier miscount there (ss_1v62_0c, +0.4 of
   full scale, 45 against 49.28) was these same errors; with the fix the channel's benches (counts,
   startup, gain) simulate the macro's extraction (plarvo_channel listed among the drawn cells of the
