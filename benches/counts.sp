@@ -38,9 +38,9 @@ xin x inp inn diff_input gain={fsv}
 * within one step. A charge tolerance of 1e-17 C: the flip-flops hold about 1e-15 C on an inner node,
 * under ngspice's default of 1e-14 C, so the step control did not see them switch, and a held latch
 * flipped when the VCO's edge reached the sampler's input within one step of about 1 ns (still now and
-* then at 1e-16 C). A step limit of 5 ns:
-* after steps of 10 to 20 ns a held latch flipped now and then. Each source drives only its own resistor;
-* vguide adds breakpoints 2.2 to 3.8 ns after each clock ramp, where the flip-flops have just switched.
+* then at 1e-16 C). A step limit of 5 ns: after steps of 10 to 20 ns a held latch flipped now and then.
+* Each source drives only its own resistor; vguide adds breakpoints 2.2 to 3.8 ns after each clock ramp,
+* where the flip-flops have just switched.
 xsteps edge_steps
 vguide guide 0 pulse(0 1 2.2n 0.4n 0.4n 0.8n 250n)
 rguide guide 0 1meg

@@ -25,15 +25,15 @@ samples the VCO's phase. The datasheet is doc/datasheet.md.
 
 Figures of the run `make test` (`.ci/run` in a fresh clone beside the shared documents, with an empty
 HOME, on this project's 8-core machine) at commit 54431c4 on 2026-12-23, which is the circuits and
-benches of this tree (later commits change documents, the pending list, a Makefile comment, the
-datasheet's generator and its tests); the sign-off tool's own tables of that run are
-build/signoff/CONFIG/spec/table.md. Locked corners: tt; ss_1v62_0c; ff_1v98_70c, the short benches at
-both supply ends (1.62 V / 1.98 V). Netlists: "macro extracted" is the drawn macro (the core and the
-converter's kit cells, layout/plarvo_channel.tcl) simulated from its flat extraction with the wiring
-between its parts; "core extracted" the drawn core alone, likewise. The bench fixture's own kit cells
-(the user's clock buffer, drivers and capture flip-flop, not part of the IP) stay on the kit's netlists,
-so the sign-off marks the rows "met on the schematic". "model": the real-number model parameterised by
-the same corner's block runs of the extracted core.
+benches of this tree (later commits change documents, the pending list, comments, the datasheet's
+generator and its tests, and the channel_cell bench's time-out from 3 to 6 minutes); the sign-off tool's
+own tables of that run are build/signoff/CONFIG/spec/table.md. Locked corners: tt; ss_1v62_0c;
+ff_1v98_70c, the short benches at both supply ends (1.62 V / 1.98 V). Netlists: "macro extracted" is the
+drawn macro (the core and the converter's kit cells, layout/plarvo_channel.tcl) simulated from its flat
+extraction with the wiring between its parts; "core extracted" the drawn core alone, likewise. The bench
+fixture's own kit cells (the user's clock buffer, drivers and capture flip-flop, not part of the IP)
+stay on the kit's netlists, so the sign-off marks the rows "met on the schematic". "model": the
+real-number model parameterised by the same corner's block runs of the extracted core.
 
 | row | limit | tt | ss_1v62_0c | ff_1v98_70c | netlists |
 |---|---|---|---|---|---|

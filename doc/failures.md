@@ -8,52 +8,52 @@ sign-off figures are in the README's results table.
 
 Single transients of the counts deck (one DC input, 131 us) on scratch copies, with the converter's
 inner nets saved; each clock edge checked by a script (outside the project) against the VCO's level at
-that edge: the sampler must hold the VCO's level, the retiming and previous-sample flip-flops the
-level one stage before, until the next edge. An error the count check can miss (a sample taken a cycle
-early or late leaves the count right) shows there. Each transient took 60 to 230 s on one core with
-other runs on the machine.
+that edge: the sampler must hold the VCO's level, the retiming and previous-sample flip-flops the level
+one stage before, until the next edge. An error the count check can miss (a sample taken a cycle early
+or late leaves the count right) shows there. Each transient took 60 to 230 s on one core with other runs
+on the machine.
 
 - **Samples out of time at the falling clock edge.** With the breakpoints every 40 ps after each rising
   edge (edge_steps_fine, then in the counts and gain benches), the runs that failed the counts check in
-  make test at 8aa357b (ss_1v62_0c, both ranges) held 10 to 17 bits of y out of step a transient; ngspice stepped
-  400, 800 and 600 ps across the falling edge of the buffered clock, where the output register clocks
-  and the other flip-flops' master latches open. Breakpoints after both edges (0.8 to 2.4 and 0.8 to 3.2
-  ns) left 8 and 5 errors at ss_1v62_0c, high range, +0.4: not the only cause.
+  make test at 8aa357b (ss_1v62_0c, both ranges) held 10 to 17 bits of y out of step a transient;
+  ngspice stepped 400, 800 and 600 ps across the falling edge of the buffered clock, where the output
+  register clocks and the other flip-flops' master latches open. Breakpoints after both edges (0.8 to
+  2.4 and 0.8 to 3.2 ns) left 8 and 5 errors at ss_1v62_0c, high range, +0.4: not the only cause.
 - **A held latch flipped with its clock and input still.** Saved nets of the sampler and the retiming
   flip-flop (kit netlists, ss_1v62_0c): after a run of 20 ns steps, at the first short step (2 ns), the
   master latch's node went from 0 to 1.55 V while clk, the input and the clock inverters stood still;
   and the kit netlists' inner stack nodes (between two off devices, no junction area in the kit's
-  netlist) sat at 2.08 V and -0.35 V, outside the rails. On the macro's extraction (junction areas
-  from the layout) the slave latch flipped the same way (ss_1v62_0c, 20 ns, 5 edges of 235). Not
-  mended by gear integration (10 to 47 edges, most of the 47 with the clock's edge also coarse), KLU
-  in place of Sparse 1.3 (6), pivrel = 0.5 (6), newtrunc (4), itl4 = 100 (no change at all: no Newton
-  failure was involved) or a finer chgtol alone at 20 ns (2 to 10 edges). Fewer at smaller step limits: 3 at 10 ns, 1 at 2 ns and 5 ns on some runs, none at 1 ns
-  (218 s a transient). Cause as far as these runs go: numerical, in ngspice's steps of 10 to 20 ns.
+  netlist) sat at 2.08 V and -0.35 V, outside the rails. On the macro's extraction (junction areas from
+  the layout) the slave latch flipped the same way (ss_1v62_0c, 20 ns, 5 edges of 235). Not mended by
+  gear integration (10 to 47 edges, most of the 47 with the clock's edge also coarse), KLU in place of
+  Sparse 1.3 (6), pivrel = 0.5 (6), newtrunc (4), itl4 = 100 (no change at all: no Newton failure was
+  involved) or a finer chgtol alone at 20 ns (2 to 10 edges). Fewer at smaller step limits: 3 at 10 ns,
+  1 at 2 ns and 5 ns on some runs, none at 1 ns (218 s a transient). Cause as far as these runs go:
+  numerical, in ngspice's steps of 10 to 20 ns.
 - **A flip-flop passed its input through within one step at tt and ff_1v98_70c.** With a 5 ns limit and
   no breakpoints across the edge, 56 to 62 edges of 235 (tt and ff_1v98_70c, the macro's extraction):
   ngspice stepped 340 to 480 ps across the buffered clock's edge, and the sampler's output changed
   within the same step as the retiming flip-flop's clock. The step control did not see the kit cells
-  switch: they hold about 1e-15 C on an inner node, under ngspice's default charge tolerance (chgtol)
-  of 1e-14 C. chgtol = 1e-16 with a 5 ns limit gave no error at tt and ss_1v62_0c but still passed
-  inputs through at ff_1v98_70c (22 edges; 340 ps across the edge); 1e-15 did not serve tt.
-- **Fix, first form: edge_steps, chgtol = 1e-16 and a 5 ns step limit.** Single transients: none out
-  of time at ff_1v98_70c; with two of the three, edge_steps and 5 ns none at ss_1v62_0c and
-  ff_1v98_70c and one held latch flipped at tt, chgtol and 5 ns none at tt and ss_1v62_0c. The counts
-  bench with it, on the macro's extraction, at the three locked corners in both ranges (signoff sim of
-  the counts bench, 30 transients): every count within one of twice the VCO's phase (largest offset
-  0.74, ff_1v98_70c, high range, -0.8 of full scale: 68 against 67.26); by the script above, no sample
-  out of time in 28 of the 30 transients, one each in two (ss_1v62_0c, high range: a sample a cycle
-  early at 34.0 us, before the counted window, and at 63.5 us, its first edge). 3.4 to 4.1 minutes a
-  transient with seven runs on the machine (20.3 minutes of wall time and 111.6 core-minutes for the 30
-  transients and the tool's preparation), about what the 40 ps breakpoints after the rising edge alone
-  took in make test at 8aa357b (about 3.4 minutes a transient). But the gain bench at tt failed: low
-  range, +0.4 of full scale, count 62 against 63.65 from the VCO's phase. Its saved nets: the sampler
-  took the VCO high at 22.50 us and its slave latch fell back to low at 22.979 us, with clk low and its
-  own state held, in the one 1.23 ns step in which the VCO fell (1.80 to 0.68 V); the slave's inner
-  pull-up node went to -0.52 V. The charge tolerance let the step through: ngspice estimates the error
-  of a step from divided differences over the last three steps, so a jump within one step of about the
-  same length as the two before it shows as about a tenth of itself, here about 2e-16 C against an
-  allowed 7e-16 C.
+  switch: they hold about 1e-15 C on an inner node, under ngspice's default charge tolerance (chgtol) of
+  1e-14 C. chgtol = 1e-16 with a 5 ns limit gave no error at tt and ss_1v62_0c but still passed inputs
+  through at ff_1v98_70c (22 edges; 340 ps across the edge); 1e-15 did not serve tt.
+- **Fix, first form: edge_steps, chgtol = 1e-16 and a 5 ns step limit.** Single transients: none out of
+  time at ff_1v98_70c; with two of the three, edge_steps and 5 ns none at ss_1v62_0c and ff_1v98_70c and
+  one held latch flipped at tt, chgtol and 5 ns none at tt and ss_1v62_0c. The counts bench with it, on
+  the macro's extraction, at the three locked corners in both ranges (signoff sim of the counts bench,
+  30 transients): every count within one of twice the VCO's phase (largest offset 0.74, ff_1v98_70c,
+  high range, -0.8 of full scale: 68 against 67.26); by the script above, no sample out of time in 28 of
+  the 30 transients, one each in two (ss_1v62_0c, high range: a sample a cycle early at 34.0 us, before
+  the counted window, and at 63.5 us, its first edge). 3.4 to 4.1 minutes a transient with seven runs on
+  the machine (20.3 minutes of wall time and 111.6 core-minutes for the 30 transients and the tool's
+  preparation), about what the 40 ps breakpoints after the rising edge alone took in make test at
+  8aa357b (about 3.4 minutes a transient). But the gain bench at tt failed: low range, +0.4 of full
+  scale, count 62 against 63.65 from the VCO's phase. Its saved nets: the sampler took the VCO high at
+  22.50 us and its slave latch fell back to low at 22.979 us, with clk low and its own state held, in
+  the one 1.23 ns step in which the VCO fell (1.80 to 0.68 V); the slave's inner pull-up node went to
+  -0.52 V. The charge tolerance let the step through: ngspice estimates the error of a step from divided
+  differences over the last three steps, so a jump within one step of about the same length as the two
+  before it shows as about a tenth of itself, here about 2e-16 C against an allowed 7e-16 C.
 - **Fix: chgtol = 1e-17** (allowed error about 8e-17 C on those nodes), with edge_steps and the 5 ns
   limit (counts, gain and channel_cell benches). The same 25 us of the failing gain run: the sampler
   held at every edge (20,700 time points against 18,100 at 1e-16; 25,400 at 1e-18). The counts bench, 30
@@ -62,25 +62,25 @@ other runs on the machine.
   3 and 6 (tt, ss_1v62_0c, ff_1v98_70c); by the script above, no sample out of time in 28 of the 30
   transients. In the other two (tt, -0.8 of full scale, both ranges) one sample each came a cycle late,
   the counts unchanged: in the low range the retiming flip-flop's output fell at 83.212 us, the instant
-  the VCO fell, with clk high and its input still (its sample came back at the next edge). The gain bench at the three locked corners:
-  every count within one of its phase, gain_err_pct -0.10 to +0.18 %. The
-  macro's extraction couples vco to clk by 1.06 fF and to the sampler's clock inverters by 0.1 to 0.2
-  fF, and the retiming flip-flop has no other tie to vco; why that step left its latch in the other
+  the VCO fell, with clk high and its input still (its sample came back at the next edge). The gain
+  bench at the three locked corners: every count within one of its phase, gain_err_pct -0.10 to +0.18 %.
+  The macro's extraction couples vco to clk by 1.06 fF and to the sampler's clock inverters by 0.1 to
+  0.2 fF, and the retiming flip-flop has no other tie to vco; why that step left its latch in the other
   state was not found.
 - **The CI budget, two attempts (not kept).** The counts bench took 128 of the 286.4 core-minutes of
-  make test at 54431c4. The same deck (tt, low range, -0.8 of full scale, one transient), three
-  variants run side by side on the machine: as committed 376 s (109,560 time points); the breakpoints
-  across the clock edges only from 62 us on (the counted window and the cycles before it) 340 s, 10 %
-  less; breakpoints every 0.2 ns from 0.5 to 1.9 ns after each edge and no vguide 324 s, 14 % less;
-  every sample at its clock edge in both (the committed deck had its one late sample). Far from the
-  more than half that the budget needs. The machine's own speed moves as much between runs: six decks
-  of each variant run at once took 5.3 to 5.8 minutes for their first transient against 4.75 to 5.1 in
-  make test at 54431c4, so only runs side by side compare. Open item ci_budget.
+  make test at 54431c4. The same deck (tt, low range, -0.8 of full scale, one transient), three variants
+  run side by side on the machine: as committed 376 s (109,560 time points); the breakpoints across the
+  clock edges only from 62 us on (the counted window and the cycles before it) 340 s, 10 % less;
+  breakpoints every 0.2 ns from 0.5 to 1.9 ns after each edge and no vguide 324 s, 14 % less; every
+  sample at its clock edge in both (the committed deck had its one late sample). Far from the more than
+  half that the budget needs. The machine's own speed moves as much between runs: six decks of each
+  variant run at once took 5.3 to 5.8 minutes for their first transient against 4.75 to 5.1 in make test
+  at 54431c4, so only runs side by side compare. Open item ci_budget.
 - **The channel's benches on the macro's extraction.** The earlier miscount there (ss_1v62_0c, +0.4 of
-  full scale, 45 against 49.28) was these same errors; with the fix the channel's benches (counts,
-  startup, gain) simulate the macro's extraction (plarvo_channel listed among the drawn cells of the
-  benches' library), and the converter's kit cells are extracted with it. signoff renames a deck's
-  probe of an inner net (v(xc.xcore.vbp)) to the flat extraction's name (xc.xcore_vbp) by itself.
+  full scale, 45 against 49.28) is gone with the fix, and the channel's benches (counts, startup, gain)
+  simulate the macro's extraction (plarvo_channel listed among the drawn cells of the benches' library),
+  and the converter's kit cells are extracted with it. signoff renames a deck's probe of an inner net
+  (v(xc.xcore.vbp)) to the flat extraction's name (xc.xcore_vbp) by itself.
 
 ## The core and the channel drawn whole (plarvo_core, plarvo_channel)
 
