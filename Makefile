@@ -93,10 +93,11 @@ layout-png: layout
 	@mkdir -p doc/layout
 	for c in $(DRAWN) $(TOPS); do $(PYTHON_EXE) layout/render.py build/gds/$$c.gds doc/layout/$$c.png 800 || exit 1; done
 
-# The main job: the whole channel at the typical corner, five DC inputs in each range, its counts.
+# The main job: the whole channel at the typical corner, five DC inputs in each range, its counts (the
+# counts bench, a command bench: its figures in command.log).
 channel: netlist layout extracted
 	signoff sim $(CONFIG) counts --corner tt --at rng=0,1 --out build/channel
-	@for d in build/channel/spec/counts/*/; do echo "$$(basename $$d): $$(grep -h '^count\|^min_step' $$d/post.log | tr '\n' ' ')"; done
+	@for d in build/channel/spec/counts/*/; do echo "$$(basename $$d): $$(grep -h '^count\|^phase_counts\|^idd_ua\|^min_step' $$d/command.log | tr '\n' ' ')"; done
 
 # One bench at one corner, while designing: make bench-noise CORNER=ss_1v62_0c
 $(BENCHES:%=bench-%): bench-%: netlist layout extracted

@@ -19,10 +19,11 @@ xrng rngs rngp vdd 0 drive
 vd vdiff 0 0
 xin vdiff inp inn diff_input
 * Simulator aids, not part of the channel, as in the counts bench (Design failures, "The counts
-* trusted"): breakpoints every 0.1 ns from 0.5 to 2.0 ns after each edge of the clock source (fixture.spice,
-* edge_steps), a charge tolerance of 1e-17 C, under the kit flip-flops' inner charges, and a 5 ns step
-* limit.
+* trusted" and "The counts bench in two parts"): breakpoints every 0.1 ns from 0.5 to 2.0 ns after each
+* edge of the clock source (fixture.spice, edge_steps), a charge tolerance of 1e-17 C, under the kit
+* flip-flops' inner charges, a watch on vco (fixture.spice, edge_watch) and a 5 ns step limit.
 xsteps edge_steps
+xwatch xc.vco edge_watch
 .option chgtol=1e-17
 *---- DUT ----------------------------------------------------------------------------------------
 xc vdd vdd 0 inp inn rngp en iref clk y plarvo_channel

@@ -53,3 +53,16 @@ rg4 g4 0 1meg
 vg5 g5 0 pulse(0 1 1.7n 0.1n 0.1n 0.1n 250n)
 rg5 g5 0 1meg
 .ends edge_steps
+
+* edge_watch: a simulator aid, not part of any circuit: an ideal copy of the node n across 1 pF. The
+* copy is a voltage-controlled voltage source, whose control port draws no current, so n is not loaded.
+* ngspice bounds each step's error on every capacitor's charge relative to that charge (reltol), so the
+* steps follow n's edges at 1 pF as they would at n's own capacitance under a fine charge tolerance. It
+* does not catch an edge taken whole within one step (the step's own current widens the tolerance), so
+* the channel's benches keep the fine charge tolerance and the breakpoints beside it (Design failures,
+* "The counts bench in two parts").
+.subckt edge_watch n
+ew w 0 n 0 1
+cw w 0 1p
+.ends edge_watch
+

@@ -72,6 +72,10 @@ namespace eval model {
     variable nend 150
     # the counted window ends at the last clock edge before this time (s): 150 cycles after en at 1 us
     variable tend 76e-6
+    # counts bench: the five DC inputs as fractions of full scale, and the end of the counted window in
+    # the time of its second part (s): 128 us after power-up, which that part starts at 58 us
+    variable countfrac {-0.8 -0.4 0 0.4 0.8}
+    variable countto 70e-6
 }
 
 proc model::env {name} {
@@ -368,11 +372,67 @@ proc model::run_gain {} {
     foreach {k v} $lines { puts "$k = $v" }
 }
 
+# The .ic lines that restart a circuit from the last row of a wrdata table written with wr_vecnames and
+# wr_singlescale (counts_settle's state.dat): one line a node voltage. Left out: time, branch currents
+# (NAME#branch) and the devices' own inner nodes (m.INSTANCE#body and the like), which the operating
+# point at the restart solves with every listed node held.
+proc model::state_ic {file} {
+    set fh [open $file]
+    set lines [split [string trim [read $fh]] \n]
+    close $fh
+    if {[llength $lines] < 2} {
+        wave::fail "$file: no state (a header and no rows)"
+    }
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    set values [regexp -all -inline {\S+} [lindex $lines end]]
+    if {[llength $names] != [llength $values]} {
+        wave::fail "$file: [llength $names] names and [llength $values] values in the last row"
+    }
+    set out {}
+    foreach name $names value $values {
+        if {$name eq "time" || [string match *#branch $name] || [string match m.* $name]} continue
+        lappend out ".ic v($name)=[wave::number $value "$file: $name"]"
+    }
+    if {[llength $out] == 0} {
+        wave::fail "$file: no node voltages"
+    }
+    return [join $out \n]
+}
+
+# counts: five runs of one channel, one DC input a run, each in two parts: counts_settle.sp from
+# power-up to 58 us, then counts.sp from the state it leaves (its node voltages as .ic lines) through the
+# counted window. Prints for each run count and phase_counts (count::checked, which fails the bench
+# where a count strays from the VCO's phase by more than one) and idd_ua, then min_step.
+proc model::run_counts {} {
+    variable countfrac
+    variable countto
+    variable ncount
+    set rng [wave::number [env SIGNOFF_RNG] SIGNOFF_RNG]
+    set vdd [wave::number [env SIGNOFF_VDD] SIGNOFF_VDD]
+    set files {}
+    set idd {}
+    foreach frac $countfrac i {0 1 2 3 4} {
+        set subs [list ".param rng=0 iref=5u" ".param rng=$rng iref=5u" "vx x 0 dc 0" "vx x 0 dc $frac"]
+        set dir [spice settle$i counts_settle.sp $subs]
+        set ic [state_ic [file join $dir state.dat]]
+        lappend subs "* (the .ic lines of counts_settle's state.dat)" $ic
+        set dir [spice count$i counts.sp $subs]
+        set fh [open [file join $dir run.log]]
+        set log [read $fh]
+        close $fh
+        lappend idd [dict get [figures $log idd_ua "counts run $i"] idd_ua]
+        lappend files [file join $dir counts.dat]
+    }
+    foreach v $idd { puts "idd_ua = $v" }
+    count::checked v(clk) v(y) v(xc.vco) [expr {$vdd / 2.0}] $ncount $countto $files
+}
+
 proc model::cli {argv} {
     switch -- [lindex $argv 0] {
         model { run_model }
         gain { run_gain }
-        default { wave::fail "usage: model.tcl model|gain" }
+        counts { run_counts }
+        default { wave::fail "usage: model.tcl model|gain|counts" }
     }
 }
 

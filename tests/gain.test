@@ -123,4 +123,24 @@ test flatprobes-1.3 {no plarvo_core in the netlist: the deck as it is} -body {
     model::flatprobes "noise v(xc.xring.vbp) vd dec 20 1 250 1" ".subckt plarvo_ring a b\nX0 a b a a sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends\n"
 } -result "noise v(xc.xring.vbp) vd dec 20 1 250 1"
 
+# model::state_ic: the counts bench's restart, every node voltage of the last row as an .ic line; the
+# time, branch currents and the devices' own inner nodes (m.NAME#...) left out. The table is written
+# here in wrdata's form with wr_vecnames and wr_singlescale (a header, then one scale column).
+set state "time clk xc.vco vdd#branch m.xc.x0.msky130_fd_pr__nfet_01v8#body xly.a_27_47# y\n 6.198e-05 1.8e+00 2.5e-01 -5.0e-05 1.0e-03 1.7e+00 0.0e+00\n 6.200e-05 -2.7e-04 1.2e+00 -6.3e-05 2.0e-03 1.8e+00 1.5e-03\n"
+test state_ic-1.1 {the last row's node voltages, in column order; time, branches and device nodes left out} -body {
+    model::state_ic [support::text state.dat $state]
+} -result ".ic v(clk)=-0.00027\n.ic v(xc.vco)=1.2\n.ic v(xly.a_27_47#)=1.8\n.ic v(y)=0.0015"
+test state_ic-1.2 {a header and no rows is an error} -body {
+    model::state_ic [support::text state_empty.dat "time clk y\n"]
+} -returnCodes error -match glob -result {*no state*}
+test state_ic-1.3 {a short last row is an error, not a shifted state} -body {
+    model::state_ic [support::text state_short.dat "time clk y\n 1e-6 0.5 0.6\n 2e-6 0.5\n"]
+} -returnCodes error -match glob -result {*3 names and 2 values*}
+test state_ic-1.4 {a value that is no number is an error} -body {
+    model::state_ic [support::text state_nan.dat "time clk y\n 2e-6 0.5 nan\n"]
+} -returnCodes error -match glob -result {*y*}
+test state_ic-1.5 {no node voltage at all is an error} -body {
+    model::state_ic [support::text state_none.dat "time vdd#branch\n 2e-6 -1e-5\n"]
+} -returnCodes error -match glob -result {*no node voltages*}
+
 cleanupTests

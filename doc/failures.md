@@ -82,6 +82,64 @@ on the machine.
   and the converter's kit cells are extracted with it. signoff renames a deck's probe of an inner net
   (v(xc.xcore.vbp)) to the flat extraction's name (xc.xcore_vbp) by itself.
 
+## The counts bench in two parts (the CI budget)
+
+make test at 54431c4 took 286.4 core-minutes against the 130 that the macro's issue allows, and the
+next CI run failed after 96 minutes (its log's tail holds no bench's error; a time-out of the counts or
+gain bench on a slower machine is the likely cause, not shown). Single transients of the counts deck
+(tt, low range, -0.8 of full scale, 131 us), run side by side on scratch copies; the counted window
+checked sample by sample against the VCO's level at each clock edge, as in the section above.
+
+- **Where the time went.** The committed deck took 210 s for 109,560 time points, 1.9 ms a point, 72 %
+  of it in the devices' evaluation (ngspice's rusage). In the counted window 423 points a clock cycle: 100
+  from the 5 ns limit, about 320 in the 10 ns after the two clock edges. With the charge tolerance at
+  1e-17 C ngspice took steps of about 10 ps for 0.8 ns while the flip-flops switched, after every edge;
+  the breakpoints every 0.1 ns added about 45 points an edge. Alone: no aid 72 s (32,300 points); the
+  breakpoints alone 141 s; the charge tolerance alone 146 s. tmax 5 ns is the default here (tstep 5 ns),
+  so dropping it changed nothing.
+- **The charge tolerance can't be changed inside a run.** `option chgtol` after a `stop` and before
+  `resume` gave the same time points as without it, and a snapshot (snsave, snload of a deck with the
+  finer tolerance) resumed with the tolerance it was saved with.
+- **A watch on vco in place of the charge tolerance (not kept).** The latch that flipped when vco's
+  edge reached the sampler within a step of about 1 ns seemed to need short steps across vco's edges,
+  not across every node's: an ideal copy of vco across 1 pF (fixture.spice, edge_watch; the copy's
+  control port loads nothing) makes the step control follow vco's edges at the default tolerance. With
+  the breakpoints across the clock edges and vguide: 6 of 6 transients (tt, ss_1v62_0c, ff_1v98_70c,
+  both ranges, one input each; the decks of the first attempt, breakpoints from 62 us) with every
+  sample of the window at its edge, 124 s against 210 s for the committed aids on the same decks. The
+  watch without the breakpoints (75 s) miscounted by 6 to 30 at tt and ff_1v98_70c, and with chgtol
+  1e-16 and no breakpoints (115 s) by 2 to 5; a watch on clk in place of the breakpoints miscounted by
+  2 to 26; the watch and breakpoints without vguide left samples out of time in 2 of 6 (counts right).
+  The charge tolerance with no breakpoints (155 s) was 1.74 counts off in 1 of 6. Then the whole counts
+  bench in two parts (below) with the watch, the breakpoints and vguide at the default tolerance, 30
+  transients (signoff sim, three corners, both ranges): tt high range +0.8 of full scale counted 66
+  against 68.16, the bench failed. The counted windows rerun from the same states at 58 us: with
+  watches also on the four flip-flops' latch nodes (16 more) one of 30 failed (tt low +0.8, 66 against
+  68.11); with chgtol 1e-16 one of 25 (ss_1v62_0c low +0.8, 50 against 52.56); with gear integration 2
+  of 30 and late samples in 15; with itl4 = 5 the same failure as without it. The saved nets of the
+  failing run (tt low +0.8, the latch watches on) show the cause: in one 5 ns step, with clk low, vco
+  fell from 1.8 to 0.09 V, the sampler's master latch followed and its slave latch, held, flipped with
+  it (q0 from 1.8 to 0.007 V), then rang by 12 mV step to step (trapezoidal ringing). ngspice accepted
+  the step: its error bound on a capacitor's charge widens with the capacitor's current, and the current
+  of an edge taken whole within one step widens it as much as the edge needs (a 1 pF watch across a
+  0.1 ns tanh edge with no breakpoint: 70 time points against 69 without it, the edge inside one 5 ns
+  step). So no watch catches an edge that falls inside one step; the fine charge tolerance on every
+  small node made it rare enough in the runs here. The second parts with the charge tolerance at 1e-17
+  C, the watch, the breakpoints and vguide: every count within one of the VCO's phase and every sample
+  at its edge in the 26 of the 30 states that ran before the run was stopped for time (127 to 166 s a
+  second part, eight at once on the machine).
+- **The run in two parts (kept).** Nothing before the counted window is counted, so counts_settle.sp
+  runs from power-up to 58 us with ngspice's own step control and a 20 ns limit (about 20 s), writes
+  every node's voltage, and counts.sp restarts from them (.ic lines; the operating point solves the
+  devices' inner nodes with them held) with the channel's aids for the counted window: breakpoints
+  across both clock edges, vguide, the charge tolerance of 1e-17 C, the watch on vco and 5 ns. At tt,
+  low range, -0.8: counts 51 against 50.57 half cycles, supply current 63.149 uA against 63.147 uA in
+  one run of 131 us. With the start time given, ngspice's default step limit is (stop - start) / 50: the first cut of
+  the first part kept its last 20 ns and ran at 0.4 ns steps (157,000 points, 212 s) until its limit
+  was given. A restart at 62 us failed the check at the first run: the span that the phase check reads
+  starts three clock edges before the window, and at 62 us no rising crossing of the VCO came before
+  it; 58 us leaves 4.5 us, more than a period at the slowest corner.
+
 ## The core and the channel drawn whole (plarvo_core, plarvo_channel)
 
 - **Via4 at half its size** (84 errors in Magic's full rules, via4.1, on the first cut of
