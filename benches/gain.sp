@@ -32,16 +32,12 @@ vx x 0 dc -0.4
 xin0 x inp0 inn0 diff_input gain=0.025
 xin1 x inp1 inn1 diff_input gain=0.25
 * Simulator aids, not part of the channel, as in the counts bench (Design failures, "The counts
-* trusted" and "The counts bench in two parts"): breakpoints every 0.1 ns from 0.5 to 2.0 ns after each
-* edge of the clock source (fixture.spice, edge_steps), breakpoints 2.2 to 3.8 ns after each clock ramp
-* (vguide), a charge tolerance of 1e-17 C, under the kit flip-flops' inner charges, a watch on each
-* copy's vco (fixture.spice, edge_watch) and a 5 ns step limit. Each source drives only its own resistor
-* or capacitor.
+* trusted"): breakpoints every 0.1 ns from 0.5 to 2.0 ns after each edge of the clock source (fixture.spice,
+* edge_steps), breakpoints 2.2 to 3.8 ns after each clock ramp (vguide), a charge tolerance of 1e-17 C,
+* under the kit flip-flops' inner charges, and a 5 ns step limit. Each source drives only its own resistor.
 xsteps edge_steps
 vguide guide 0 pulse(0 1 2.2n 0.4n 0.4n 0.8n 250n)
 rguide guide 0 1meg
-xwatch0 xc0.vco edge_watch
-xwatch1 xc1.vco edge_watch
 .option chgtol=1e-17
 *---- DUT ----------------------------------------------------------------------------------------
 xc0 vdd vdd 0 inp0 inn0 rng0 en0 iref0 clk0 y0 plarvo_channel

@@ -375,7 +375,10 @@ for what came next (X1 to X7). Each finding, its fix and the run that covers it 
        step that held the VCO's edge (the step control's charge tolerance, 1e-14 C by default, is above
        the kit cells' inner charges) or after steps of 10 to 20 ns. Fix in the channel's benches:
        breakpoints every 0.1 ns across both edges of the clock source (fixture edge_steps), chgtol =
-       1e-17 and a 5 ns step limit; the channel's benches then simulate the macro's extraction.
+       1e-17 and a 5 ns step limit; the channel's benches then simulate the macro's extraction. For the
+       CI budget the counts bench runs in two parts (power-up to 58 us at ngspice's own step control,
+       then the counted window from every node's voltage with the aids and a watch on vco); cheaper aids
+       left one count in 25 to 30 two off (Design failures, "The counts bench in two parts").
      - Design failures, "The counts trusted" (saved nets, each aid's runs; 30 transients of the counts
        bench with each sample checked: 28 with none out of time, two with one sample a cycle late);
        counts, startup and gain benches on the macro's extraction in make test at 54431c4.
