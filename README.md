@@ -85,6 +85,16 @@ the counts bench took 128 of them and the gain bench 45 (Design notes, "Run time
 on signoff/pending: ci_budget (above), the stretch row sndr_high_stretch, f0_supply (review D5) and
 startup_nodes (review E3).
 
+Later run, `make test` (`.ci/run` in a fresh clone, 8 cores) at commit 7c2753e on 2026-12-23, with the
+counts bench in two parts (power-up to 58 us at ngspice's own step control, then the counted window from
+every node's voltage with the flip-flops' aids; Design failures, "The counts bench in two parts"): every
+count within one of the VCO's phase, least steps 4 / 4, 3 / 3, 5 / 6 (tt, ss_1v62_0c, ff_1v98_70c; low /
+high), supply current 63.1 to 67.7 uA at tt; nine configurations SIGNOFF PASS and plarvo SIGNOFF FAIL:
+the gain bench, with a watch on vco added to it in that commit, counted 47 against 49.26 at ss_1v62_0c
+(low range, +0.4). 211.1 core-minutes, 64.1 minutes of wall time (counts 73.8, gain 39.0). Commit
+63e733c puts the gain bench back to its deck of 54431c4; the whole CI was not run on it here. The table
+above stays that of 54431c4.
+
 ## Running it
 
 - `make channel`: the main job, the whole channel on transistors at the typical corner, five DC inputs

@@ -131,10 +131,11 @@ first bench. The whole run's core-minutes are the README's.
   40 converter samples are to be discarded (review finding D7; bench startup_samples at a 1 ns step).
 - The kit's flip-flops in ngspice take a sample out of time unless the step control sees them: the
   channel's benches (counts, gain, channel_cell) add breakpoints every 0.1 ns across both edges of the
-  clock (fixture edge_steps), a charge tolerance of 1e-17 C, a watch on vco (fixture edge_watch: an
-  ideal copy of vco across 1 pF, which loads nothing and makes the steps follow vco's edges) and a 5 ns
-  step limit (Design failures, "The counts trusted" and "The counts bench in two parts"). The counts bench checks each count against twice
-  the VCO's phase over its window and fails the run where one strays by more than one.
+  clock (fixture edge_steps), a charge tolerance of 1e-17 C and a 5 ns step limit; counts and
+  channel_cell also a watch on vco (fixture edge_watch: an ideal copy of vco across 1 pF, which loads
+  nothing and makes the steps follow vco's edges). Design failures, "The counts trusted" and "The counts
+  bench in two parts". The counts bench checks each count against twice the VCO's phase over its window
+  and fails the run where one strays by more than one.
 - Each of the counts bench's runs is two ngspice runs: power-up to 58 us at ngspice's own step control
   (benches/counts_settle.sp), then the counted window from every node's voltage at 58 us with the aids
   above (benches/counts.sp); scripts/model.tcl counts runs them and carries the state across.

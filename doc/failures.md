@@ -134,7 +134,10 @@ checked sample by sample against the VCO's level at each clock edge, as in the s
   devices' inner nodes with them held) with the channel's aids for the counted window: breakpoints
   across both clock edges, vguide, the charge tolerance of 1e-17 C, the watch on vco and 5 ns. At tt,
   low range, -0.8: counts 51 against 50.57 half cycles, supply current 63.149 uA against 63.147 uA in
-  one run of 131 us. With the start time given, ngspice's default step limit is (stop - start) / 50: the first cut of
+  one run of 131 us. make test at 7c2753e: the counts bench passed at every corner in both ranges,
+  12.2 to 12.4 minutes a run against 20.9 to 21.7 at 54431c4; the gain bench, given the watch on
+  each copy's vco beside its aids in the same commit, counted 47 against 49.26 at ss_1v62_0c (low
+  range, +0.4) and failed. Its deck went back to that of 54431c4 (63e733c), which passed there. With the start time given, ngspice's default step limit is (stop - start) / 50: the first cut of
   the first part kept its last 20 ns and ran at 0.4 ns steps (157,000 points, 212 s) until its limit
   was given. A restart at 62 us failed the check at the first run: the span that the phase check reads
   starts three clock edges before the window, and at 62 us no rising crossing of the VCO came before
