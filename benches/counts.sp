@@ -12,18 +12,22 @@
 .include ../spice/plarvo_channel.spice
 .include fixture.spice
 *---- Parameters ---------------------------------------------------------------------------------
+* rng: 0 low range (25 mV full scale), 1 high range (250 mV); the row sets it.
 .param rng=0 iref=5u
 .param fsv={0.025*(1+9*rng)}
 *---- Force: supplies, bias sink, electrodes, clock and en at their values after 58 us -------------
 vdd vdd 0 {vdd}
 vddl vddl 0 {vdd}
 xs vddl 0 iref iref_sink ival={iref}
+* 2 MHz clock, 2 ns edges, through a kit clock buffer
 vclk clks 0 pulse(0 {vdd} 0 2n 2n 248n 500n)
 xclk clks 0 0 vddl vddl clk sky130_fd_sc_hd__clkbuf_1
 ven ens 0 {vdd}
 xen ens en vddl 0 drive
 vrng rngs 0 {rng*vdd}
 xrng rngs rngp vddl 0 drive
+* differential input at 0.5 V common mode through the electrodes: vx is the input as a fraction of
+* full scale (scripts/model.tcl sets it)
 vx x 0 dc 0
 xin x inp inn diff_input gain={fsv}
 * Simulator aids, not part of the channel (Design failures, "The counts trusted" and "The counts bench
@@ -43,6 +47,7 @@ rguide guide 0 1meg
 .option chgtol=1e-17
 *---- DUT ----------------------------------------------------------------------------------------
 xc vdd vdd 0 inp inn rngp en iref clk y plarvo_channel
+* y's next stage: the decimator's first flip-flop, capturing y on the rising clock edge
 xly clk y 0 0 vddl vddl ycap sky130_fd_sc_hd__dfxtp_1
 *---- The state at 58 us -------------------------------------------------------------------------
 * (the .ic lines of counts_settle's state.dat)

@@ -3,9 +3,10 @@
 * 8 us, 116 clock cycles at the DC input set by vx (a fraction of the range's full scale), to 58 us,
 * twelve cycles before the first counted clock edge. It writes every node's voltage at 58 us (state.dat);
 * benches/counts.sp starts from them and runs the counted window. Nothing here is counted, so the step
-* control is ngspice's own with a 20 ns limit: the VCO and the bias settle as they do at 5 ns, and the
-* converter's flip-flops, whatever they hold at 58 us, are resampled before their first counted output
-* (Design failures, "The counts bench in two parts").
+* control is ngspice's own with a 20 ns limit (at tt, low range, -0.8, a restart at 62 us gave 51 counts
+* against 50.57 half cycles and 63.149 uA against 63.147 uA from one run of 131 us), and the converter's
+* flip-flops, whatever they hold at 58 us, are resampled before their first counted output (Design
+* failures, "The counts bench in two parts").
 *---- Include ------------------------------------------------------------------------------------
 .include ../spice/plarvo_channel.spice
 .include fixture.spice

@@ -1,8 +1,10 @@
-# model.tcl -- the model and gain benches: block runs of the channel at this corner on transistors,
-# and the channel's real-number model (model/plarvo_channel_model.sv) in Icarus, parameterised by them.
+# model.tcl -- the model, gain and counts benches: block runs of the channel at this corner on
+# transistors, and the channel's real-number model (model/plarvo_channel_model.sv) in Icarus,
+# parameterised by them.
 #
 #   tclsh scripts/model.tcl model
 #   tclsh scripts/model.tcl gain
+#   tclsh scripts/model.tcl counts
 #
 # Command benches of the sign-off (Plarvo architecture, "Benches and CPU"; design review R5, R6): signoff
 # runs each once a corner, in the project's root, with SIGNOFF_DIR (the run folder), SIGNOFF_HEADER (the
@@ -377,9 +379,7 @@ proc model::run_gain {} {
 # (NAME#branch) and the devices' own inner nodes (m.INSTANCE#body and the like), which the operating
 # point at the restart solves with every listed node held.
 proc model::state_ic {file} {
-    set fh [open $file]
-    set lines [split [string trim [read $fh]] \n]
-    close $fh
+    set lines [split [string trim [wave::readtext $file]] \n]
     if {[llength $lines] < 2} {
         wave::fail "$file: no state (a header and no rows)"
     }
@@ -417,9 +417,7 @@ proc model::run_counts {} {
         set ic [state_ic [file join $dir state.dat]]
         lappend subs "* (the .ic lines of counts_settle's state.dat)" $ic
         set dir [spice count$i counts.sp $subs]
-        set fh [open [file join $dir run.log]]
-        set log [read $fh]
-        close $fh
+        set log [wave::readtext [file join $dir run.log]]
         lappend idd [dict get [figures $log idd_ua "counts run $i"] idd_ua]
         lappend files [file join $dir counts.dat]
     }
