@@ -92,8 +92,10 @@ count within one of the VCO's phase, least steps 4 / 4, 3 / 3, 5 / 6 (tt, ss_1v6
 high), supply current 63.1 to 67.7 uA at tt; nine configurations SIGNOFF PASS and plarvo SIGNOFF FAIL:
 the gain bench, with a watch on vco added to it in that commit, counted 47 against 49.26 at ss_1v62_0c
 (low range, +0.4). 211.1 core-minutes, 64.1 minutes of wall time (counts 73.8, gain 39.0). Commit
-63e733c puts the gain bench back to its deck of 54431c4; the whole CI was not run on it here. The table
-above stays that of 54431c4.
+63e733c puts the gain bench back to its deck of 54431c4: make test there (fresh clone, 8 cores) gave
+SIGNOFF PASS for all ten configurations, exit 0, in 63.4 minutes and 215.5 core-minutes (counts 79.2,
+gain 38.9; gain_err_pct -0.10 to +0.18). Later commits change documents, the pending list, comments
+and how scripts/model.tcl reads its files (Tcl tests pass). The table above stays that of 54431c4.
 
 ## Running it
 
