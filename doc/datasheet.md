@@ -128,8 +128,9 @@ block runs.
   change while the channel runs is not characterized.
 - y: launched by the converter's output flip-flop on the falling edge of clk, to be captured on the
   rising edge (about 250 ns of setup and hold at 2 MHz). The decimator takes y on the rising edge. The
-  converter's delay from clk's falling edge to y is 0.135 ns to 0.505 ns (transistor runs of the converter
-  of kit cells at ff, 1.98 V and ss, 1.62 V, 0 C and 70 C, in the dec_flow bench of the run named above).
+  converter's delay from clk's falling edge to y is 0.135 ns to 0.505 ns for its kit cells on the kit's
+  netlists (transistor runs at ff, 1.98 V and ss, 1.62 V, 0 C and 70 C, in the dec_flow bench of the run
+  named above); the drawn macro's extracted cells make y later than this at its pin.
 - The decimator through the kit's stock OpenROAD flow on sky130hd (flow/, CORNERS slow and fast, 5 %
   derate, y constrained by those delays from the falling edge): no violation after detailed routing,
   setup slack 240.6 ns and hold slack 0.159 ns at the worse corner (the run named above). Its reset rst_n
